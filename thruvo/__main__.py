@@ -1,0 +1,5 @@
+import sys
+
+from thruvo.cli import main
+
+sys.exit(main())

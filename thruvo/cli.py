@@ -1,0 +1,64 @@
+import argparse
+import sys
+import time
+
+from thruvo.errors import ThruvoError
+
+
+def command_build(args):
+    from thruvo.build import build
+    from thruvo.cells import expand
+
+    for cell in expand(args.cells):
+        start = time.monotonic()
+        gds = build(cell)
+        print(f"{cell}: {gds.relative_to(gds.parents[2])} in {time.monotonic() - start:.1f} s")
+
+
+def command_sim(args):
+    from thruvo.cells import expand
+    from thruvo.kit import pick_corners
+    from thruvo.sim import simulate
+
+    corners = pick_corners(args.corner)
+    for cell in expand(args.cells):
+        simulate(cell, corners, schematic=args.schematic, benches=args.bench)
+
+
+def command_lef(args):
+    from thruvo.cells import expand
+    from thruvo.lef import write_lef
+
+    for cell in expand(args.cells):
+        print(write_lef(cell))
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="thruvo", description="SG13G2 CML/CMOS converter test structures")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    build = commands.add_parser("build", help="run a cell's layout macro into build/gds")
+    build.add_argument("cells", nargs="+", metavar="CELL")
+    build.set_defaults(run=command_build)
+
+    sim = commands.add_parser("sim", help="run a cell's benches at each corner")
+    sim.add_argument("cells", nargs="+", metavar="CELL")
+    sim.add_argument("--corner", default="tt,ss", help="corners, comma separated (default tt,ss)")
+    sim.add_argument("--schematic", action="store_true", help="simulate the CDL, not the extracted netlist")
+    sim.add_argument("--bench", action="append", help="only this bench (repeatable)")
+    sim.set_defaults(run=command_sim)
+
+    lef = commands.add_parser("lef", help="write a cell's LEF abstract from its GDS into build/lef")
+    lef.add_argument("cells", nargs="+", metavar="CELL")
+    lef.set_defaults(run=command_lef)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        args.run(args)
+    except ThruvoError as error:
+        print(f"thruvo: {error}", file=sys.stderr)
+        return 1
+    return 0

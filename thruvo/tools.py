@@ -1,0 +1,26 @@
+import subprocess
+from pathlib import Path
+
+from thruvo.errors import ThruvoError
+from thruvo.kit import child_env, need_tool
+
+
+def run(command, cwd, log, timeout, env=None):
+    """Run one tool with the kit's environment, its output in log; fail plainly."""
+    need_tool(command[0])
+    Path(log).parent.mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as out:
+        try:
+            done = subprocess.run(
+                command,
+                cwd=cwd,
+                env=env or child_env(),
+                stdout=out,
+                stderr=subprocess.STDOUT,
+                timeout=timeout,
+            )
+        except subprocess.TimeoutExpired:
+            raise ThruvoError(f"{command[0]} did not finish in {timeout} s; see {log}") from None
+    if done.returncode != 0:
+        raise ThruvoError(f"{command[0]} exited with {done.returncode}; see {log}")
+    return done
