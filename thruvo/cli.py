@@ -22,7 +22,7 @@ def command_sim(args):
 
     corners = pick_corners(args.corner)
     for cell in expand(args.cells):
-        simulate(cell, corners, schematic=args.schematic, benches=args.bench)
+        simulate(cell, corners, schematic=args.schematic, benches=args.bench, against=args.against)
 
 
 def command_lef(args):
@@ -31,6 +31,13 @@ def command_lef(args):
 
     for cell in expand(args.cells):
         print(write_lef(cell))
+
+
+def command_drc(args):
+    from thruvo.cells import expand
+    from thruvo.drc import drc
+
+    print(drc(expand(args.cells)))
 
 
 def parser():
@@ -46,11 +53,16 @@ def parser():
     sim.add_argument("--corner", default="tt,ss", help="corners, comma separated (default tt,ss)")
     sim.add_argument("--schematic", action="store_true", help="simulate the CDL, not the extracted netlist")
     sim.add_argument("--bench", action="append", help="only this bench (repeatable)")
+    sim.add_argument("--against", metavar="KITCELL", help="also run the benches on this kit standard cell")
     sim.set_defaults(run=command_sim)
 
     lef = commands.add_parser("lef", help="write a cell's LEF abstract from its GDS into build/lef")
     lef.add_argument("cells", nargs="+", metavar="CELL")
     lef.set_defaults(run=command_lef)
+
+    drc = commands.add_parser("drc", help="the kit's DRC on every cell abutted to every cell")
+    drc.add_argument("cells", nargs="+", metavar="CELL")
+    drc.set_defaults(run=command_drc)
     return top
 
 

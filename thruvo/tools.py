@@ -5,7 +5,7 @@ from thruvo.errors import ThruvoError
 from thruvo.kit import child_env, need_tool
 
 
-def run(command, cwd, log, timeout, env=None):
+def run(command, cwd, log, timeout, env=None, allowed=(0,)):
     """Run one tool with the kit's environment, its output in log; fail plainly."""
     need_tool(command[0])
     Path(log).parent.mkdir(parents=True, exist_ok=True)
@@ -21,6 +21,6 @@ def run(command, cwd, log, timeout, env=None):
             )
         except subprocess.TimeoutExpired:
             raise ThruvoError(f"{command[0]} did not finish in {timeout} s; see {log}") from None
-    if done.returncode != 0:
+    if done.returncode not in allowed:
         raise ThruvoError(f"{command[0]} exited with {done.returncode}; see {log}")
     return done

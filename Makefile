@@ -1,0 +1,44 @@
+PYTHON ?= python3
+THRUVO = $(PYTHON) -m thruvo
+CELLS = inv_ref
+SIGNOFF_CONFIG = signoff/central.toml
+TIMED = $(PYTHON) -m thruvo.timed
+
+.PHONY: all test install build lef extract sim drc signoff unit pending clean
+
+all: signoff pending
+
+test: signoff drc unit pending
+
+install:
+	@$(TIMED) install tools/install
+
+build: install
+	@$(TIMED) build $(THRUVO) build $(CELLS)
+
+lef: build
+	@$(TIMED) lef $(THRUVO) lef $(CELLS)
+
+extract: build
+	@$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(CELLS)
+
+sim: extract
+	@$(TIMED) sim $(THRUVO) sim $(CELLS) --corner tt,ss
+
+# Only SIGNOFF PASS is signed off; OPEN lets CI go on while the pending list holds rows.
+signoff: lef extract
+	@$(TIMED) signoff-central bash -o pipefail -c 'signoff run $(SIGNOFF_CONFIG) | tee build/signoff-central.txt'
+	@tail -n 1 build/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff central did not pass"; exit 1; }
+
+drc: build
+	@$(TIMED) drc $(THRUVO) drc $(CELLS)
+
+unit: build
+	@$(TIMED) unit $(PYTHON) -m unittest discover -s tests -t .
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,165 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the plan
+added three cases. This note keeps our own table of the serious findings: the
+case that failed, how serious it is, what we changed, and the test or run that
+now covers it. A finding whose part is not built yet says so, and the part
+stands on the pending list (``signoff/pending``) until it is.
+
+Severity is one of three words.
+
+- Blocking: every run of a check or a tool fails or judges the wrong thing.
+- Silent: a wrong circuit or figure passes with nothing to show it.
+- Budget: the work cannot finish within CI's hour.
+
+Serious findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 28 29
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The machine sets PDK=sky130A, so the kit's .spiceinit loads sky130A's
+       OSDI models and ngspice stops. kpex without ``--magicrc`` reads the
+       sky130A magicrc.
+     - Blocking
+     - ``thruvo.kit.child_env`` sets PDK=ihp-sg13g2, PDK_ROOT and KLAYOUT_PATH
+       for every KLayout, ngspice and DRC process that thruvo starts. kpex is
+       not built yet, and gets ``--magicrc`` when it is.
+     - ``tests/test_sim.py``, the run of ``thruvo sim inv_ref --corner tt``
+       under PDK=sky130A, which must give the tt figures.
+   * - R2
+     - A locked row with no bound, or an analog configuration with only tt and
+       ss, stops ``signoff validate``, and nobody can mend a locked file.
+     - Blocking
+     - Unbounded figures are stretch rows, and each limits file passed
+       ``signoff validate`` before it was locked. die.limits.toml is written
+       with the die.
+     - The lock check of ``signoff run signoff/central.toml`` in CI, which
+       reads central.limits.toml whole. The die is not built yet.
+   * - R3
+     - A CML output sent straight to an IOPadOut4mA never crosses the pad's
+       threshold, so the pad shows a constant level.
+     - Silent
+     - CML outputs are converted in the slot or go to a pair of analog pads,
+       and the die note holds a pad table for each slot.
+     - Not built yet. The slots and the die are pending.
+   * - R4
+     - A bench stands in for the logic check only with a binding row, and
+       cmlbias and ro_loop had none.
+     - Blocking
+     - Binding rows cmlbias_mirror and ro_loop_frequency, ro_loop_stages and
+       ro_loop_divide are in the locked limits.
+     - Not built yet. cmlbias and ro_loop are pending.
+   * - R5
+     - Two cells that each keep their n-well 0.25 um inside the side edge are
+       clean alone and break NW.b (0.62 um) when they abut.
+     - Silent
+     - The row template runs the n-well, the rails and the VBN strip to both
+       side edges, and keeps every tie 0.24 um inside (doc/template.rst).
+       Every junction a structure uses becomes an abutment array signed off as
+       a cell.
+     - ``thruvo drc inv_ref`` in CI (each cell abutted to itself, plain and
+       mirrored, through the kit's deck) and ``tests/test_drc.py``, where
+       n-wells cut back to 0.61 um apart fail NW.b and 0.62 um pass. The
+       abutment arrays, first cmlpair_x1, are pending.
+   * - R6
+     - The plan's parallel stages take 74 to 150 minutes on 2 cores.
+     - Budget
+     - The budget is set in CPU and wall minutes on 2 cores, 52 in all. Every
+       make stage prints its wall and CPU time.
+     - ``.ci/run`` under ``taskset -c 0,1``, timed in each closing note.
+   * - R7
+     - srchain32 has over 1,000 devices, so its tables would take about 28
+       CPU-hours.
+     - Budget
+     - srchain32 is judged by its PRBS bench in place of logic and arcs, with
+       a fixed pattern, clock and step.
+     - Not built yet. srchain32 is pending.
+   * - R8
+     - A kit flip-flop toggles correctly only up to about 2.0 GHz at ss, so a
+       divider fed at the ring's rate shows a ratio near 84.
+     - Silent
+     - div64 starts in CML and its ratio row is checked at the ring's own
+       frequency in the same run.
+     - Not built yet. div64 and the rings are pending.
+   * - R9
+     - The CML low level (0.80 V at tt) is above any allowed inv_ref
+       threshold, so cml2cmos without gain keeps its output low.
+     - Silent
+     - cml2cmos gets a gain stage ahead of inv_ref, and rows bound the level
+       at inv_ref's input.
+     - inv_ref's threshold and gain rows at tt and ss in
+       ``signoff run signoff/central.toml``. cml2cmos_x1 is pending.
+   * - R10
+     - A least-swing figure hides an output that swings 523 mV over the
+       500 mV bound.
+     - Silent
+     - The design aims at 380 mV at tt, the tail row is 10%, and each output
+       and edge is printed under one name.
+     - Not built yet. The CML cells are pending.
+   * - R11
+     - A ring stage timed alone with an ideal edge predicts a correct ring 13
+       to 17% off.
+     - Silent
+     - Each stage is driven by two copies of its predecessor and loaded by its
+       successor.
+     - Not built yet. The rings are pending.
+   * - R12
+     - A patch to a layout macro alone leaves the old GDS, so a layout fault
+       is never seen. One contact cut removed from a multi-finger tail leaves
+       the node connected.
+     - Silent
+     - Each layout fault has ``build = "thruvo build CELL"``, and the tail
+       fault removes every contact cut of the tail-source node.
+     - ``thruvo build`` writes the GDS from the macro alone. The five planted
+       faults are pending with the cells they patch.
+
+Second review
+-------------
+
+The three cases of the second review were read against the plan. None of the
+parts they name is built yet, so each is a rule for that part and a row on the
+pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Rule for the part
+     - Covered by
+   * - S1
+     - A rate bench that only asks whether each sampled bit is at a level
+       passes an output stuck at one rail, or a CML output stuck at one
+       polarity, at every listed rate.
+     - Silent
+     - Each sampled bit must have the level and the polarity of the bit sent,
+       after one fixed latency found once per run. The rate picks get a test
+       with one swallowed pulse and one with a stuck output.
+     - Not built yet. The rate benches come with cmos2cml_x1 and are pending.
+   * - S2
+     - With one CML divide-by-two, the first CMOS toggle stage of div64 sees
+       2 GHz at a 4 GHz input, the kit flip-flop's limit at ss, with nothing
+       left for wiring or duty cycle.
+     - Silent
+     - div64 has two CML divide-by-two stages before its cml2cmos and then four
+       CMOS toggle stages, so the first flip-flop sees at most 1 GHz.
+     - Not built yet. div64 is pending.
+   * - S3
+     - Nothing says what EN low does to a ring. Tying EN to RST_N stops OUT
+       while nine CML stages still run and draw 1.8 mA.
+     - Silent
+     - EN low stops the loop itself in a known state through a gated ring
+       stage, and a binding bench checks the ring node through start, stop
+       and restart at tt and ss.
+     - Not built yet. The rings are pending.

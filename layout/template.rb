@@ -1,0 +1,170 @@
+# encoding: utf-8
+# The encoding line matters: without it KLayout hands the PCell parameters to
+# the kit's Python PCells as bytes, and they fail to parse "1u".
+
+module Thruvo
+  module Template
+    # Cell row, in um (doc/template.rst)
+    HEIGHT = 11.34
+    SITE = 0.48
+    RAIL_WIDTH = 2.60
+    TRACK_P = 4.41
+    TRACK_N = 6.93
+    TRACK_WIDTH = 0.30
+    VBN_Y = 1.30
+    VBN_WIDTH = 0.60
+    NWELL_BOTTOM = 5.67
+    TAP_INSET = 0.24
+    PTAP_Y = 0.80
+    PTAP_LENGTH = 1.00
+    NTAP_Y = 9.54
+    NTAP_LENGTH = 1.00
+
+    # Layers of the kit, as layer and datatype
+    LAYERS = {
+      "Activ" => [1, 0],
+      "GatPoly" => [5, 0],
+      "Cont" => [6, 0],
+      "Metal1" => [8, 0],
+      "Metal1.pin" => [8, 2],
+      "Metal1.text" => [8, 25],
+      "Metal2" => [10, 0],
+      "Metal2.pin" => [10, 2],
+      "Metal2.text" => [10, 25],
+      "Via1" => [19, 0],
+      "Via2" => [29, 0],
+      "Metal3" => [30, 0],
+      "Metal3.pin" => [30, 2],
+      "Metal3.text" => [30, 25],
+      "NWell" => [31, 0],
+      "prBoundary" => [189, 4],
+    }
+
+    # Contact and via sizes, in um
+    CONT = 0.16
+    VIA = 0.19
+
+    def self.new_layout
+      layout = RBA::Layout.new
+      layout.dbu = 0.001
+      layout.technology_name = "sg13g2"
+      layout
+    end
+
+    def self.layer(layout, name)
+      number, datatype = LAYERS.fetch(name)
+      layout.layer(number, datatype)
+    end
+
+    def self.box(cell, name, left, bottom, right, top)
+      cell.shapes(layer(cell.layout, name)).insert(RBA::DBox.new(left, bottom, right, top))
+    end
+
+    def self.label(cell, metal, net, x, y)
+      text = RBA::DText.new(net, RBA::DTrans.new(x, y))
+      cell.shapes(layer(cell.layout, "#{metal}.text")).insert(text)
+    end
+
+    # Pin shape with its label
+    def self.pin(cell, metal, net, left, bottom, right, top)
+      box(cell, metal, left, bottom, right, top)
+      box(cell, "#{metal}.pin", left, bottom, right, top)
+      label(cell, metal, net, (left + right) / 2.0, (bottom + top) / 2.0)
+    end
+
+    # A PCell of the kit's SG13_dev library, parameters as strings
+    def self.device(layout, name, parameters)
+      cell = layout.create_cell(name, "SG13_dev", parameters)
+      raise "SG13_dev has no PCell #{name}" unless cell
+      raise "PCell #{name} #{parameters} drew nothing" if cell.bbox.empty?
+      cell
+    end
+
+    def self.place(cell, device, x, y, rotation = 0)
+      transform = RBA::DCplxTrans.new(1.0, rotation, false, x, y)
+      cell.insert(RBA::DCellInstArray.new(device.cell_index, transform))
+    end
+
+    # Contact on a point, with its Metal1 cover
+    def self.contact(cell, x, y)
+      half = CONT / 2.0
+      box(cell, "Cont", x - half, y - half, x + half, y + half)
+      box(cell, "Metal1", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
+    end
+
+    # Via1 with Metal1 and Metal2 covers, wider along x
+    def self.via1(cell, x, y)
+      half = VIA / 2.0
+      box(cell, "Via1", x - half, y - half, x + half, y + half)
+      box(cell, "Metal1", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+      box(cell, "Metal2", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+    end
+
+    # Via2 with Metal2 and Metal3 covers, wider along x
+    def self.via2(cell, x, y)
+      half = VIA / 2.0
+      box(cell, "Via2", x - half, y - half, x + half, y + half)
+      box(cell, "Metal2", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+      box(cell, "Metal3", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+    end
+
+    # Track centre by name
+    def self.track(name)
+      { "P" => TRACK_P, "N" => TRACK_N }.fetch(name)
+    end
+
+    # Input pin from the left edge to x on a track
+    def self.input_pin(cell, net, track_name, right)
+      y = track(track_name)
+      pin(cell, "Metal2", net, 0.0, y - TRACK_WIDTH / 2.0, right, y + TRACK_WIDTH / 2.0)
+    end
+
+    # Output pin from x to the right edge on a track
+    def self.output_pin(cell, net, track_name, left, width)
+      y = track(track_name)
+      pin(cell, "Metal2", net, left, y - TRACK_WIDTH / 2.0, width, y + TRACK_WIDTH / 2.0)
+    end
+
+    # Rails, taps, n-well, VBN strip and outline of one cell
+    #
+    # vbn_pin is true in cells with a VBN port; elsewhere the strip is bare
+    # metal that only carries the row's bias through.
+    def self.row(cell, width, vbn_pin: false)
+      raise "cell width #{width} is not a whole number of #{SITE} um sites" unless ((width / SITE).round * SITE - width).abs < 1e-6
+      layout = cell.layout
+
+      # outline
+      box(cell, "prBoundary", 0.0, 0.0, width, HEIGHT)
+
+      # rails
+      pin(cell, "Metal1", "VSS", 0.0, 0.0, width, RAIL_WIDTH)
+      pin(cell, "Metal1", "VDD", 0.0, HEIGHT - RAIL_WIDTH, width, HEIGHT)
+
+      # n-well for the upper half
+      box(cell, "NWell", 0.0, NWELL_BOTTOM, width, HEIGHT)
+
+      # substrate and well ties
+      tap_width = format("%.3fu", width - 2 * TAP_INSET)
+      ptap = device(layout, "ptap1", { "w" => tap_width, "l" => format("%.3fu", PTAP_LENGTH) })
+      place(cell, ptap, TAP_INSET, PTAP_Y)
+      ntap = device(layout, "ntap1", { "w" => tap_width, "l" => format("%.3fu", NTAP_LENGTH) })
+      place(cell, ntap, TAP_INSET, NTAP_Y)
+
+      # bias strip
+      low = VBN_Y - VBN_WIDTH / 2.0
+      high = VBN_Y + VBN_WIDTH / 2.0
+      if vbn_pin
+        pin(cell, "Metal3", "VBN", 0.0, low, width, high)
+      else
+        box(cell, "Metal3", 0.0, low, width, high)
+      end
+    end
+
+    def self.write(layout, cell)
+      target = $output
+      raise "no output path; run with klayout -rd output=PATH" if target.nil? || target.empty?
+      layout.cell_by_name(cell.name) or raise "no top cell"
+      layout.write(target)
+    end
+  end
+end

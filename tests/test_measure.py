@@ -1,0 +1,306 @@
+import os
+import subprocess
+import sys
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+from thruvo import measure
+from thruvo.errors import ThruvoError
+from thruvo.kit import LIMITS, ROOT
+
+CASES = ROOT / "tests" / "cases" / "measure"
+VDD = 1.2
+DC_COLUMNS = ["v-sweep", "v(a)", "v(y)", "v(vdd)"]
+TRAN_COLUMNS = ["time", "v(a)", "v(y)", "v(vdut)", "i(vdut)"]
+
+
+def limit(figure):
+    """(min, max) of the locked row on figure, None where the row has none."""
+    rows = [row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["figure"] == figure]
+    if len(rows) != 1:
+        raise AssertionError(f"{len(rows)} rows on {figure} in the locked limits")
+    return rows[0].get("min"), rows[0].get("max")
+
+
+def within(figure, value):
+    low, high = limit(figure)
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def write_wrdata(path, columns, rows):
+    lines = [" ".join(f"{name:<20}" for name in columns)]
+    lines += [" ".join(f"{value:.12e}" for value in row) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def ramp(t, start, width, low, high):
+    """Linear ramp from low to high between start and start + width."""
+    if t <= start:
+        return low
+    if t >= start + width:
+        return high
+    return low + (high - low) * (t - start) / width
+
+
+def triangle(t, start, width, area):
+    """A triangle pulse of the given area."""
+    peak = 2 * area / width
+    if t <= start or t >= start + width:
+        return 0.0
+    middle = start + width / 2
+    return peak * (1 - abs(t - middle) / (width / 2))
+
+
+def transfer(vm, gain, step=1e-3):
+    """A clamped straight transfer curve through (vm, vm) with slope -gain."""
+    count = round(VDD / step)
+    rows = []
+    for index in range(count + 1):
+        vin = index * step
+        vout = min(VDD, max(0.0, vm - gain * (vin - vm)))
+        rows.append((vin, vin, vout, VDD))
+    return rows
+
+
+def transient(tplh, tphl, edge=40e-12, step=1e-12, stop=1e-9, charge_rise=24e-15, charge_fall=3e-15):
+    """One input period: a falls at 200 ps and rises at 600 ps, y follows after tplh and tphl.
+
+    The DUT supply delivers a triangle of charge_rise while y rises and of charge_fall
+    (crowbar current) while y falls. Every ramp is linear, so its 50% point is exact.
+    """
+    rows = []
+    count = round(stop / step)
+    for index in range(count + 1):
+        t = index * step
+        a = ramp(t, 200e-12 - edge / 2, edge, VDD, 0.0) if t < 400e-12 else ramp(t, 600e-12 - edge / 2, edge, 0.0, VDD)
+        rise = 200e-12 + tplh - edge / 2
+        fall = 600e-12 + tphl - edge / 2
+        y = ramp(t, rise, edge, 0.0, VDD) if t < 400e-12 + tplh else ramp(t, fall, edge, VDD, 0.0)
+        current = -(triangle(t, rise, edge, charge_rise) + triangle(t, fall, edge, charge_fall))
+        rows.append((t, a, y, VDD, current))
+    return rows
+
+
+class Folder(unittest.TestCase):
+    def setUp(self):
+        self.scratch = tempfile.TemporaryDirectory()
+        self.folder = Path(self.scratch.name)
+
+    def tearDown(self):
+        self.scratch.cleanup()
+
+
+class TransferCurve(Folder):
+    def figures(self, rows):
+        write_wrdata(self.folder / "vtc.txt", DC_COLUMNS, rows)
+        return dict(measure.measure("inv_ref_dc", self.folder))
+
+    def test_threshold_just_past_each_limit(self):
+        for ratio, inside in [(0.419, False), (0.421, True), (0.579, True), (0.581, False)]:
+            with self.subTest(ratio=ratio):
+                found = self.figures(transfer(ratio * VDD, 15.0))["vm_ratio"]
+                self.assertAlmostEqual(found, ratio, delta=1e-6)
+                self.assertEqual(within("inv_ref_dc.vm_ratio", found), inside)
+
+    def test_gain_just_past_the_limit(self):
+        for gain, inside in [(4.99, False), (5.01, True)]:
+            with self.subTest(gain=gain):
+                found = self.figures(transfer(0.6, gain))["gain"]
+                self.assertAlmostEqual(found, gain, delta=1e-6)
+                self.assertEqual(within("inv_ref_dc.gain", found), inside)
+
+    def test_threshold_on_a_sample(self):
+        found = measure.switching_threshold([0.0, 0.6, 1.2], [1.2, 0.6, 0.0])
+        self.assertAlmostEqual(found, 0.6, delta=1e-12)
+
+    def test_greatest_slope_in_both_orders(self):
+        xs = [0.0, 1.0, 2.0, 3.0]
+        self.assertAlmostEqual(measure.greatest_slope(xs, [3.0, 2.0, -5.0, -6.0]), 7.0)
+        self.assertAlmostEqual(measure.greatest_slope(xs, [3.0, -4.0, -5.0, -6.0]), 7.0)
+        self.assertAlmostEqual(measure.greatest_slope(xs, [-6.0, -5.0, 2.0, 3.0]), 7.0)
+
+    def test_curve_that_never_crosses(self):
+        with self.assertRaises(ThruvoError):
+            measure.switching_threshold([0.0, 0.6, 1.2], [1.2, 1.2, 1.2])
+        with self.assertRaisesRegex(ThruvoError, "high to low"):
+            measure.transfer_figures([0.0, 0.6, 1.2], [1.2, 1.2, 1.2], VDD)
+
+    def test_curve_that_crosses_three_times(self):
+        with self.assertRaisesRegex(ThruvoError, "3 times"):
+            measure.switching_threshold([0.0, 0.4, 0.8, 1.2], [1.2, 0.0, 1.2, 0.0])
+
+    def test_sweep_that_stops_short(self):
+        rows = [row for row in transfer(0.6, 15.0) if row[0] < 0.9]
+        with self.assertRaisesRegex(ThruvoError, "not 0 to VDD"):
+            self.figures(rows)
+
+    def test_case_files(self):
+        self.assertEqual(
+            dict(measure.transfer_figures(*self.read("vtc_good.txt"), VDD)), {"vm_ratio": 0.5, "gain": 1.0}
+        )
+        for name, message in [
+            ("vtc_missing.txt", "not found"),
+            ("vtc_empty.txt", "empty"),
+            ("vtc_garbled.txt", "line 4 does not parse"),
+            ("vtc_nan.txt", "not finite"),
+            ("vtc_truncated.txt", "newline"),
+            ("vtc_columns.txt", "columns"),
+            ("vtc_never_crosses.txt", "high to low"),
+        ]:
+            with self.subTest(case=name), self.assertRaisesRegex(ThruvoError, message):
+                measure.transfer_figures(*self.read(name), VDD)
+
+    def test_truncated_row(self):
+        write_wrdata(self.folder / "vtc.txt", DC_COLUMNS, transfer(0.6, 15.0))
+        text = (self.folder / "vtc.txt").read_text().splitlines()
+        text[-1] = " ".join(text[-1].split()[:2])
+        (self.folder / "vtc.txt").write_text("\n".join(text) + "\n")
+        with self.assertRaisesRegex(ThruvoError, "2 fields, not 4"):
+            measure.measure("inv_ref_dc", self.folder)
+
+    def test_moving_supply(self):
+        rows = [(vin, a, y, VDD + 0.01 * vin) for vin, a, y, _ in transfer(0.6, 15.0)]
+        with self.assertRaisesRegex(ThruvoError, "constant"):
+            self.figures(rows)
+
+    def read(self, name):
+        data = measure.read_wrdata(CASES / name, DC_COLUMNS)
+        return data["v(a)"], data["v(y)"]
+
+
+class Transient(Folder):
+    def figures(self, rows):
+        write_wrdata(self.folder / "tran.txt", TRAN_COLUMNS, rows)
+        return dict(measure.measure("inv_ref_tran", self.folder))
+
+    def test_delay_just_past_the_limit(self):
+        for delay, inside in [(50.1e-12, False), (49.9e-12, True)]:
+            with self.subTest(delay=delay):
+                found = self.figures(transient(delay, delay))["tpd_ps"]
+                self.assertAlmostEqual(found, delay * 1e12, delta=1e-6)
+                self.assertEqual(within("inv_ref_tran.tpd_ps", found), inside)
+
+    def test_unequal_edges_in_both_orders(self):
+        for tplh, tphl in [(45e-12, 30e-12), (30e-12, 45e-12)]:
+            with self.subTest(tplh=tplh, tphl=tphl):
+                found = self.figures(transient(tplh, tphl))
+                self.assertAlmostEqual(found["tplh_ps"], tplh * 1e12, delta=1e-6)
+                self.assertAlmostEqual(found["tphl_ps"], tphl * 1e12, delta=1e-6)
+                self.assertAlmostEqual(found["tpd_ps"], 37.5, delta=1e-6)
+
+    def test_slews(self):
+        found = self.figures(transient(30e-12, 30e-12, edge=40e-12))
+        self.assertAlmostEqual(found["slew_rise_ps"], 32.0, delta=1e-6)
+        self.assertAlmostEqual(found["slew_fall_ps"], 32.0, delta=1e-6)
+
+    def test_energy(self):
+        for rise, fall in [(24e-15, 3e-15), (3e-15, 24e-15)]:
+            with self.subTest(rise=rise, fall=fall):
+                found = self.figures(transient(30e-12, 40e-12, charge_rise=rise, charge_fall=fall))
+                self.assertAlmostEqual(found["energy_fj"], VDD * (rise + fall) / 2 * 1e15, delta=1e-6)
+
+    def test_energy_of_a_part_cycle(self):
+        rows = [row for row in transient(30e-12, 30e-12) if row[0] <= 500e-12]
+        with self.assertRaisesRegex(ThruvoError, "input fall|transitions|same rail"):
+            self.figures(rows)
+        time, _, y, v, i = zip(*rows)
+        with self.assertRaisesRegex(ThruvoError, "transitions"):
+            measure.energy_per_transition(time, y, v, i, VDD)
+
+    def test_energy_with_the_wrong_sense(self):
+        rows = [(t, a, y, v, -i) for t, a, y, v, i in transient(30e-12, 30e-12)]
+        with self.assertRaisesRegex(ThruvoError, "current sense"):
+            self.figures(rows)
+
+    def test_output_that_never_switches(self):
+        rows = [(t, a, 0.0, v, i) for t, a, _, v, i in transient(30e-12, 30e-12)]
+        with self.assertRaisesRegex(ThruvoError, "0 output crossings"):
+            self.figures(rows)
+
+    def test_output_that_does_not_invert(self):
+        rows = [(t, VDD - a, y, v, i) for t, a, y, v, i in transient(30e-12, 30e-12)]
+        with self.assertRaisesRegex(ThruvoError, "before any input edge|without inverting"):
+            self.figures(rows)
+
+    def test_glitch(self):
+        rows = []
+        for t, a, y, v, i in transient(30e-12, 30e-12):
+            if 300e-12 <= t <= 320e-12:
+                y = 0.3 * VDD
+            rows.append((t, a, y, v, i))
+        with self.assertRaisesRegex(ThruvoError, "3 output crossings"):
+            self.figures(rows)
+
+    def test_bad_files(self):
+        write_wrdata(self.folder / "tran.txt", TRAN_COLUMNS, transient(30e-12, 30e-12))
+        good = (self.folder / "tran.txt").read_text()
+        lines = good.splitlines()
+        cases = {
+            "empty": "",
+            "garbled": "\n".join(lines[:10] + ["0.1e-9 1.2 ) 1.2 0"] + lines[10:]) + "\n",
+            "nan": "\n".join(lines[:10] + [lines[10].replace(lines[10].split()[2], "nan")] + lines[11:]) + "\n",
+            "truncated": good[: len(good) // 2],
+            "repeated time": "\n".join(lines[:10] + [lines[9]] + lines[10:]) + "\n",
+        }
+        for name, text in cases.items():
+            with self.subTest(case=name):
+                (self.folder / "tran.txt").write_text(text)
+                with self.assertRaises(ThruvoError):
+                    measure.measure("inv_ref_tran", self.folder)
+        with self.subTest(case="infinite"), self.assertRaisesRegex(ThruvoError, "not finite"):
+            measure.read_wrdata(CASES / "tran_infinite.txt", TRAN_COLUMNS)
+        (self.folder / "tran.txt").unlink()
+        with self.subTest(case="missing"), self.assertRaisesRegex(ThruvoError, "not found"):
+            measure.measure("inv_ref_tran", self.folder)
+
+
+class Crossings(unittest.TestCase):
+    def test_senses_and_interpolation(self):
+        found = measure.crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 0.0, 1.0], 0.25)
+        self.assertEqual([sense for _, sense in found], ["rise", "fall", "rise"])
+        self.assertEqual([round(x, 9) for x, _ in found], [0.25, 1.75, 2.25])
+
+    def test_touch_and_return(self):
+        self.assertEqual(measure.crossings([0.0, 1.0, 2.0], [0.0, 0.5, 0.0], 0.5), [])
+
+    def test_unequal_lengths(self):
+        with self.assertRaises(ThruvoError):
+            measure.crossings([0.0, 1.0], [0.0], 0.5)
+
+
+class CommandLine(Folder):
+    def run_measure(self, *args, env=None):
+        return subprocess.run(
+            [sys.executable, "-m", "thruvo.measure", *args],
+            cwd=ROOT,
+            env=env or dict(os.environ),
+            capture_output=True,
+            text=True,
+        )
+
+    def test_prints_figures(self):
+        write_wrdata(self.folder / "vtc.txt", DC_COLUMNS, transfer(0.6, 15.0))
+        done = self.run_measure("inv_ref_dc", str(self.folder))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.splitlines(), ["vm_ratio = 0.5", "gain = 15"])
+
+    def test_folder_from_signoff_dir(self):
+        write_wrdata(self.folder / "tran.txt", TRAN_COLUMNS, transient(40e-12, 30e-12))
+        done = self.run_measure("inv_ref_tran", env=dict(os.environ, SIGNOFF_DIR=str(self.folder)))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertIn("tpd_ps = 35", done.stdout.splitlines())
+
+    def test_failures_exit_non_zero(self):
+        environment = {key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"}
+        for args in [("inv_ref_dc", str(self.folder)), ("no_bench", str(self.folder)), ("inv_ref_dc",), ()]:
+            with self.subTest(args=args):
+                done = self.run_measure(*args, env=environment)
+                self.assertNotEqual(done.returncode, 0)
+                self.assertEqual(done.stdout, "")
+                self.assertTrue(done.stderr)
+
+
+if __name__ == "__main__":
+    unittest.main()

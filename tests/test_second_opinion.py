@@ -1,0 +1,254 @@
+import unittest
+
+from thruvo import measure, sim
+from thruvo.kit import ROOT, corners
+
+CELL = "inv_ref"
+FOLDER = ROOT / "build" / "sim" / "second_opinion"
+BAND = 0.35
+
+# The hand edges differ by less than BAND, so a swap shows only in their ratio
+RATIO_BAND = 0.15
+
+# output ramp of the charge run, and its rise and fall windows
+RAMP = 100e-12
+WINDOW = 500e-12
+
+
+def devices():
+    """Model and parameters of each transistor of the schematic, by model name."""
+    found = {}
+    for line in sim.cell_netlist(CELL, schematic=True).read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].upper().startswith("X") and len(fields) > 5:
+            found[fields[5]] = " ".join(fields[5:])
+    return found["sg13_lv_nmos"], found["sg13_lv_pmos"]
+
+
+def bench(name):
+    (entry,) = sim.load_benches(CELL, [name])
+    return entry
+
+
+def run(name, body):
+    corner = corners()["tt"]
+    folder = FOLDER / name
+    log = sim.run_deck(folder, f"{name} at tt; written by tests/test_second_opinion.py", corner,
+                       sim.cell_netlist(CELL, schematic=True), body)
+    return folder, dict(sim.parse_figures(log, folder / "ngspice.log"))
+
+
+def tran_body(drop, add):
+    """The FO4 bench body without the instances and sources named in drop, with lines added."""
+    lines = sim.bench_body(bench("inv_ref_tran")["deck"]).splitlines()
+    kept = [line for line in lines if not (line.split() and line.split()[0] in drop)]
+    missing = set(drop) - {line.split()[0] for line in lines if line.split()}
+    if missing:
+        raise AssertionError(f"the FO4 bench has no {', '.join(sorted(missing))}")
+    return "\n".join(add + kept) + "\n"
+
+
+class Threshold(unittest.TestCase):
+    def test_threshold_against_tied_inverter(self):
+        corner = corners()["tt"]
+        figures = dict(sim.run_bench(bench("inv_ref_dc"), corner, sim.cell_netlist(CELL, True),
+                                     FOLDER / "dc", "schematic"))
+        _, tied = run("tied", "\n".join([
+            "xdut a a vdd 0 inv_ref",
+            "vdd vdd 0 {vdd}",
+            ".op",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "let vm = v(a)",
+            "print vm",
+            ".endc",
+            ".end",
+        ]))
+        ratio = tied["vm"] / corner.vdd
+        print(f"\nthreshold at tt: transfer curve {figures['vm_ratio']:.5f}, input tied to output {ratio:.5f} of VDD")
+        self.assertAlmostEqual(figures["vm_ratio"], ratio, delta=0.01 * ratio)
+
+
+class HandThreshold(unittest.TestCase):
+    """Vm = (Vtn + s (VDD - |Vtp|)) / (1 + s), both devices velocity saturated at Vm.
+
+    With I = K (Vgs - Vt) in saturation, s = K_p / K_n, and each K is I_dsat / (VDD - |Vt|).
+    Vt is the model's own at Vgs = Vds = VDD / 2, I_dsat at Vgs = Vds = VDD.
+    """
+
+    BAND = 0.05
+
+    def test_threshold_against_hand(self):
+        corner = corners()["tt"]
+        nmos, pmos = devices()
+        _, values = run("vt", "\n".join([
+            f"xn mid mid 0 0 {nmos}",
+            f"xp mid mid vdd vdd {pmos}",
+            "vmid mid 0 {vdd/2}",
+            f"xnsat dn vdd 0 0 {nmos}",
+            "vdn dn 0 {vdd}",
+            f"xpsat dp 0 vdd vdd {pmos}",
+            "vdp dp 0 0",
+            "vdd vdd 0 {vdd}",
+            ".op",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "let vth_n = @n.xn.nsg13_lv_nmos[vth]",
+            "let vth_p = @n.xp.nsg13_lv_pmos[vth]",
+            "let idsat_n = -i(vdn)",
+            "let idsat_p = i(vdp)",
+            "print vth_n vth_p idsat_n idsat_p",
+            ".endc",
+            ".end",
+        ]))
+        vdd = corner.vdd
+        k_n = values["idsat_n"] / (vdd - values["vth_n"])
+        k_p = values["idsat_p"] / (vdd - abs(values["vth_p"]))
+        ratio = k_p / k_n
+        hand = (values["vth_n"] + ratio * (vdd - abs(values["vth_p"]))) / (1 + ratio) / vdd
+        figures = dict(sim.run_bench(bench("inv_ref_dc"), corner, sim.cell_netlist(CELL, True),
+                                     FOLDER / "dc_hand", "schematic"))
+        print(
+            f"\nhand threshold at tt: Vtn {values['vth_n']:.3f} V, |Vtp| {abs(values['vth_p']):.3f} V,"
+            f" I_dsat {values['idsat_n'] * 1e6:.1f} and {values['idsat_p'] * 1e6:.1f} uA, K_p/K_n {ratio:.3f},"
+            f" Vm {hand:.4f} of VDD against {figures['vm_ratio']:.4f} from the transfer curve"
+        )
+        self.assertLess(abs(figures["vm_ratio"] / hand - 1), self.BAND)
+
+
+class HandDelay(unittest.TestCase):
+    """t = 0.69 R_eq C_load per edge, R_eq = (3/4) VDD / I_dsat of the pulling device.
+
+    C_load is the charge that node y takes from an ideal 0 to VDD ramp, over VDD, with the four
+    loads and their own fanout attached, and the DUT's two transistors held off for their drain
+    junctions and overlaps. The Miller doubling of the DUT's own overlaps is left out.
+    """
+
+    @classmethod
+    def setUpClass(cls):
+        corner = corners()["tt"]
+        cls.vdd = corner.vdd
+        nmos, pmos = devices()
+
+        # saturation current at Vgs = Vds = VDD
+        _, current = run("idsat", "\n".join([
+            f"xn dn vdd 0 0 {nmos}",
+            "vdn dn 0 {vdd}",
+            f"xp dp 0 vdd vdd {pmos}",
+            "vdp dp 0 0",
+            "vdd vdd 0 {vdd}",
+            ".op",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "let idsat_n = -i(vdn)",
+            "let idsat_p = i(vdp)",
+            "print idsat_n idsat_p",
+            ".endc",
+            ".end",
+        ]))
+        cls.idsat_n, cls.idsat_p = current["idsat_n"], current["idsat_p"]
+        cls.r_n = 0.75 * cls.vdd / cls.idsat_n
+        cls.r_p = 0.75 * cls.vdd / cls.idsat_p
+
+        # charge into y: ramp up at 100 ps, down at 600 ps
+        control = [
+            ".control",
+            "set num_threads=1",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "set numdgt=12",
+            "run",
+            "wrdata charge.txt i(vy)",
+            ".endc",
+            ".end",
+        ]
+        body = tran_body(
+            ["vin", "vdut", "xshape", "xside1", "xside2", "xside3", "xdut"],
+            [
+                f"vy y 0 pwl(0 0 100p 0 {100e-12 + RAMP:g} {{vdd}} 600p {{vdd}} {600e-12 + RAMP:g} 0 1n 0)",
+                f"xoffn y 0 0 0 {nmos}",
+                f"xoffp y vdd vdd vdd {pmos}",
+            ],
+        )
+        body = body[: body.index(".control")] + "\n".join(control) + "\n"
+        folder, _ = run("charge", body)
+        data = measure.read_wrdata(folder / "charge.txt", ["time", "i(vy)"])
+        time, current = data["time"], data["i(vy)"]
+        rise = [(t, i) for t, i in zip(time, current) if t <= WINDOW]
+        fall = [(t, i) for t, i in zip(time, current) if t >= WINDOW]
+        cls.c_rise = -measure.integral(*zip(*rise)) / cls.vdd
+        cls.c_fall = measure.integral(*zip(*fall)) / cls.vdd
+
+        cls.hand_hl = 0.69 * cls.r_n * cls.c_fall
+        cls.hand_lh = 0.69 * cls.r_p * cls.c_rise
+
+        # the FO4 bench as signoff runs it, and the same with an ideal 1 ps step at the DUT input
+        cls.fo4 = dict(sim.run_bench(bench("inv_ref_tran"), corner, sim.cell_netlist(CELL, True),
+                                     FOLDER / "fo4", "schematic"))
+        step = tran_body(
+            ["vin", "xshape", "xside1", "xside2", "xside3"],
+            ["vin a 0 pulse({vdd} 0 100p 1p 1p 499p 1n)"],
+        )
+        folder, _ = run("step", step)
+        cls.step = dict(measure.tran_bench(folder))
+
+        print(
+            f"\nhand delay at tt, VDD = {cls.vdd:g} V"
+            f"\n  I_dsat nmos {cls.idsat_n * 1e6:.1f} uA, pmos {cls.idsat_p * 1e6:.1f} uA"
+            f"\n  R_eq nmos {cls.r_n:.0f} Ohm, pmos {cls.r_p:.0f} Ohm"
+            f"\n  C_load rising {cls.c_rise * 1e15:.2f} fF, falling {cls.c_fall * 1e15:.2f} fF ({RAMP * 1e12:g} ps ramp)"
+            f"\n  hand tphl {cls.hand_hl * 1e12:.1f} ps, tplh {cls.hand_lh * 1e12:.1f} ps"
+            f"\n  step input tphl {cls.step['tphl_ps']:.1f} ps, tplh {cls.step['tplh_ps']:.1f} ps"
+            f"\n  FO4 bench tphl {cls.fo4['tphl_ps']:.1f} ps, tplh {cls.fo4['tplh_ps']:.1f} ps"
+        )
+
+    def misses(self, measured):
+        """Edges outside the band of the hand delay, and an edge ratio outside its own band."""
+        found = []
+        for edge, hand in [("tphl_ps", self.hand_hl), ("tplh_ps", self.hand_lh)]:
+            error = measured[edge] / (hand * 1e12) - 1
+            if abs(error) > BAND:
+                found.append(f"{edge} {measured[edge]:.1f} ps is {error:+.0%} off the hand {hand * 1e12:.1f} ps")
+        ratio = measured["tplh_ps"] / measured["tphl_ps"]
+        error = ratio / (self.hand_lh / self.hand_hl) - 1
+        if abs(error) > RATIO_BAND:
+            found.append(f"tplh/tphl {ratio:.2f} is {error:+.0%} off the hand {self.hand_lh / self.hand_hl:.2f}")
+        return found
+
+    def test_fo4_delay_with_input_slope(self):
+        # ramp input: t = sqrt(t_step^2 + (t_in / 2)^2), t_in the 0 to 100% input edge
+        # taken as the 10% to 90% edge over 0.8; the input rise makes the output fall
+        ramp_rise = self.fo4["input_slew_rise_ps"] / 0.8 * 1e-12
+        ramp_fall = self.fo4["input_slew_fall_ps"] / 0.8 * 1e-12
+        hand_hl = (self.hand_hl ** 2 + (ramp_rise / 2) ** 2) ** 0.5
+        hand_lh = (self.hand_lh ** 2 + (ramp_fall / 2) ** 2) ** 0.5
+        print(
+            f"\n  FO4 input edges, 0 to 100%: rise {ramp_rise * 1e12:.1f} ps, fall {ramp_fall * 1e12:.1f} ps"
+            f"\n  hand with input slope: tphl {hand_hl * 1e12:.1f} ps, tplh {hand_lh * 1e12:.1f} ps"
+        )
+        for edge, hand in [("tphl_ps", hand_hl), ("tplh_ps", hand_lh)]:
+            with self.subTest(edge=edge):
+                error = self.fo4[edge] / (hand * 1e12) - 1
+                self.assertLess(abs(error), BAND, f"{edge} {self.fo4[edge]:.1f} ps against hand {hand * 1e12:.1f} ps")
+
+    def test_step_input_delay(self):
+        self.assertEqual(self.misses(self.step), [])
+
+    @unittest.expectedFailure
+    def test_fo4_delay(self):
+        # known miss: 0.69 R C is a step-input delay, and the FO4 input edge adds 60 to 130% at tt
+        self.assertEqual(self.misses(self.fo4), [])
+
+    def test_bands_catch_a_swap_and_a_factor_of_two(self):
+        swapped = {"tphl_ps": self.step["tplh_ps"], "tplh_ps": self.step["tphl_ps"]}
+        doubled = {edge: 2 * self.step[edge] for edge in ("tphl_ps", "tplh_ps")}
+        for name, case in [("swapped", swapped), ("doubled", doubled)]:
+            with self.subTest(case=name):
+                self.assertTrue(self.misses(case))
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,296 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+from thruvo.errors import ThruvoError
+
+# Output level: within 10% of a rail, as in the sign-off logic check
+LEVEL = 0.1
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file, by name, as tuples of floats.
+
+    The decks write with wr_singlescale and wr_vecnames, so the first line names the
+    columns and must equal columns. Every row must hold one finite number a column.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ThruvoError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ThruvoError(f"{path} cannot be read: {error}") from None
+    if not text.strip():
+        raise ThruvoError(f"{path} is empty")
+
+    # A file cut short can end inside a number that still parses
+    if not text.endswith("\n"):
+        raise ThruvoError(f"{path} does not end with a newline, so it may be truncated")
+
+    lines = text.splitlines()
+    header = lines[0].split()
+    if header != list(columns):
+        raise ThruvoError(f"{path} has columns {' '.join(header)}, not {' '.join(columns)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(columns):
+            raise ThruvoError(f"{path} line {number} has {len(fields)} fields, not {len(columns)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise ThruvoError(f"{path} line {number} does not parse: {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise ThruvoError(f"{path} line {number} holds a value that is not finite: {line.strip()!r}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise ThruvoError(f"{path} has {len(rows)} data rows, fewer than 2")
+
+    data = {name: tuple(row[index] for row in rows) for index, name in enumerate(columns)}
+    check_increasing(data[columns[0]], f"{path} column {columns[0]}")
+    return data
+
+
+def check_increasing(xs, what):
+    for index in range(1, len(xs)):
+        if not xs[index] > xs[index - 1]:
+            raise ThruvoError(f"{what} does not increase at row {index + 1} ({xs[index - 1]!r} then {xs[index]!r})")
+
+
+def check_length(xs, ys):
+    if len(xs) != len(ys) or len(xs) < 2:
+        raise ThruvoError(f"curves of {len(xs)} and {len(ys)} points; need two equal ones of at least 2")
+
+
+def supply(values, what):
+    """The one supply voltage of a column that must hold it throughout."""
+    vdd = values[0]
+    if not vdd > 0:
+        raise ThruvoError(f"{what} is {vdd!r}, not a positive supply")
+    if max(values) - min(values) > 1e-6 * vdd:
+        raise ThruvoError(f"{what} moves from {min(values)!r} to {max(values)!r}; the supply must be constant")
+    return vdd
+
+
+def crossings(xs, ys, level):
+    """Where ys crosses level, as (x, sense) with sense 'rise' or 'fall', interpolated linearly.
+
+    Samples exactly on the level belong to neither side, so a curve that touches the
+    level and returns does not cross.
+    """
+    check_length(xs, ys)
+    found = []
+    last = None
+    for index, y in enumerate(ys):
+        if y == level:
+            continue
+        if last is not None and (y > level) != (ys[last] > level):
+            x0, y0, x1 = xs[last], ys[last], xs[index]
+            x = x0 + (level - y0) * (x1 - x0) / (y - y0)
+            found.append((x, "rise" if y > level else "fall"))
+        last = index
+    return found
+
+
+def switching_threshold(vin, vout):
+    """The input voltage where the transfer curve crosses vout = vin, once."""
+    difference = [output - input for input, output in zip(vin, vout)]
+    found = crossings(vin, difference, 0.0)
+    if not found:
+        raise ThruvoError("the transfer curve never crosses v(y) = v(a)")
+    if len(found) > 1:
+        places = ", ".join(f"{x:.6g} V" for x, _ in found)
+        raise ThruvoError(f"the transfer curve crosses v(y) = v(a) {len(found)} times, at {places}")
+    return found[0][0]
+
+
+def greatest_slope(xs, ys):
+    """The greatest |dy/dx| between neighbouring samples."""
+    check_length(xs, ys)
+    check_increasing(xs, "the sweep")
+    return max(abs((ys[i + 1] - ys[i]) / (xs[i + 1] - xs[i])) for i in range(len(xs) - 1))
+
+
+def transfer_figures(vin, vout, vdd):
+    """vm_ratio and gain of an inverting transfer curve swept from 0 to vdd."""
+    check_length(vin, vout)
+    if vin[0] > LEVEL * vdd or vin[-1] < (1 - LEVEL) * vdd:
+        raise ThruvoError(f"the sweep runs from {vin[0]:.6g} V to {vin[-1]:.6g} V, not 0 to VDD = {vdd:.6g} V")
+    if vout[0] < (1 - LEVEL) * vdd or vout[-1] > LEVEL * vdd:
+        raise ThruvoError(
+            f"the output runs from {vout[0]:.6g} V to {vout[-1]:.6g} V, not from high to low as an inverter's"
+        )
+    return [
+        ("vm_ratio", switching_threshold(vin, vout) / vdd),
+        ("gain", greatest_slope(vin, vout)),
+    ]
+
+
+def edge_delays(time, vin, vout, level):
+    """Delay of each input edge to the output edge it causes, both at level.
+
+    Returns (input sense, delay) in order of time. Each input crossing must be followed by
+    exactly one output crossing of the opposite sense before the next input crossing, and
+    the output must not cross before the first input crossing.
+    """
+    inputs = crossings(time, vin, level)
+    outputs = crossings(time, vout, level)
+    if not inputs:
+        raise ThruvoError(f"the input never crosses {level:.6g} V")
+    early = [t for t, _ in outputs if t < inputs[0][0]]
+    if early:
+        raise ThruvoError(f"the output crosses {level:.6g} V at {early[0]:.6g} s, before any input edge")
+
+    delays = []
+    for index, (start, sense) in enumerate(inputs):
+        end = inputs[index + 1][0] if index + 1 < len(inputs) else math.inf
+        following = [(t, s) for t, s in outputs if start <= t < end]
+        if len(following) != 1:
+            raise ThruvoError(
+                f"the input {sense} at {start:.6g} s is followed by {len(following)} output crossings, not 1"
+            )
+        t, output_sense = following[0]
+        if output_sense == sense:
+            raise ThruvoError(f"the output follows the input {sense} at {start:.6g} s without inverting")
+        delays.append((sense, t - start))
+    return delays
+
+
+def slews(time, v, low, high):
+    """10% to 90% transition time of each output edge, as (sense, seconds) in order of time."""
+    lows = crossings(time, v, low)
+    highs = crossings(time, v, high)
+    if len(lows) != len(highs):
+        raise ThruvoError(f"{len(lows)} crossings of {low:.6g} V but {len(highs)} of {high:.6g} V")
+    found = []
+    for (t_low, sense_low), (t_high, sense_high) in zip(lows, highs):
+        if sense_low != sense_high:
+            raise ThruvoError(f"an edge crosses {low:.6g} V and {high:.6g} V in opposite senses")
+        width = t_high - t_low if sense_low == "rise" else t_low - t_high
+        if width <= 0:
+            raise ThruvoError(f"an output {sense_low} crosses its levels out of order near {t_low:.6g} s")
+        found.append((sense_low, width))
+    return found
+
+
+def integral(xs, ys):
+    """Trapezoid integral of ys over xs."""
+    check_length(xs, ys)
+    check_increasing(xs, "the time axis")
+    return sum((xs[i + 1] - xs[i]) * (ys[i + 1] + ys[i]) / 2 for i in range(len(xs) - 1))
+
+
+def energy_per_transition(time, vout, vsupply, isupply, vdd):
+    """Supply energy over the whole run, divided by the output transitions in it.
+
+    isupply is the ngspice branch current of the supply source, negative while it delivers.
+    The run must end in its starting output state, so that it holds whole cycles.
+    """
+    transitions = crossings(time, vout, vdd / 2)
+    if len(transitions) < 2:
+        raise ThruvoError(f"the output makes {len(transitions)} transitions; an energy needs a whole cycle")
+    first, last = state(vout[0], vdd), state(vout[-1], vdd)
+    if first is None or first != last:
+        raise ThruvoError(
+            f"the output starts at {vout[0]:.6g} V and ends at {vout[-1]:.6g} V, not at the same rail"
+        )
+    power = [-v * i for v, i in zip(vsupply, isupply)]
+    energy = integral(time, power)
+    if not energy > 0:
+        raise ThruvoError(f"the supply delivers {energy!r} J over the run; the current sense is wrong")
+    return energy / len(transitions)
+
+
+def state(v, vdd):
+    if v <= LEVEL * vdd:
+        return "low"
+    if v >= (1 - LEVEL) * vdd:
+        return "high"
+    return None
+
+
+def delay_figures(time, vin, vout, vdd):
+    """tpd_ps, tphl_ps, tplh_ps of an inverting stage, one edge of each sense."""
+    delays = edge_delays(time, vin, vout, vdd / 2)
+    by_sense = {}
+    for sense, delay in delays:
+        by_sense.setdefault(sense, []).append(delay)
+    counts = {sense: len(by_sense.get(sense, [])) for sense in ("rise", "fall")}
+    if counts != {"rise": 1, "fall": 1}:
+        raise ThruvoError(f"need one input rise and one input fall, found {counts['rise']} and {counts['fall']}")
+
+    # input rising makes the output fall
+    tphl = by_sense["rise"][0]
+    tplh = by_sense["fall"][0]
+    return [
+        ("tpd_ps", (tphl + tplh) / 2 * 1e12),
+        ("tphl_ps", tphl * 1e12),
+        ("tplh_ps", tplh * 1e12),
+    ]
+
+
+def slew_figures(time, v, vdd, prefix=""):
+    found = {}
+    for sense, width in slews(time, v, LEVEL * vdd, (1 - LEVEL) * vdd):
+        if sense in found:
+            raise ThruvoError(f"more than one {prefix}{sense}")
+        found[sense] = width
+    if set(found) != {"rise", "fall"}:
+        raise ThruvoError(f"need one {prefix}rise and one {prefix}fall, found {', '.join(sorted(found)) or 'none'}")
+    return [(f"{prefix}slew_rise_ps", found["rise"] * 1e12), (f"{prefix}slew_fall_ps", found["fall"] * 1e12)]
+
+
+# Benches: the file each writes, its columns, and its figures
+def dc_bench(folder):
+    data = read_wrdata(Path(folder) / "vtc.txt", ["v-sweep", "v(a)", "v(y)", "v(vdd)"])
+    vdd = supply(data["v(vdd)"], "v(vdd)")
+    return transfer_figures(data["v(a)"], data["v(y)"], vdd)
+
+
+def tran_bench(folder):
+    data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(y)", "v(vdut)", "i(vdut)"])
+    time, vout = data["time"], data["v(y)"]
+    vdd = supply(data["v(vdut)"], "v(vdut)")
+    figures = delay_figures(time, data["v(a)"], vout, vdd)
+    figures += slew_figures(time, vout, vdd)
+    figures += slew_figures(time, data["v(a)"], vdd, "input_")
+    energy = energy_per_transition(time, vout, data["v(vdut)"], data["i(vdut)"], vdd)
+    figures.append(("energy_fj", energy * 1e15))
+    return figures
+
+
+BENCHES = {
+    "inv_ref_dc": dc_bench,
+    "inv_ref_tran": tran_bench,
+}
+
+
+def measure(bench, folder):
+    if bench not in BENCHES:
+        raise ThruvoError(f"no measurement for bench {bench!r}; benches: {', '.join(BENCHES)}")
+    return BENCHES[bench](folder)
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) not in (1, 2):
+        print("usage: python3 -m thruvo.measure BENCH [FOLDER]  (FOLDER defaults to $SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    try:
+        folder = args[1] if len(args) == 2 else os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ThruvoError("no FOLDER given and SIGNOFF_DIR is not set")
+        figures = measure(args[0], folder)
+    except ThruvoError as error:
+        print(f"thruvo.measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+import csv
+import os
+import re
+import shlex
+import shutil
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from thruvo.errors import ThruvoError
+from thruvo.kit import ROOT, child_env, kit_path, need_tool
+from thruvo.tools import run
+
+CONFIG = ROOT / "signoff" / "central.toml"
+
+SIM = ROOT / "build" / "sim"
+EXTRACTED = ROOT / "build" / "extracted"
+KIT_CELLS = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+
+# ngspice runs: a hang guard only, the decks fix their own end time and step
+TIMEOUT = 600
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+
+# ngspice log lines that void a run
+CONVERGENCE = re.compile(
+    r"timestep too small|singular matrix|gmin stepping failed|source stepping failed"
+    r"|iteration limit reached|no convergence|transient op failed",
+    re.IGNORECASE,
+)
+ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+
+def relative(path):
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+
+
+def load_benches(cell, names=None):
+    """The [[bench]] entries for cell, in file order."""
+    entries = {}
+    try:
+        data = tomllib.loads(CONFIG.read_text())
+    except FileNotFoundError:
+        raise ThruvoError(f"{relative(CONFIG)} not found") from None
+    except tomllib.TOMLDecodeError as error:
+        raise ThruvoError(f"{relative(CONFIG)} does not parse: {error}") from None
+    for entry in data.get("bench", []):
+        if "name" not in entry or "deck" not in entry:
+            raise ThruvoError(f"{relative(CONFIG)}: a [[bench]] lacks name or deck")
+        entries[entry["name"]] = dict(entry, source=relative(CONFIG))
+
+    found = [entry for entry in entries.values() if entry.get("cell") == cell]
+    if names:
+        known = {entry["name"] for entry in found}
+        unknown = [name for name in names if name not in known]
+        if unknown:
+            raise ThruvoError(f"cell {cell} has no bench {', '.join(unknown)}; benches: {', '.join(sorted(known))}")
+        found = [entry for entry in found if entry["name"] in names]
+    if not found:
+        raise ThruvoError(f"cell {cell} has no [[bench]] in {relative(CONFIG)}")
+    return found
+
+
+def cell_netlist(cell, schematic):
+    """The netlist a cell is simulated on: its CDL, or the extracted netlist."""
+    if schematic:
+        path = ROOT / "cells" / cell / f"{cell}.cdl"
+        if not path.is_file():
+            raise ThruvoError(f"{relative(path)} not found")
+        return path
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        raise ThruvoError(
+            f"{relative(path)} not found; `signoff extract signoff/central.toml {cell}` makes it"
+            " (or use --schematic)"
+        )
+    return path
+
+
+def subckt_ports(path, name):
+    """Port names of subckt name in a netlist, in order, upper case."""
+    lines = Path(path).read_text(errors="replace").splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name.lower():
+            ports = fields[2:]
+            for more in lines[index + 1 :]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.upper() for port in ports if "=" not in port]
+    raise ThruvoError(f"no subckt {name} in {path}")
+
+
+def kit_wrapper(cell, kit_cell, folder, schematic):
+    """A netlist that defines cell as the kit's standard cell kit_cell, matching ports by name.
+
+    The kit cell is the kit's own SPICE netlist with --schematic, else its layout extracted
+    by `signoff extract`, as our cell is.
+    """
+    if schematic:
+        library = kit_path(*KIT_CELLS)
+        if not library.is_file():
+            raise ThruvoError(f"kit standard cells not found at {library}")
+    else:
+        library = EXTRACTED / f"{kit_cell}.spice"
+        if not library.is_file():
+            raise ThruvoError(
+                f"{relative(library)} not found; `signoff extract signoff/central.toml {kit_cell}` makes it"
+            )
+    ours = subckt_ports(cell_netlist(cell, schematic=True), cell)
+    theirs = subckt_ports(library, kit_cell)
+    if sorted(ours) != sorted(theirs):
+        raise ThruvoError(f"{kit_cell} has ports {' '.join(theirs)}, {cell} has {' '.join(ours)}")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{kit_cell}{'-schematic' if schematic else ''}.spice"
+    path.write_text(
+        f"* {kit_cell} of the kit's standard cells as {cell}; written by thruvo sim\n"
+        f".include {library}\n"
+        f".subckt {cell} {' '.join(ours)}\n"
+        f"xkit {' '.join(theirs)} {kit_cell}\n"
+        f".ends {cell}\n"
+    )
+    return path
+
+
+def deck_text(title, corner, netlist, body):
+    """A deck as signoff builds it: title, models, temperature, supply, cells, then the bench."""
+    lines = [f"* {title}"]
+    lines += corner.model_lines()
+    lines += [
+        ".option seed=1",
+        f".temp {corner.temp:g}",
+        f".param vdd={corner.vdd:g}",
+        f".include {netlist}",
+    ]
+    return "\n".join(lines) + "\n" + body.rstrip("\n") + "\n"
+
+
+def bench_body(deck):
+    """A bench deck without its title line."""
+    path = ROOT / deck
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise ThruvoError(f"bench deck {deck} not found") from None
+    return text.split("\n", 1)[1] if "\n" in text else ""
+
+
+def check_log(log):
+    """Raise on a convergence failure or an error in an ngspice log."""
+    text = Path(log).read_text(errors="replace")
+    for line in text.splitlines():
+        if CONVERGENCE.search(line):
+            raise ThruvoError(f"ngspice did not converge: {line.strip()!r}; see {relative(log)}")
+        if ERROR.search(line):
+            raise ThruvoError(f"ngspice reports {line.strip()!r}; see {relative(log)}")
+    return text
+
+
+def parse_figures(text, where):
+    """Lines 'name = number' as (name, value); a value that is not a finite number fails."""
+    figures = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match:
+            continue
+        name, word = match.groups()
+        try:
+            value = float(word)
+        except ValueError:
+            raise ThruvoError(f"{where}: figure {name} is {word!r}, not a number") from None
+        if value != value or value in (float("inf"), float("-inf")):
+            raise ThruvoError(f"{where}: figure {name} is {word}")
+        figures.append((name, value))
+    return figures
+
+
+def run_deck(folder, title, corner, netlist, body):
+    """Write and run one deck in its own folder with the kit's .spiceinit; return the log text."""
+    need_tool("ngspice")
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck_text(title, corner, netlist, body))
+    log = folder / "ngspice.log"
+    run(["ngspice", "-b", "run.sp"], cwd=folder, log=log, timeout=TIMEOUT, env=child_env())
+    return check_log(log)
+
+
+def corner_env(folder, corner):
+    return child_env(
+        {
+            "SIGNOFF_DIR": str(folder),
+            "SIGNOFF_CORNER": corner.name,
+            "SIGNOFF_PROCESS": corner.process,
+            "SIGNOFF_VDD": f"{corner.vdd:g}",
+            "SIGNOFF_TEMP": f"{corner.temp:g}",
+            "SIGNOFF_SEED": "1",
+        }
+    )
+
+
+def run_bench(bench, corner, netlist, folder, label):
+    """One bench at one corner: ngspice, then its post measurement; return its figures."""
+    title = f"{bench['name']} at {corner.name}, {corner.vdd:g} V, {corner.temp:g} C, {label}; written by thruvo sim"
+    log = run_deck(folder, title, corner, netlist, bench_body(bench["deck"]))
+    figures = parse_figures(log, relative(folder / "ngspice.log"))
+
+    if "post" in bench:
+        post_log = folder / "post.log"
+        try:
+            run(shlex.split(bench["post"]), cwd=ROOT, log=post_log, timeout=TIMEOUT, env=corner_env(folder, corner))
+        except ThruvoError as error:
+            lines = post_log.read_text(errors="replace").strip().splitlines() if post_log.is_file() else []
+            raise ThruvoError(f"{error}: {lines[-1] if lines else 'no output'}") from None
+        figures += parse_figures(post_log.read_text(errors="replace"), relative(post_log))
+
+    if not figures:
+        raise ThruvoError(f"bench {bench['name']} printed no figures at {corner.name}; see {relative(folder)}")
+    return figures
+
+
+def workers():
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def simulate(cell, corners, schematic=False, benches=None, against=None):
+    """Run the cell's benches at each corner, print the figures, write build/sim/CELL/figures.csv."""
+    need_tool("ngspice")
+    entries = load_benches(cell, benches)
+    top = SIM / cell
+    table = top / "figures.csv"
+    table.unlink(missing_ok=True)
+
+    # netlists: ours, and the kit cell in place of ours
+    if schematic:
+        netlists = [("schematic", cell_netlist(cell, True), "-schematic")]
+    else:
+        netlists = [("extracted", cell_netlist(cell, False), "")]
+    if against:
+        netlists.append((against, kit_wrapper(cell, against, top, schematic), f"-{against}"))
+
+    jobs = [
+        (entry, corner, label, netlist, top / entry["name"] / f"{corner.name}{suffix}")
+        for entry in entries
+        for corner in corners
+        for label, netlist, suffix in netlists
+    ]
+
+    def job(item):
+        entry, corner, label, netlist, folder = item
+        try:
+            return run_bench(entry, corner, netlist, folder, label), None
+        except ThruvoError as error:
+            return None, f"{entry['name']} at {corner.name} ({label}): {error}"
+
+    with ThreadPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
+        results = list(pool.map(job, jobs))
+
+    # rows in job order
+    rows = []
+    errors = []
+    for (entry, corner, label, _, _), (figures, error) in zip(jobs, results):
+        if error:
+            errors.append(error)
+            continue
+        for name, value in figures:
+            rows.append((label, entry["name"], corner.name, name, value))
+
+    print_table(cell, rows, [label for label, _, _ in netlists], [corner.name for corner in corners])
+    if errors:
+        raise ThruvoError("runs failed:\n  " + "\n  ".join(errors))
+
+    with open(table, "w", newline="") as out:
+        out.write("# written by thruvo sim (thruvo/sim.py)\n")
+        writer = csv.writer(out)
+        writer.writerow(["netlist", "bench", "corner", "figure", "value"])
+        for label, bench, corner, name, value in rows:
+            writer.writerow([label, bench, corner, name, f"{value:.6g}"])
+    print(f"figures in {relative(table)}")
+    return rows
+
+
+def print_table(cell, rows, labels, corners):
+    """Figures as rows, one column a corner and netlist."""
+    columns = [(corner, label) for corner in corners for label in labels]
+    values = {(label, corner, f"{bench}.{name}"): value for label, bench, corner, name, value in rows}
+    figures = list(dict.fromkeys(f"{bench}.{name}" for _, bench, _, name, _ in rows))
+    if not figures:
+        return
+    heads = [f"{corner} {label}" for corner, label in columns]
+    width = max(len(figure) for figure in figures)
+    print(f"{cell}")
+    print("  " + "figure".ljust(width) + "".join(f"  {head:>20}" for head in heads))
+    for figure in figures:
+        cells = []
+        for corner, label in columns:
+            value = values.get((label, corner, figure))
+            cells.append(f"  {'-' if value is None else f'{value:.6g}':>20}")
+        print("  " + figure.ljust(width) + "".join(cells))
