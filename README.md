@@ -1,0 +1,36 @@
+# thruvo
+
+thruvo builds and checks SG13G2 shuttle test structures for CML/CMOS converters,
+from Python, so that the optical-link team can measure its converters on silicon
+before they go into a SerDes. Layouts are KLayout Ruby macros on the kit's SG13_dev
+PCells, schematics are hand-written CDL, and benches are plain ngspice decks.
+The design is described in `doc/`, starting with `doc/reference_flow.rst`.
+
+## Set-up
+
+The machine provides KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under
+`$PDK_ROOT` and Python 3.11 or newer with the `klayout` module.
+
+| command | what it does |
+|---|---|
+| `make` | installs what is missing, builds every cell's GDS and LEF, extracts, and runs sign-off: the main job |
+| `make test` | the same, then the abutment DRC and the unit tests; this is CI's test command |
+
+## Sign-off
+
+The project needs the `signoff` command on PATH. It judges what the project builds
+against the locked limits in `signoff/central.limits.toml`. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands
+on the pending list, `signoff/pending`, which CI prints at the end of every run.
+
+## Commands
+
+| command | what it runs |
+|---|---|
+| `python3 -m thruvo build CELL` | the cell's macro `cells/CELL/CELL.rb` in KLayout, writing `build/gds/CELL.gds` |
+| `python3 -m thruvo lef CELL` | the LEF abstract of the GDS, written to `build/lef/CELL.lef` |
+| `python3 -m thruvo sim CELL --corner tt,ss` | the cell's benches at each corner on the extracted netlist; `--schematic` uses the CDL, `--against KITCELL` adds a kit cell |
+| `python3 -m thruvo drc CELL ...` | the kit's DRC deck on every cell abutted to every cell, plain and mirrored |
+
+`core` in place of cell names means every cell drawn so far. Every command writes
+under `build/` only and stops with a plain message on a missing tool, file, cell or corner.
