@@ -92,20 +92,21 @@ module Thruvo
       box(cell, "Metal1", x - half - 0.05, y - half - 0.05, x + half + 0.05, y + half + 0.05)
     end
 
-    # Via1 with Metal1 and Metal2 covers, wider along x
-    def self.via1(cell, x, y)
+    # Via cut with its two metal covers, wider along x
+    def self.via(cell, cut, lower, upper, x, y)
       half = VIA / 2.0
-      box(cell, "Via1", x - half, y - half, x + half, y + half)
-      box(cell, "Metal1", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
-      box(cell, "Metal2", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+      box(cell, cut, x - half, y - half, x + half, y + half)
+      [lower, upper].each do |metal|
+        box(cell, metal, x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+      end
     end
 
-    # Via2 with Metal2 and Metal3 covers, wider along x
+    def self.via1(cell, x, y)
+      via(cell, "Via1", "Metal1", "Metal2", x, y)
+    end
+
     def self.via2(cell, x, y)
-      half = VIA / 2.0
-      box(cell, "Via2", x - half, y - half, x + half, y + half)
-      box(cell, "Metal2", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
-      box(cell, "Metal3", x - half - 0.05, y - half - 0.01, x + half + 0.05, y + half + 0.01)
+      via(cell, "Via2", "Metal2", "Metal3", x, y)
     end
 
     # Track centre by name

@@ -1,3 +1,4 @@
+import functools
 import unittest
 
 from thruvo import measure, sim
@@ -70,6 +71,34 @@ class Threshold(unittest.TestCase):
         self.assertAlmostEqual(figures["vm_ratio"], ratio, delta=0.01 * ratio)
 
 
+@functools.cache
+def device_points():
+    """Each device's Vt at Vgs = Vds = VDD / 2 and its saturation current at Vgs = Vds = VDD."""
+    nmos, pmos = devices()
+    _, values = run("points", "\n".join([
+        f"xn mid mid 0 0 {nmos}",
+        f"xp mid mid vdd vdd {pmos}",
+        "vmid mid 0 {vdd/2}",
+        f"xnsat dn vdd 0 0 {nmos}",
+        "vdn dn 0 {vdd}",
+        f"xpsat dp 0 vdd vdd {pmos}",
+        "vdp dp 0 0",
+        "vdd vdd 0 {vdd}",
+        ".op",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "let vth_n = @n.xn.nsg13_lv_nmos[vth]",
+        "let vth_p = @n.xp.nsg13_lv_pmos[vth]",
+        "let idsat_n = -i(vdn)",
+        "let idsat_p = i(vdp)",
+        "print vth_n vth_p idsat_n idsat_p",
+        ".endc",
+        ".end",
+    ]))
+    return values
+
+
 class HandThreshold(unittest.TestCase):
     """Vm = (Vtn + s (VDD - |Vtp|)) / (1 + s), both devices velocity saturated at Vm.
 
@@ -81,28 +110,7 @@ class HandThreshold(unittest.TestCase):
 
     def test_threshold_against_hand(self):
         corner = corners()["tt"]
-        nmos, pmos = devices()
-        _, values = run("vt", "\n".join([
-            f"xn mid mid 0 0 {nmos}",
-            f"xp mid mid vdd vdd {pmos}",
-            "vmid mid 0 {vdd/2}",
-            f"xnsat dn vdd 0 0 {nmos}",
-            "vdn dn 0 {vdd}",
-            f"xpsat dp 0 vdd vdd {pmos}",
-            "vdp dp 0 0",
-            "vdd vdd 0 {vdd}",
-            ".op",
-            ".control",
-            "set num_threads=1",
-            "run",
-            "let vth_n = @n.xn.nsg13_lv_nmos[vth]",
-            "let vth_p = @n.xp.nsg13_lv_pmos[vth]",
-            "let idsat_n = -i(vdn)",
-            "let idsat_p = i(vdp)",
-            "print vth_n vth_p idsat_n idsat_p",
-            ".endc",
-            ".end",
-        ]))
+        values = device_points()
         vdd = corner.vdd
         k_n = values["idsat_n"] / (vdd - values["vth_n"])
         k_p = values["idsat_p"] / (vdd - abs(values["vth_p"]))
@@ -132,23 +140,7 @@ class HandDelay(unittest.TestCase):
         cls.vdd = corner.vdd
         nmos, pmos = devices()
 
-        # saturation current at Vgs = Vds = VDD
-        _, current = run("idsat", "\n".join([
-            f"xn dn vdd 0 0 {nmos}",
-            "vdn dn 0 {vdd}",
-            f"xp dp 0 vdd vdd {pmos}",
-            "vdp dp 0 0",
-            "vdd vdd 0 {vdd}",
-            ".op",
-            ".control",
-            "set num_threads=1",
-            "run",
-            "let idsat_n = -i(vdn)",
-            "let idsat_p = i(vdp)",
-            "print idsat_n idsat_p",
-            ".endc",
-            ".end",
-        ]))
+        current = device_points()
         cls.idsat_n, cls.idsat_p = current["idsat_n"], current["idsat_p"]
         cls.r_n = 0.75 * cls.vdd / cls.idsat_n
         cls.r_p = 0.75 * cls.vdd / cls.idsat_p

@@ -1,11 +1,10 @@
-import os
 import shutil
 import xml.etree.ElementTree as ElementTree
 from collections import Counter
 
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, kit_path
-from thruvo.tools import run
+from thruvo.tools import run, workers
 
 FOLDER = ROOT / "build" / "drc"
 GDS = ROOT / "build" / "gds"
@@ -92,11 +91,10 @@ def run_deck(cells, gds_folder=GDS, folder=FOLDER, tables=()):
     script = kit_path("libs.tech", "klayout", "tech", "drc", "run_drc.py")
     if not script.is_file():
         raise ThruvoError(f"the kit has no DRC script {script}")
-    workers = max(1, os.cpu_count() or 1)
     # run_drc.py exits 1 when it finds violations; the report tells
     done = run(
         ["python3", str(script), f"--path={gds}", "--topcell=core", f"--run_dir={run_folder}",
-         "--no_density", f"--mp={workers}", *[f"--table={table}" for table in tables]],
+         "--no_density", f"--mp={workers()}", *[f"--table={table}" for table in tables]],
         cwd=folder,
         log=folder / "core.log",
         timeout=1800,

@@ -1,5 +1,4 @@
 import csv
-import os
 import re
 import shlex
 import shutil
@@ -9,7 +8,7 @@ from pathlib import Path
 
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, child_env, kit_path, need_tool
-from thruvo.tools import run
+from thruvo.tools import run, workers
 
 CONFIG = ROOT / "signoff" / "central.toml"
 
@@ -222,13 +221,6 @@ def run_bench(bench, corner, netlist, folder, label):
     if not figures:
         raise ThruvoError(f"bench {bench['name']} printed no figures at {corner.name}; see {relative(folder)}")
     return figures
-
-
-def workers():
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
 
 
 def simulate(cell, corners, schematic=False, benches=None, against=None):

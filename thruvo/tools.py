@@ -1,3 +1,4 @@
+import os
 import subprocess
 from pathlib import Path
 
@@ -24,3 +25,11 @@ def run(command, cwd, log, timeout, env=None, allowed=(0,)):
     if done.returncode not in allowed:
         raise ThruvoError(f"{command[0]} exited with {done.returncode}; see {log}")
     return done
+
+
+def workers():
+    """Cores this process may use, as nproc counts them under taskset."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
