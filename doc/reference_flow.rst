@@ -90,7 +90,7 @@ sign-off's own runs of the same benches print the same figures.
 Runs
 ----
 
-All runs were made on 2026-12-19 at commit 79a31bf. The figures are copied from
+All runs were made on 2026-12-19 at commit 919eb82. The figures are copied from
 their output.
 
 - Run S: ``thruvo sim inv_ref --corner tt,ss --schematic --against sg13g2_inv_1``
@@ -275,6 +275,8 @@ Sign-off
 --------
 
 Run O ends in SIGNOFF OPEN. inv_ref passes lock, drc, lvs, pex, lef, original,
-rebuilt and logic, and both binding rows at tt and ss. liberty and arcs show
+rebuilt and logic, and both binding rows at tt and ss. Sign-off's own runs of
+the two benches on the extracted netlist give the threshold (0.502576 at tt)
+and the gain (15.8435 at ss) that run E gives. liberty and arcs show
 N/A until the characteriser writes a Liberty file. Everything that fails is
 another cell's row, and stands on the pending list.
