@@ -164,7 +164,6 @@ module Thruvo
     def self.write(layout, cell)
       target = $output
       raise "no output path; run with klayout -rd output=PATH" if target.nil? || target.empty?
-      layout.cell_by_name(cell.name) or raise "no top cell"
       layout.write(target)
     end
   end
