@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import tempfile
 import tomllib
@@ -9,6 +8,7 @@ from pathlib import Path
 from thruvo import measure
 from thruvo.errors import ThruvoError
 from thruvo.kit import LIMITS, ROOT
+from tests import run_module
 
 CASES = ROOT / "tests" / "cases" / "measure"
 VDD = 1.2
@@ -272,13 +272,7 @@ class Crossings(unittest.TestCase):
 
 class CommandLine(Folder):
     def run_measure(self, *args, env=None):
-        return subprocess.run(
-            [sys.executable, "-m", "thruvo.measure", *args],
-            cwd=ROOT,
-            env=env or dict(os.environ),
-            capture_output=True,
-            text=True,
-        )
+        return run_module("thruvo.measure", *args, env=env)
 
     def test_prints_figures(self):
         write_wrdata(self.folder / "vtc.txt", DC_COLUMNS, transfer(0.6, 15.0))

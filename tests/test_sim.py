@@ -1,6 +1,5 @@
 import csv
 import os
-import subprocess
 import sys
 import tempfile
 import unittest
@@ -10,6 +9,7 @@ from unittest import mock
 from thruvo import sim
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, corners
+from tests import run_module
 
 FIGURES = {
     "inv_ref_dc": ["vm_ratio", "gain"],
@@ -18,14 +18,7 @@ FIGURES = {
 
 
 def thruvo(*args, env=None):
-    return subprocess.run(
-        [sys.executable, "-m", "thruvo", *args],
-        cwd=ROOT,
-        env=env or dict(os.environ),
-        capture_output=True,
-        text=True,
-        timeout=300,
-    )
+    return run_module("thruvo", *args, env=env)
 
 
 class CommandLine(unittest.TestCase):
