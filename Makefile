@@ -4,7 +4,7 @@ CELLS = inv_ref
 SIGNOFF_CONFIG = signoff/central.toml
 TIMED = $(PYTHON) -m thruvo.timed
 
-.PHONY: all test install build lef extract sim drc signoff unit pending clean
+.PHONY: all test install build lef extract characterise views update-views sim drc signoff unit pending clean
 
 all: signoff pending
 
@@ -22,11 +22,25 @@ lef: build
 extract: build
 	@$(TIMED) extract signoff extract $(SIGNOFF_CONFIG) $(CELLS)
 
+# Views from a clean build/: extract, characterise, then write Liberty and Verilog
+characterise: extract
+	@$(TIMED) characterise $(THRUVO) characterise $(CELLS) --corner tt,ss
+
+views: lef characterise
+	@$(TIMED) write $(THRUVO) liberty --corner tt,ss
+	@$(THRUVO) verilog $(CELLS)
+
+# Copies the built views over the committed ones, after a change that moves them
+update-views: views
+	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+
 sim: extract
 	@$(TIMED) sim $(THRUVO) sim $(CELLS) --corner tt,ss
 
 # Only SIGNOFF PASS is signed off; OPEN lets CI go on while the pending list holds rows.
-signoff: lef extract
+signoff: views
 	@$(TIMED) signoff-central bash -o pipefail -c 'signoff run $(SIGNOFF_CONFIG) | tee build/signoff-central.txt'
 	@tail -n 1 build/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff central did not pass"; exit 1; }
 

@@ -40,6 +40,42 @@ def command_drc(args):
     print(drc(expand(args.cells)))
 
 
+def command_characterise(args):
+    from thruvo.cells import expand
+    from thruvo.characterise import characterise, over_budget
+    from thruvo.kit import pick_corners
+
+    corners = pick_corners(args.corner)
+    wall = cpu = 0.0
+    for cell in expand(args.cells):
+        _, cell_wall, cell_cpu = characterise(cell, corners, kit_cell=args.against)
+        wall += cell_wall
+        cpu += cell_cpu
+    print(over_budget(wall, cpu))
+
+
+def command_liberty(args):
+    from thruvo.characterise import write_libraries
+    from thruvo.kit import pick_corners
+
+    for path in write_libraries(pick_corners(args.corner)):
+        print(path)
+
+
+def command_verilog(args):
+    from thruvo.cells import expand
+    from thruvo.characterise import write_models
+
+    for path in write_models(expand(args.cells)):
+        print(path)
+
+
+def command_datasheet(args):
+    from thruvo.datasheet import figures, print_figures
+
+    print_figures(figures(args.lib, args.cell, args.lef))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="thruvo", description="SG13G2 CML/CMOS converter test structures")
     commands = top.add_subparsers(dest="command", required=True)
@@ -63,6 +99,26 @@ def parser():
     drc = commands.add_parser("drc", help="the kit's DRC on every cell abutted to every cell")
     drc.add_argument("cells", nargs="+", metavar="CELL")
     drc.set_defaults(run=command_drc)
+
+    characterise = commands.add_parser("characterise", help="NLDM tables, pin capacitance and leakage of a cell")
+    characterise.add_argument("cells", nargs="+", metavar="CELL")
+    characterise.add_argument("--corner", default="tt,ss", help="corners, comma separated (default tt,ss)")
+    characterise.add_argument("--against", metavar="KITCELL", help="characterise this kit cell on our benches instead")
+    characterise.set_defaults(run=command_characterise)
+
+    lib = commands.add_parser("liberty", help="write build/lib from the characterised cells")
+    lib.add_argument("--corner", default="tt,ss", help="corners, comma separated (default tt,ss)")
+    lib.set_defaults(run=command_liberty)
+
+    verilog = commands.add_parser("verilog", help="write a cell's Verilog model with its specify block into build/verilog")
+    verilog.add_argument("cells", nargs="+", metavar="CELL")
+    verilog.set_defaults(run=command_verilog)
+
+    datasheet = commands.add_parser("datasheet", help="area, input capacitance, FO4 delay, leakage and energy from a Liberty file")
+    datasheet.add_argument("lib", metavar="LIB")
+    datasheet.add_argument("cell", metavar="CELL")
+    datasheet.add_argument("--lef", help="take the area from this LEF's SIZE, not from the Liberty file")
+    datasheet.set_defaults(run=command_datasheet)
     return top
 
 

@@ -1,0 +1,124 @@
+import math
+
+from thruvo.errors import ThruvoError
+from thruvo.measure import check_length, crossings, integral
+
+# Library thresholds, as shares of VDD. The kit's libraries use the same, so our
+# tables and the kit's can be read side by side.
+DELAY_THRESHOLD = 0.5
+SLEW_LOWER = 0.2
+SLEW_UPPER = 0.8
+SLEW_DERATE = 1.0
+
+# An edge window ends with the output within this share of VDD of its rail
+SETTLED = 0.01
+
+
+def ramp_time(slew):
+    """Full 0 to 100% time of the straight driver ramp whose measured slew is slew."""
+    if not slew > 0:
+        raise ThruvoError(f"input slew {slew!r} is not positive")
+    return slew * SLEW_DERATE / (SLEW_UPPER - SLEW_LOWER)
+
+
+def window(time, values, start, end):
+    """The samples with start <= t <= end, as two tuples."""
+    picked = [(t, v) for t, v in zip(time, values) if start <= t <= end]
+    if len(picked) < 2:
+        raise ThruvoError(f"fewer than 2 samples between {start:.6g} s and {end:.6g} s")
+    return tuple(t for t, _ in picked), tuple(v for _, v in picked)
+
+
+def one_crossing(time, values, level, sense, what):
+    """The time of the one crossing of level, which must be in the given sense."""
+    found = crossings(time, values, level)
+    if len(found) != 1:
+        raise ThruvoError(f"{what} crosses {level:.6g} V {len(found)} times in its window, not once")
+    t, seen = found[0]
+    if seen != sense:
+        raise ThruvoError(f"{what} makes a {seen} through {level:.6g} V where a {sense} was due")
+    return t
+
+
+def edge_timing(time, vin, vout, vdd, input_sense, output_sense):
+    """Delay and output transition of one edge window, by the library's thresholds.
+
+    The delay runs from the input's crossing of the delay threshold to the output's.
+    The transition is the output's time between the slew thresholds, over the derate.
+    """
+    check_length(time, vin)
+    check_length(time, vout)
+    t_in = one_crossing(time, vin, DELAY_THRESHOLD * vdd, input_sense, "the input")
+    t_out = one_crossing(time, vout, DELAY_THRESHOLD * vdd, output_sense, "the output")
+    t_lower = one_crossing(time, vout, SLEW_LOWER * vdd, output_sense, "the output")
+    t_upper = one_crossing(time, vout, SLEW_UPPER * vdd, output_sense, "the output")
+    width = t_upper - t_lower if output_sense == "rise" else t_lower - t_upper
+    if not width > 0:
+        raise ThruvoError(f"the output {output_sense} passes its slew thresholds out of order")
+    return t_out - t_in, width / SLEW_DERATE, t_out
+
+
+def settled(vout, vdd, output_sense):
+    """Fail unless the window's last sample is within SETTLED of the rail the output went to."""
+    rail = vdd if output_sense == "rise" else 0.0
+    if abs(vout[-1] - rail) > SETTLED * vdd:
+        raise ThruvoError(
+            f"the output ends its {output_sense} window at {vout[-1]:.6g} V, more than "
+            f"{SETTLED:.0%} of VDD from {rail:.6g} V; the window is too short"
+        )
+
+
+def supply_energy(time, isupply, vdd, leakage_before, leakage_after, t_switch):
+    """Energy the supply delivers over a window, less the leakage of the state on each side.
+
+    isupply is the ngspice branch current of the supply source, negative while it delivers.
+    The state before the edge leaks until t_switch, the output's delay crossing, and the
+    state after it from then on.
+    """
+    start, end = time[0], time[-1]
+    if not start <= t_switch <= end:
+        raise ThruvoError(f"the switching time {t_switch:.6g} s lies outside its window")
+    for name, power in (("before", leakage_before), ("after", leakage_after)):
+        if not (math.isfinite(power) and power >= 0):
+            raise ThruvoError(f"the leakage {name} the edge is {power!r} W, not a power")
+    delivered = vdd * -integral(time, isupply)
+    leaked = leakage_before * (t_switch - start) + leakage_after * (end - t_switch)
+    return delivered - leaked
+
+
+def internal_energy(time, isupply, vdd, load, output_sense, leakage_before, leakage_after, t_switch):
+    """Internal energy of one output edge: supply energy less leakage, less C V^2 on a rise.
+
+    On a rising output the supply also charges the load, which delivers load * vdd^2.
+    """
+    energy = supply_energy(time, isupply, vdd, leakage_before, leakage_after, t_switch)
+    if output_sense == "rise":
+        energy -= load * vdd * vdd
+    return energy
+
+
+def pin_capacitance(time, idriver, vdd, input_sense):
+    """Input capacitance as the charge the driver delivers over the window, over the swing.
+
+    idriver is the branch current of the input's voltage source, negative while it
+    drives charge into the pin. A rising input draws charge and a falling one returns
+    it, so a charge of the wrong sign fails. Gate leakage stays in the charge: over a
+    window it is under 0.1% of it at tt and ss.
+    """
+    check_length(time, idriver)
+    charge = -integral(time, idriver)
+    if input_sense == "fall":
+        charge = -charge
+    if not charge > 0:
+        raise ThruvoError(f"the input {input_sense} moves {charge!r} C the wrong way; the current sense is wrong")
+    return charge / vdd
+
+
+def leakage_power(isupply, vdd):
+    """Static power from one supply current at DC, negative while the source delivers."""
+    if not math.isfinite(isupply):
+        raise ThruvoError(f"the supply current is {isupply!r}")
+    power = -isupply * vdd
+    if power < 0:
+        raise ThruvoError(f"the supply takes in {-power!r} W at rest; the current sense is wrong")
+    return power

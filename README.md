@@ -13,7 +13,9 @@ The machine provides KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under
 
 | command | what it does |
 |---|---|
-| `make` | installs what is missing, builds every cell's GDS and LEF, extracts, and runs sign-off: the main job |
+| `make` | installs what is missing, builds every cell's GDS and LEF, extracts, characterises, writes Liberty and Verilog, and runs sign-off: the main job |
+| `make views` | LEF, Liberty and Verilog from a clean `build/`, in the order extract, characterise, write |
+| `make update-views` | the same, then copies the built views over the committed ones in `lef/`, `lib/` and `cells/` |
 | `make test` | the same, then the abutment DRC and the unit tests; this is CI's test command |
 
 ## Sign-off
@@ -31,6 +33,10 @@ on the pending list, `signoff/pending`, which CI prints at the end of every run.
 | `python3 -m thruvo lef CELL` | the LEF abstract of the GDS, written to `build/lef/CELL.lef` |
 | `python3 -m thruvo sim CELL --corner tt,ss` | the cell's benches at each corner on the extracted netlist; `--schematic` uses the CDL, `--against KITCELL` adds a kit cell |
 | `python3 -m thruvo drc CELL ...` | the kit's DRC deck on every cell abutted to every cell, plain and mirrored |
+| `python3 -m thruvo characterise CELL --corner tt,ss` | NLDM tables, pin capacitance and leakage on the extracted netlist, in `build/characterise/CELL/`; `--against KITCELL` characterises the kit cell on the same benches |
+| `python3 -m thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
+| `python3 -m thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
+| `python3 -m thruvo.study CELL [--step]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step |
 
 `core` in place of cell names means every cell drawn so far. Every command writes
 under `build/` only and stops with a plain message on a missing tool, file, cell or corner.
