@@ -47,7 +47,7 @@ signoff: views
 drc: build
 	@$(TIMED) drc $(THRUVO) drc $(CELLS)
 
-unit: build
+unit: views
 	@$(TIMED) unit $(PYTHON) -m unittest discover -s tests -t .
 
 pending:
