@@ -1,7 +1,7 @@
 import functools
 import unittest
 
-from thruvo import measure, sim
+from thruvo import datasheet, liberty, measure, sim
 from thruvo.kit import ROOT, corners
 
 CELL = "inv_ref"
@@ -240,6 +240,129 @@ class HandDelay(unittest.TestCase):
         for name, case in [("swapped", swapped), ("doubled", doubled)]:
             with self.subTest(case=name):
                 self.assertTrue(self.misses(case))
+
+
+class LibertyFO4(unittest.TestCase):
+    """The committed typical Liberty's FO4 point against the FO4 bench on the extracted netlist.
+
+    Both come from ngspice on the same netlist, so the edges should agree closely. The
+    Liberty drives a straight ramp into a load of four pin capacitances, while the bench
+    drives a real edge from a shaping inverter into four real inverters.
+    """
+
+    DELAY_BAND = 0.15
+    TRANSITION_BAND = 0.15
+
+    # A swap moves the rise/fall ratio of the transitions from 1.34 to 0.75
+    RATIO_BAND = 0.10
+
+    # Approximation: a straight edge spends 0.6 of its full swing between 20% and 80%
+    # and 0.8 between 10% and 90%. A real edge has slower tails, so this understates
+    # the bench's 10% to 90% slew.
+    SLEW_FACTOR = 0.6 / 0.8
+
+    @classmethod
+    def setUpClass(cls):
+        corner = corners()["tt"]
+        cls.library = liberty.LIB / f"{liberty.library_name(corner)}.lib"
+        cls.predicted = datasheet.figures(cls.library, CELL)
+        cls.bench = dict(sim.run_bench(bench("inv_ref_tran"), corner, sim.cell_netlist(CELL, schematic=False),
+                                       FOLDER / "fo4_extracted", "extracted"))
+        print(
+            f"\nLiberty FO4 point against the FO4 bench at tt, extracted ({cls.library.name})"
+            f"\n  Liberty load {cls.predicted['fo4_load_ff']:.2f} fF"
+            f"\n  rise delay: Liberty {cls.predicted['fo4_rise_delay_ps']:.1f} ps, bench tplh {cls.bench['tplh_ps']:.1f} ps"
+            f"\n  fall delay: Liberty {cls.predicted['fo4_fall_delay_ps']:.1f} ps, bench tphl {cls.bench['tphl_ps']:.1f} ps"
+            f"\n  rise transition 20-80%: Liberty {cls.predicted['fo4_rise_transition_ps']:.1f} ps,"
+            f" bench {cls.bench['slew_rise_ps'] * cls.SLEW_FACTOR:.1f} ps ({cls.bench['slew_rise_ps']:.1f} ps 10-90%)"
+            f"\n  fall transition 20-80%: Liberty {cls.predicted['fo4_fall_transition_ps']:.1f} ps,"
+            f" bench {cls.bench['slew_fall_ps'] * cls.SLEW_FACTOR:.1f} ps ({cls.bench['slew_fall_ps']:.1f} ps 10-90%)"
+            f"\n  bench input edges 10-90%: rise {cls.bench['input_slew_rise_ps']:.1f} ps,"
+            f" fall {cls.bench['input_slew_fall_ps']:.1f} ps"
+        )
+
+    def pairs(self, measured):
+        """(figure, predicted, bench) for each edge: delays, then transitions in 20% to 80% terms."""
+        delays = [
+            ("rise delay", self.predicted["fo4_rise_delay_ps"], measured["tplh_ps"]),
+            ("fall delay", self.predicted["fo4_fall_delay_ps"], measured["tphl_ps"]),
+        ]
+        transitions = [
+            ("rise transition", self.predicted["fo4_rise_transition_ps"], measured["slew_rise_ps"] * self.SLEW_FACTOR),
+            ("fall transition", self.predicted["fo4_fall_transition_ps"], measured["slew_fall_ps"] * self.SLEW_FACTOR),
+        ]
+        return delays, transitions
+
+    def misses(self, measured):
+        """Misses by kind: each edge against its own, and the ratio of the transitions."""
+        delays, transitions = self.pairs(measured)
+        found = {"delay": [], "transition": [], "ratio": []}
+        for kind, pairs, band in (("delay", delays, self.DELAY_BAND), ("transition", transitions, self.TRANSITION_BAND)):
+            for name, predicted, seen in pairs:
+                error = seen / predicted - 1
+                if abs(error) > band:
+                    found[kind].append(f"{name}: bench {seen:.1f} ps is {error:+.0%} off the Liberty's {predicted:.1f} ps")
+        predicted = self.predicted["fo4_rise_transition_ps"] / self.predicted["fo4_fall_transition_ps"]
+        seen = measured["slew_rise_ps"] / measured["slew_fall_ps"]
+        error = seen / predicted - 1
+        if abs(error) > self.RATIO_BAND:
+            found["ratio"].append(f"rise/fall transition: bench {seen:.3f} is {error:+.1%} off the Liberty's {predicted:.3f}")
+        return found
+
+    def test_delays(self):
+        self.assertEqual(self.misses(self.bench)["delay"], [])
+
+    @unittest.expectedFailure
+    def test_transitions(self):
+        # known miss, measured at commit 3e9bb91: the bench's 10% to 90% slews times 0.75 are
+        # 33% over the Liberty's rise transition and 30% over its fall transition. Read off the
+        # bench's own wave, its 20% to 80% edges are 60.3 and 51.7 ps, 0.55 and 0.64 of its
+        # 10% to 90% edges, so the straight-edge factor is most of the miss.
+        self.assertEqual(self.misses(self.bench)["transition"], [])
+
+    def test_transition_ratio(self):
+        self.assertEqual(self.misses(self.bench)["ratio"], [])
+
+    def bench_wave_misses(self):
+        """Misses with the bench's own output edges between 20% and 80%, so no conversion factor."""
+        data = measure.read_wrdata(FOLDER / "fo4_extracted" / "tran.txt",
+                                   ["time", "v(a)", "v(y)", "v(vdut)", "i(vdut)"])
+        vdd = measure.supply(data["v(vdut)"], "v(vdut)")
+        edges = dict(measure.slews(data["time"], data["v(y)"], 0.2 * vdd, 0.8 * vdd))
+        measured = dict(self.bench, slew_rise_ps=edges["rise"] * 1e12 / self.SLEW_FACTOR,
+                        slew_fall_ps=edges["fall"] * 1e12 / self.SLEW_FACTOR)
+        print(f"\n  bench 20-80%: rise {edges['rise'] * 1e12:.1f} ps, fall {edges['fall'] * 1e12:.1f} ps")
+        return self.misses(measured)
+
+    def test_transitions_on_the_bench_wave(self):
+        self.assertEqual(self.bench_wave_misses()["transition"], [])
+
+    @unittest.expectedFailure
+    def test_transition_ratio_on_the_bench_wave(self):
+        # known miss: the bench's rise over fall transition, 20% to 80%, is 1.168 against the
+        # Liberty's 1.341 at its FO4 point, 12.9% under, outside the 10% band. The bench's
+        # input edge is not the FO4 fixed point (its input rises in 71.8 ps between 20% and
+        # 80% against the Liberty's 62.6 ps); that it causes the miss is not shown.
+        self.assertEqual(self.bench_wave_misses()["ratio"], [])
+
+    def test_bands_catch_a_swap_and_a_factor_of_two(self):
+        # a bench that matches the Liberty exactly, then the same doubled and with its edges swapped
+        matching = {
+            "tplh_ps": self.predicted["fo4_rise_delay_ps"],
+            "tphl_ps": self.predicted["fo4_fall_delay_ps"],
+            "slew_rise_ps": self.predicted["fo4_rise_transition_ps"] / self.SLEW_FACTOR,
+            "slew_fall_ps": self.predicted["fo4_fall_transition_ps"] / self.SLEW_FACTOR,
+        }
+        self.assertEqual(self.misses(matching), {"delay": [], "transition": [], "ratio": []})
+        doubled = {name: 2 * value for name, value in matching.items()}
+        swapped = {"tplh_ps": matching["tphl_ps"], "tphl_ps": matching["tplh_ps"],
+                   "slew_rise_ps": matching["slew_fall_ps"], "slew_fall_ps": matching["slew_rise_ps"]}
+        for name, case, kinds in [("doubled", doubled, ("delay", "transition")),
+                                  ("swapped", swapped, ("transition", "ratio"))]:
+            found = self.misses(case)
+            for kind in kinds:
+                with self.subTest(case=name, kind=kind):
+                    self.assertTrue(found[kind])
 
 
 if __name__ == "__main__":

@@ -8,13 +8,15 @@ from thruvo import liberty, specify, timing
 from thruvo.cells import is_built
 from thruvo.errors import ThruvoError
 from thruvo import kit
-from thruvo.kit import ROOT
+from thruvo.kit import ROOT, kit_path
 from thruvo.logic import arcs_of, inputs_of
 from thruvo.measure import read_wrdata, supply
 from thruvo.sim import EXTRACTED, parse_figures, relative, run_deck, subckt_ports
 from thruvo.tools import workers
 
 CHARACTERISED = ROOT / "build" / "characterise"
+AGAINST = ROOT / "build" / "against"
+KIT_LEF = ("libs.ref", "sg13g2_stdcell", "lef", "sg13g2_stdcell.lef")
 
 # Output functions in Liberty syntax, by cell and output pin
 FUNCTIONS = {
@@ -36,13 +38,14 @@ SETTLE_SELF = 5e-15
 
 # Largest time step: a share of the slower of ramp and output time constant
 STEP_SHARE = 1 / 50
-STEP_LEAST = 0.1e-12
 STEP_MOST = 2e-12
 STEP_OHMS = 3e3
 
 # Budget of the characterisation stage, architecture CI and budgets table
 BUDGET_CPU_MINUTES = 10
 BUDGET_WALL_MINUTES = 5
+
+ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 WAVE = "wave.txt"
 WAVE_COLUMNS = ["time", "v(a)", "v(y)", "v(vdd)", "i(vvdd)", "i(va)"]
@@ -71,7 +74,7 @@ def edge_times(slew, load):
     ramp = timing.ramp_time(slew)
     length = ramp + SETTLE_FLOOR + SETTLE_OHMS * (load + SETTLE_SELF)
     step = max(ramp, STEP_OHMS * (load + SETTLE_SELF)) * STEP_SHARE
-    step = min(STEP_MOST, max(STEP_LEAST, step))
+    step = min(STEP_MOST, step)
     return SETTLE_FLOOR / 4, ramp, length, step
 
 
@@ -208,8 +211,7 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=SLEWS_NS, loads=L
     measured = dict(zip(points, run_all(point, points)))
     written = []
     for corner in corners:
-        tables = {key: [[None] * len(loads) for _ in slews] for key in (
-            "cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
+        tables = {key: [[None] * len(loads) for _ in slews] for key in ARC_TABLES}
         for i in range(len(slews)):
             for j in range(len(loads)):
                 found = measured[(corner, i, j)]
@@ -283,9 +285,15 @@ def load(path):
         raise ThruvoError(f"{relative(path)} not found; `thruvo characterise` writes it") from None
     except json.JSONDecodeError as error:
         raise ThruvoError(f"{relative(path)} does not parse: {error}") from None
+    if not isinstance(data, dict):
+        raise ThruvoError(f"{relative(path)} holds no characterisation")
     for key in ("cell", "corner", "vdd", "temp", "slews_ns", "loads_pf", "pins", "arcs", "leakage_pw"):
         if key not in data:
             raise ThruvoError(f"{relative(path)} has no {key}")
+    for arc in data["arcs"]:
+        for key in ("related_pin", "pin", "timing_sense", *ARC_TABLES):
+            if not isinstance(arc, dict) or key not in arc:
+                raise ThruvoError(f"{relative(path)} has an arc without {key}")
     return data
 
 
@@ -307,6 +315,18 @@ def write_libraries(corners):
     for corner in corners:
         data = [load(CHARACTERISED / cell / f"{corner.name}.json") for cell in library_cells()]
         written.append(liberty.write(corner, data, areas))
+    return written
+
+
+def write_against(kit_cell, corners):
+    """build/against: Liberty of the kit cell as our benches characterised it, for comparison only."""
+    area = liberty.area(kit_path(*KIT_LEF), kit_cell)
+    written = []
+    for corner in corners:
+        data = load(CHARACTERISED / kit_cell / f"{corner.name}.json")
+        written.append(liberty.write(corner, [data], {kit_cell: area}, folder=AGAINST,
+                                     generator=f"thruvo liberty --against {kit_cell} (thruvo/liberty.py)",
+                                     prefix=f"against_{kit_cell}"))
     return written
 
 

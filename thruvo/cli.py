@@ -55,10 +55,12 @@ def command_characterise(args):
 
 
 def command_liberty(args):
-    from thruvo.characterise import write_libraries
+    from thruvo.characterise import write_against, write_libraries
     from thruvo.kit import pick_corners
 
-    for path in write_libraries(pick_corners(args.corner)):
+    corners = pick_corners(args.corner)
+    written = write_against(args.against, corners) if args.against else write_libraries(corners)
+    for path in written:
         print(path)
 
 
@@ -108,6 +110,7 @@ def parser():
 
     lib = commands.add_parser("liberty", help="write build/lib from the characterised cells")
     lib.add_argument("--corner", default="tt,ss", help="corners, comma separated (default tt,ss)")
+    lib.add_argument("--against", metavar="KITCELL", help="write build/against from the kit cell's characterisation")
     lib.set_defaults(run=command_liberty)
 
     verilog = commands.add_parser("verilog", help="write a cell's Verilog model with its specify block into build/verilog")

@@ -31,11 +31,11 @@ def degrees(value):
     return f"{text}C"
 
 
-def library_name(corner):
+def library_name(corner, prefix=LIBRARY):
     """thruvo_typ_1p20V_25C for tt at 1.2 V and 25 C."""
     if corner.process not in PROCESS_WORDS:
         raise ThruvoError(f"corner {corner.name} has process {corner.process!r}, which has no library word")
-    return f"{LIBRARY}_{PROCESS_WORDS[corner.process]}_{volts(corner.vdd)}_{degrees(corner.temp)}"
+    return f"{prefix}_{PROCESS_WORDS[corner.process]}_{volts(corner.vdd)}_{degrees(corner.temp)}"
 
 
 def area(lef, cell):
@@ -43,8 +43,11 @@ def area(lef, cell):
     try:
         text = Path(lef).read_text()
     except FileNotFoundError:
-        raise ThruvoError(f"{lef} not found; `thruvo lef {cell}` writes it") from None
-    found = re.search(rf"MACRO\s+{re.escape(cell)}\b.*?\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", text, re.S)
+        raise ThruvoError(f"{lef} not found") from None
+    macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.S | re.M)
+    if not macro:
+        raise ThruvoError(f"{lef} has no MACRO {cell}")
+    found = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", macro.group(1))
     if not found:
         raise ThruvoError(f"{lef} has no SIZE for {cell}")
     return round(float(found.group(1)) * float(found.group(2)), 6)
@@ -176,7 +179,7 @@ def cell_group(data, cell_area):
     return lines
 
 
-def write(corner, characterised, areas, folder=BUILT, generator="thruvo liberty (thruvo/liberty.py)"):
+def write(corner, characterised, areas, folder=BUILT, generator="thruvo liberty (thruvo/liberty.py)", prefix=LIBRARY):
     """One library file for the corner from the characterisation of each cell."""
     if not characterised:
         raise ThruvoError(f"no characterised cell for corner {corner.name}")
@@ -187,7 +190,7 @@ def write(corner, characterised, areas, folder=BUILT, generator="thruvo liberty 
     for data in characterised:
         if data["corner"] != corner.name or abs(data["vdd"] - corner.vdd) > 1e-9 or data["temp"] != corner.temp:
             raise ThruvoError(f"{data['cell']} was characterised at {data['corner']}, not at {corner.name}")
-    name = library_name(corner)
+    name = library_name(corner, prefix)
     lines = header(name, corner, slews, loads, generator)
     for data in sorted(characterised, key=lambda data: data["cell"]):
         lines += cell_group(data, areas[data["cell"]])
@@ -330,4 +333,6 @@ def read(path):
         text = path.read_text()
     except FileNotFoundError:
         raise ThruvoError(f"{path} not found") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ThruvoError(f"{path} cannot be read: {error}") from None
     return parse(text, str(path))

@@ -22,7 +22,7 @@ def tokens(text):
 def parse(text):
     """A Liberty function as a nested tuple: ('name', A), ('not', x), ('and'|'xor'|'or', x, y).
 
-    Precedence from high to low: !, & and *, ^, | and +.
+    Precedence from high to low, as in Liberty: !, ^, & and *, | and +.
     """
     items = tokens(text)
     position = 0
@@ -61,9 +61,9 @@ def parse(text):
             return left
         return level
 
-    both = binary(primary, ("&", "*"), "and")
-    exclusive = binary(both, ("^",), "xor")
-    either = binary(exclusive, ("|", "+"), "or")
+    exclusive = binary(primary, ("^",), "xor")
+    both = binary(exclusive, ("&", "*"), "and")
+    either = binary(both, ("|", "+"), "or")
     tree = either()
     if position != len(items):
         raise ThruvoError(f"function {text!r} has {items[position][1]!r} left over")

@@ -3,7 +3,7 @@ import math
 
 from thruvo.errors import ThruvoError
 
-# Fixed-point steps for the FO4 slews; they settle to 1e-6 in under 10
+# Fixed-point steps for the FO4 slews; they settle to 1e-9 in under 20
 FO4_STEPS = 50
 FO4_FANOUT = 4
 
@@ -46,28 +46,31 @@ class Table:
                 + (1 - u) * v * corner[i][j + 1] + u * v * corner[i + 1][j + 1])
 
 
-def fo4(cell_rise, cell_fall, rise_transition, fall_transition, capacitance, fanout=FO4_FANOUT):
-    """Delays of a stage in a chain of equal inverting stages, each loaded by fanout of its inputs.
+def fo4(cell_rise, cell_fall, rise_transition, fall_transition, capacitance, fanout=FO4_FANOUT, inverting=True):
+    """Delays of a stage in a chain of equal stages, each loaded by fanout of its inputs.
 
-    A rising output feeds the next stage a rising input, so the input of a falling output
-    has the rise transition and the other way round. The slews are iterated to the point
-    where they repeat from stage to stage. Returns rise and fall delay, load and slews.
+    A rising output feeds the next stage a rising input. In an inverting chain the input
+    of a falling output thus has the rise transition and the other way round, and in a
+    non-inverting chain each edge has its own. The slews are iterated to the point where
+    they repeat from stage to stage. Returns rise and fall delay, load and slews.
     """
     if not capacitance > 0:
         raise ThruvoError(f"input capacitance {capacitance!r} is not positive")
     load = fanout * capacitance
     rise = fall = rise_transition.index_1[0]
     for _ in range(FO4_STEPS):
-        next_rise = rise_transition.at(fall, load)
-        next_fall = fall_transition.at(rise, load)
+        into_rise, into_fall = (fall, rise) if inverting else (rise, fall)
+        next_rise = rise_transition.at(into_rise, load)
+        next_fall = fall_transition.at(into_fall, load)
         if abs(next_rise - rise) <= 1e-9 * rise and abs(next_fall - fall) <= 1e-9 * fall:
             break
         rise, fall = next_rise, next_fall
     else:
         raise ThruvoError(f"the FO4 slews do not settle in {FO4_STEPS} steps")
+    into_rise, into_fall = (fall, rise) if inverting else (rise, fall)
     return {
-        "rise_delay": cell_rise.at(fall, load),
-        "fall_delay": cell_fall.at(rise, load),
+        "rise_delay": cell_rise.at(into_rise, load),
+        "fall_delay": cell_fall.at(into_fall, load),
         "load": load,
         "rise_transition": rise,
         "fall_transition": fall,
@@ -76,16 +79,26 @@ def fo4(cell_rise, cell_fall, rise_transition, fall_transition, capacitance, fan
 
 def from_group(group, what):
     """A Table from a parsed Liberty table group."""
-    (index_1,) = group.numbers("index_1")
-    (index_2,) = group.numbers("index_2")
-    return Table(index_1, index_2, group.numbers("values"), what)
+    axes = []
+    for key in ("index_1", "index_2"):
+        rows = group.numbers(key)
+        if len(rows) != 1:
+            raise ThruvoError(f"{what} {key} holds {len(rows)} lists, not 1")
+        axes.append(rows[0])
+    return Table(axes[0], axes[1], group.numbers("values"), what)
 
 
-def check_template(library, group):
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
+
+
+def check_template(library, group, kind="lu_table_template", variables=DELAY_VARIABLES):
     """Fail unless the group's template puts input transition on index_1 and load on index_2."""
-    template = library.one("lu_table_template", group.names[0])
+    if len(group.names) != 1:
+        raise ThruvoError(f"{group.kind} names {len(group.names)} templates, not 1")
+    template = library.one(kind, group.names[0])
     seen = (template.attribute("variable_1"), template.attribute("variable_2"))
-    if seen != ("input_net_transition", "total_output_net_capacitance"):
+    if seen != variables:
         raise ThruvoError(f"template {group.names[0]} has variables {seen[0]} and {seen[1]}")
 
 
