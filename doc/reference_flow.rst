@@ -247,6 +247,258 @@ within 1%. Extracted, inv_ref is 7% slower, most likely because its drains join 
 out of reach for an lv inverter at fanout of four on this bench, whichever of
 the two cells is used.
 
+Liberty and datasheet row
+-------------------------
+
+``thruvo characterise`` makes the NLDM tables of inv_ref from its extracted
+netlist at tt and ss, and ``thruvo liberty`` writes them as one Liberty file a
+corner. The tables are made as follows.
+
+- Grid. Eight input transitions from 0.01 to 1.28 ns, each twice the last, by
+  eight loads of 0.5, 2, 5, 10, 20, 40, 80 and 160 fF. Each grid point is one
+  ngspice run in which the input ramps one way and back, so one run gives both
+  edges.
+- Driver. A straight ramp from rail to rail, whose time between 20% and 80% of
+  VDD is the table's input transition. The full ramp is thus 1/0.6 of it.
+- Thresholds. Delays run from the input's 50% crossing to the output's, and
+  transitions from 20% to 80% of VDD with a slew derate of 1, as in the kit's
+  libraries.
+- Energy. The supply energy over each output edge, less the leakage of the
+  state on either side of the output's 50% crossing and, on a rising output,
+  less the load's C VDD^2. The tables hold it in pJ per edge.
+- Input capacitance. The charge the driver moves into A over one edge, over
+  VDD, at the grid point of 0.08 ns and 10 fF. The Liberty ``capacitance`` is
+  the mean of the rising and the falling edge.
+- Leakage. One DC run with A low and one with A high. ``cell_leakage_power``
+  is the mean of the two.
+
+``thruvo datasheet`` gives a cell's row from one Liberty file. The FO4 point is
+where a chain of the cell, each loaded by four of its own input capacitance,
+passes on the transitions it receives. Delays and transitions are read there,
+and the energy per cycle is rise_power plus fall_power at the same slews and
+load. It is internal energy, without the load's C VDD^2, so it is not the
+bench's energy per transition above.
+
+``thruvo verilog`` writes the specify block of ``cells/inv_ref/inv_ref.v``
+from the typical Liberty file, with the FO4 delays rounded to 1 ps,
+``(A => Y) = (0.067, 0.065)``. It fails if a delay lies outside the range of
+its table in either corner's file, and the rebuilt check holds the committed
+model to the one written from a fresh characterisation.
+
+In CI the characterisation of inv_ref at both corners is 132 ngspice runs. On
+two cores, in the fresh-clone run of ``.ci/run`` at commit 63ad0a5 under
+``taskset -c 0,1``, the stage took 0.69 wall minutes and 1.26 CPU minutes,
+against the architecture's budget of 5 and 10.
+
+We made the following runs on 2026-12-20 at commit 63ad0a5, from a clean
+``build/``, on six cores.
+
+- R1: ``make views``. The Liberty files and the Verilog model it writes from a
+  fresh extraction and characterisation (132 ngspice runs) are identical to the
+  committed ones.
+- R2: ``signoff extract signoff/central.toml sg13g2_inv_1``, then
+  ``thruvo characterise inv_ref --against sg13g2_inv_1 --corner tt,ss``
+  (132 ngspice runs), then ``thruvo liberty --against sg13g2_inv_1``, which
+  writes one Liberty file a corner into ``build/against/`` with the area of the
+  kit's LEF SIZE, 1.44 by 3.78 um.
+- R3: ``thruvo datasheet`` on the Liberty files of R1 for inv_ref, on the
+  kit's sg13g2_stdcell_typ_1p20V_25C and sg13g2_stdcell_slow_1p08V_125C
+  libraries for sg13g2_inv_1, and on those of R2 for sg13g2_inv_1.
+- R4: ``python3 -m unittest tests.test_second_opinion -v``.
+- R5: ``python3 -m thruvo.study inv_ref``, the grid study below.
+- R6: ``python3 -m thruvo.study inv_ref --step``, the step study below.
+- O2: ``signoff run signoff/central.toml -v``.
+
+Every figure below is printed by R3. The columns name the Liberty it read:
+ours from R1, the kit's own, and ours from R2 with the kit's layout on our
+benches. The last column is R2 against the kit's Liberty.
+
+.. list-table:: tt, 1.2 V, 25 C
+   :header-rows: 1
+
+   * - Figure
+     - inv_ref, R1
+     - sg13g2_inv_1, kit
+     - sg13g2_inv_1, R2
+     - R2 against kit
+   * - Area, um2
+     - 27.22
+     - 5.44
+     - 5.44
+     - equal
+   * - Input capacitance, fF
+     - 4.44
+     - 2.87
+     - 3.09
+     - +7.9%
+   * - FO4 load, fF
+     - 17.77
+     - 11.47
+     - 12.38
+     - +7.9%
+   * - FO4 delay, rise and fall, ps
+     - 66.9 and 64.7
+     - 62.0 and 60.8
+     - 62.3 and 60.8
+     - +0.5% and +0.0%
+   * - FO4 delay, mean, ps
+     - 65.8
+     - 61.4
+     - 61.5
+     - +0.2%
+   * - Leakage, pW
+     - 60.9
+     - 63.0
+     - 45.8
+     - -27.4%
+   * - Energy per cycle at FO4, fJ
+     - 5.11
+     - 3.35
+     - 3.52
+     - +5.2%
+
+.. list-table:: ss, 1.08 V, 125 C
+   :header-rows: 1
+
+   * - Figure
+     - inv_ref, R1
+     - sg13g2_inv_1, kit
+     - sg13g2_inv_1, R2
+     - R2 against kit
+   * - Area, um2
+     - 27.22
+     - 5.44
+     - 5.44
+     - equal
+   * - Input capacitance, fF
+     - 4.28
+     - 2.70
+     - 2.98
+     - +10.1%
+   * - FO4 load, fF
+     - 17.13
+     - 10.81
+     - 11.90
+     - +10.1%
+   * - FO4 delay, rise and fall, ps
+     - 104.7 and 101.9
+     - 96.4 and 96.9
+     - 97.3 and 96.3
+     - +0.9% and -0.6%
+   * - FO4 delay, mean, ps
+     - 103.3
+     - 96.7
+     - 96.8
+     - +0.1%
+   * - Leakage, pW
+     - 411.6
+     - 306.5
+     - 301.3
+     - -1.7%
+   * - Energy per cycle at FO4, fJ
+     - 4.21
+     - 2.69
+     - 2.91
+     - +8.1%
+
+Our bench on the kit's layout and the kit's own Liberty agree on the FO4
+delay to 0.2% at tt and 0.1% at ss, and on each edge within 1%. Each column is
+taken at its own FO4 point, so the load follows the input capacitance. They
+differ as follows.
+
+- Input capacitance. Ours is 7.9% higher at tt and 10.1% at ss.
+- Leakage at tt. Ours is 27% lower. By state, our bench gives 54.0 pW with A
+  high and 37.5 pW with A low, where the kit's library gives 82.5 and 43.5 pW.
+  At ss the two agree within 1.7%.
+- Energy. Ours is 5.2% higher at tt and 8.1% at ss.
+
+We have not measured the cause of any of these differences.
+
+Between the two cells, inv_ref's Liberty gives an FO4 delay 7.2% over the
+kit's at tt and 6.8% at ss, close to the 6.9% of run E. Its input capacitance
+is 1.55 times the kit cell's and its energy 1.53 times at tt. Its leakage is
+3% under the kit's at tt and 34% over it at ss.
+
+Grid and step
+-------------
+
+Sign-off's arcs check takes one grid point of each table and any sharp bend.
+The tables must also hold between grid points, where a timer interpolates, so
+we characterised inv_ref once more on a grid with the midpoint of each pair of
+neighbouring slews and loads put in (15 by 15 points, 454 ngspice runs), and
+compared each midpoint with the bilinear interpolation of the 8 by 8 tables
+(run R5). The worst midpoint of any table, at either corner, is 0.65 of the
+arcs band of 5% or 2 ps. It is cell_rise at tt, slew 0.96 ns and load 60 fF,
+where the table gives 457.9 ps against 473.3 ps in ngspice. The band binds on
+the slow, heavily loaded side of the grid, where the delay bends most against
+input slew.
+
+Every run limits its largest time step to a fiftieth of the slower of the input
+ramp and the output's time constant, and to at most 2 ps. With that step
+divided by four (run R6), no table entry moves by more than 0.075 ps, 0.037 of
+the band.
+
+Liberty against the FO4 bench
+-----------------------------
+
+Sign-off simulates the tables again, but not the FO4 point that the datasheet
+row and the Verilog specify block read from them. We therefore compared the FO4
+point of the committed typical Liberty with bench_tran on the extracted
+netlist (run R4, class LibertyFO4).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, tt extracted
+     - Liberty at FO4
+     - bench_tran
+     - Band
+     - Verdict
+   * - Rise delay, ps
+     - 66.9
+     - 64.9
+     - 15%
+     - pass, bench 3.0% under
+   * - Fall delay, ps
+     - 64.7
+     - 72.2
+     - 15%
+     - pass, bench 11.6% over
+   * - Rise transition, 20% to 80%, ps
+     - 62.6
+     - 60.3
+     - 15%
+     - pass
+   * - Fall transition, 20% to 80%, ps
+     - 46.7
+     - 51.7
+     - 15%
+     - pass
+   * - Rise over fall transition, 20% to 80%
+     - 1.341
+     - 1.168
+     - 10%
+     - known miss, 12.9% under
+   * - Rise over fall transition, 10% to 90% on the bench
+     - 1.341
+     - 1.372
+     - 10%
+     - pass, 2.2% over
+   * - Transitions from the bench's 10% to 90% slews times 0.75
+     - 62.6 and 46.7
+     - 83.0 and 60.5
+     - 15%
+     - known miss, 33% and 30% over
+
+A factor of 2 fails the delay and transition bands, and swapped edges fail the
+transition and ratio bands, as the test shows on a synthetic bench. The bench's
+input edge is not the FO4 fixed point. Its input rises in 71.8 ps between 20%
+and 80%, against the Liberty's 62.6 ps, which may account for the fall delay
+and the 20% to 80% ratio. We have not shown that it does. The factor 0.75 holds
+for a straight edge only, and a real edge spends 0.55 to 0.64 of its 10% to
+90% time between 20% and 80%, so that comparison misses by design. Both misses
+stay in the tests as expected failures and stand on the pending list.
+
 Second opinion
 --------------
 
@@ -277,6 +529,21 @@ Sign-off
 Run O ends in SIGNOFF OPEN. inv_ref passes lock, drc, lvs, pex, lef, original,
 rebuilt and logic, and both binding rows at tt and ss. Sign-off's own runs of
 the two benches on the extracted netlist give the threshold (0.502576 at tt)
-and the gain (15.8435 at ss) that run E gives. liberty and arcs show
-N/A until the characteriser writes a Liberty file. Everything that fails is
+and the gain (15.8435 at ss) that run E gives. Everything that fails is
 another cell's row, and stands on the pending list.
+
+Run O2, with the Liberty files named in ``signoff/central.toml``, also ends in
+SIGNOFF OPEN, with 10 checks passed and only spec open. liberty passes 19
+items, among them OpenSTA and Yosys reading both files, area, pins, senses and
+the specify delays. arcs passes 18 items at tt and ss.
+
+- Delays and slews, at one grid point of each edge, within 0.7% of ngspice.
+  For example cell_fall at tt, slew 20 ps and load 160 fF, is 272.3 ps in the
+  table and 272.9 ps in ngspice.
+- Pin capacitance, 4.442 fF at tt and 4.283 fF at ss, against 4.442 and 4.282 fF.
+- Leakage in both states and their mean. At tt with A high, the table's
+  68.41 pW is the supply's, while all sources in ngspice give 103.9 pW, the
+  rest being drawn from the input source at A.
+- Rise plus fall energy, 4.826 fJ at tt against 4.816 fJ.
+
+rebuilt passes on lef, both Liberty files and the Verilog model.
