@@ -491,7 +491,7 @@ class Logic(Case):
         ]:
             with self.subTest(function=function):
                 self.assertEqual(logic.arcs_of(function, "A"),
-                                 {"sense": sense, "first_input": "rise", "first_output": output})
+                                 {"sense": sense, "on_rise": output})
 
     def test_arcs_that_are_not_built(self):
         for function, message in [

@@ -1,4 +1,3 @@
-from pathlib import Path
 
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT

@@ -4,15 +4,14 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from thruvo import liberty, specify, timing
+from thruvo import kit, liberty, specify, timing
 from thruvo.cells import is_built
 from thruvo.errors import ThruvoError
-from thruvo import kit
 from thruvo.kit import ROOT, kit_path
 from thruvo.logic import arcs_of, inputs_of
 from thruvo.measure import read_wrdata, supply
 from thruvo.sim import EXTRACTED, parse_figures, relative, run_deck, subckt_ports
-from thruvo.tools import workers
+from thruvo.tools import read_text, workers
 
 CHARACTERISED = ROOT / "build" / "characterise"
 AGAINST = ROOT / "build" / "against"
@@ -69,30 +68,31 @@ def instance(cell, netlist, nodes):
     return f"xdut {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def edge_times(slew, load):
+def edge_times(slew, load, step_share=STEP_SHARE):
     """Start of the first ramp, the ramp time, the window length and the largest step."""
     ramp = timing.ramp_time(slew)
     length = ramp + SETTLE_FLOOR + SETTLE_OHMS * (load + SETTLE_SELF)
-    step = max(ramp, STEP_OHMS * (load + SETTLE_SELF)) * STEP_SHARE
+    step = max(ramp, STEP_OHMS * (load + SETTLE_SELF)) * step_share
     step = min(STEP_MOST, step)
     return SETTLE_FLOOR / 4, ramp, length, step
 
 
-def timing_body(cell, netlist, pin, output, slew, load, start_high):
-    """A deck body: the input ramps one way and back, the output loaded by load.
+def fixture(cell, netlist, pin, output, drive):
+    """The cell on its supplies with its input on the source va, whose value is drive."""
+    nodes = {pin: "a", output: "y", "VDD": "vdd", "VSS": "vss"}
+    return [instance(cell, netlist, nodes), "vvdd vdd 0 {vdd}", "vvss vss 0 0", f"va a 0 {drive}"]
+
+
+def timing_body(cell, netlist, pin, output, slew, load, step_share=STEP_SHARE):
+    """A deck body: the input rises and falls back, the output loaded by load.
 
     slew and load are in s and F.
     """
-    first, ramp, length, step = edge_times(slew, load)
-    low, high = ("{vdd}", "0") if start_high else ("0", "{vdd}")
+    first, ramp, length, step = edge_times(slew, load, step_share)
     second = first + length
     stop = second + length
-    nodes = {pin: "a", output: "y", "VDD": "vdd", "VSS": "vss"}
-    return "\n".join([
-        instance(cell, netlist, nodes),
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        f"va a 0 pwl(0 {low} {first:.6e} {low} {first + ramp:.6e} {high} {second:.6e} {high} {second + ramp:.6e} {low})",
+    drive = f"pwl(0 0 {first:.6e} 0 {first + ramp:.6e} {{vdd}} {second:.6e} {{vdd}} {second + ramp:.6e} 0)"
+    return "\n".join(fixture(cell, netlist, pin, output, drive) + [
         f"cload y 0 {load:.6e}",
         ".control",
         "set num_threads=1",
@@ -107,12 +107,7 @@ def timing_body(cell, netlist, pin, output, slew, load, start_high):
 
 
 def leakage_body(cell, netlist, pin, output, high):
-    nodes = {pin: "a", output: "y", "VDD": "vdd", "VSS": "vss"}
-    return "\n".join([
-        instance(cell, netlist, nodes),
-        "vvdd vdd 0 {vdd}",
-        "vvss vss 0 0",
-        f"va a 0 {'{vdd}' if high else '0'}",
+    return "\n".join(fixture(cell, netlist, pin, output, "{vdd}" if high else "0") + [
         ".control",
         "set num_threads=1",
         "op",
@@ -155,7 +150,7 @@ def measure_point(folder, windows, load, input_first, output_first, leakage):
     return found
 
 
-def characterise(cell, corners, kit_cell=None, out=None, slews=SLEWS_NS, loads=LOADS_PF):
+def characterise(cell, corners, kit_cell=None, out=None, slews=SLEWS_NS, loads=LOADS_PF, step_share=STEP_SHARE):
     """Tables, pin capacitance and leakage of each arc at each corner; JSON per corner.
 
     With kit_cell, the kit's standard cell of the same function is characterised on our
@@ -194,19 +189,18 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=SLEWS_NS, loads=L
 
     leakages = dict(zip(leakage_jobs, run_all(leak, leakage_jobs)))
 
-    # one run a grid point: the input ramps one way and back
-    start_high = arc["first_input"] == "fall"
+    # one run a grid point: the input rises and falls back
     points = [(corner, i, j) for corner in corners for i in range(len(slews)) for j in range(len(loads))]
 
     def point(job):
         corner, i, j = job
         slew, load = slews[i], loads[j]
         folder = top / corner.name / f"{pin}_{output}_{i}_{j}"
-        body, windows = timing_body(name, netlist, pin, output, slew * 1e-9, load * 1e-12, start_high)
+        body, windows = timing_body(name, netlist, pin, output, slew * 1e-9, load * 1e-12, step_share)
         run_deck(folder, f"{name} {pin} to {output}, slew {slew} ns, load {load} pF, at {corner.name}; "
                  "written by thruvo characterise", corner, netlist, body)
         levels = {level: leakages[(corner, level)] for level in ("low", "high")}
-        return measure_point(folder, windows, load, arc["first_input"], arc["first_output"], levels)
+        return measure_point(folder, windows, load, "rise", arc["on_rise"], levels)
 
     measured = dict(zip(points, run_all(point, points)))
     written = []
@@ -279,10 +273,9 @@ def run_all(work, jobs):
 
 def load(path):
     """A characterisation written by characterise, checked for its keys."""
+    text = read_text(relative(path), "; `thruvo characterise` writes it")
     try:
-        data = json.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise ThruvoError(f"{relative(path)} not found; `thruvo characterise` writes it") from None
+        data = json.loads(text)
     except json.JSONDecodeError as error:
         raise ThruvoError(f"{relative(path)} does not parse: {error}") from None
     if not isinstance(data, dict):

@@ -4,6 +4,7 @@ from pathlib import Path
 from thruvo import timing
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT
+from thruvo.tools import read_text
 
 LIB = ROOT / "lib"
 BUILT = ROOT / "build" / "lib"
@@ -40,10 +41,7 @@ def library_name(corner, prefix=LIBRARY):
 
 def area(lef, cell):
     """Width times height from the cell's LEF SIZE."""
-    try:
-        text = Path(lef).read_text()
-    except FileNotFoundError:
-        raise ThruvoError(f"{lef} not found") from None
+    text = read_text(lef)
     macro = re.search(rf"^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", text, re.S | re.M)
     if not macro:
         raise ThruvoError(f"{lef} has no MACRO {cell}")
@@ -328,11 +326,4 @@ def parse(text, where="liberty"):
 
 
 def read(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ThruvoError(f"{path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ThruvoError(f"{path} cannot be read: {error}") from None
-    return parse(text, str(path))
+    return parse(read_text(path), str(path))

@@ -104,7 +104,7 @@ def inputs_of(functions):
 
 
 def arcs_of(function, pin):
-    """Sense of the arc from pin for a function of pin alone, and the edges that a rise of pin makes."""
+    """Sense of the arc from pin for a function of pin alone, and the output edge that a rise of pin makes."""
     tree = parse(function)
     others = [name for name in names(tree) if name != pin]
     if others:
@@ -113,5 +113,5 @@ def arcs_of(function, pin):
     if low == high:
         raise ThruvoError(f"function {function!r} does not depend on {pin}")
     if high:
-        return {"sense": "positive_unate", "first_input": "rise", "first_output": "rise"}
-    return {"sense": "negative_unate", "first_input": "rise", "first_output": "fall"}
+        return {"sense": "positive_unate", "on_rise": "rise"}
+    return {"sense": "negative_unate", "on_rise": "fall"}

@@ -4,6 +4,7 @@ import sys
 from pathlib import Path
 
 from thruvo.errors import ThruvoError
+from thruvo.tools import read_text
 
 # Output level: within 10% of a rail, as in the sign-off logic check
 LEVEL = 0.1
@@ -16,12 +17,7 @@ def read_wrdata(path, columns):
     columns and must equal columns. Every row must hold one finite number a column.
     """
     path = Path(path)
-    try:
-        text = path.read_text()
-    except FileNotFoundError:
-        raise ThruvoError(f"{path} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ThruvoError(f"{path} cannot be read: {error}") from None
+    text = read_text(path)
     if not text.strip():
         raise ThruvoError(f"{path} is empty")
 

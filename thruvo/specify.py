@@ -4,6 +4,7 @@ from pathlib import Path
 from thruvo import liberty, tables
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT
+from thruvo.tools import read_text
 
 BUILT = ROOT / "build" / "verilog"
 GENERATOR = "thruvo verilog (thruvo/specify.py)"
@@ -58,10 +59,7 @@ def specify_lines(typical, libraries, cell_name):
 def write(cell, typical, libraries, source=None, folder=BUILT):
     """The cell's Verilog model with its specify block written anew, in folder."""
     source = Path(source or ROOT / "cells" / cell / f"{cell}.v")
-    try:
-        text = source.read_text()
-    except FileNotFoundError:
-        raise ThruvoError(f"{source} not found") from None
+    text = read_text(source)
     block = "\n" + "\n".join(specify_lines(typical, libraries, cell)) + "\n"
     found = BLOCK.findall(text)
     if len(found) > 1:

@@ -69,12 +69,8 @@ def between_points(cell, corners):
 def finer_step(cell, corners, divide=STEP_DIVIDE):
     """Characterise with the largest time step divided, and print the largest table change."""
     normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal")
-    share = characterise.STEP_SHARE
-    characterise.STEP_SHARE = share / divide
-    try:
-        finer, _, _ = characterise.characterise(cell, corners, out=STUDY / "finer")
-    finally:
-        characterise.STEP_SHARE = share
+    finer, _, _ = characterise.characterise(cell, corners, out=STUDY / "finer",
+                                            step_share=characterise.STEP_SHARE / divide)
     worst = 0.0
     for before, after in zip(normal, finer):
         old, new = characterise.load(before), characterise.load(after)

@@ -27,6 +27,16 @@ def run(command, cwd, log, timeout, env=None, allowed=(0,)):
     return done
 
 
+def read_text(path, hint=""):
+    """A file's text; a missing or unreadable file fails plainly, hint following the first."""
+    try:
+        return Path(path).read_text()
+    except FileNotFoundError:
+        raise ThruvoError(f"{path} not found{hint}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise ThruvoError(f"{path} cannot be read: {error}") from None
+
+
 def workers():
     """Cores this process may use, as nproc counts them under taskset."""
     try:
