@@ -3,7 +3,7 @@ PYTHON ?= python3
 # bin/thruvo for the fault builds that sign-off runs in its copies of the project
 export PATH := $(CURDIR)/bin:$(PATH)
 THRUVO = $(PYTHON) -m thruvo
-CELLS = inv_ref cmos2cml_x1 cml2cmos_x1
+CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
 SIGNOFF_CONFIG = signoff/central.toml
 TIMED = $(PYTHON) -m thruvo.timed
 

@@ -82,9 +82,10 @@ cell a supply of its own, vdut, so they take IREF from the bench's VDD.
 Load
 ----
 
-Every CML output is specified with one cmlbuf_x1 input as its load. cmlbuf_x1 is
-not drawn yet, so the benches load Y and Y_N with ``cmlbuf_input``, a schematic
-copy of that input pair: a 4 um pair, the same tail and the same loads.
+Every CML output is specified with one cmlbuf_x1 as its load, and both benches
+load Y and Y_N with a real cmlbuf_x1 on the same VBN. Until cmlbuf_x1 was drawn
+they used a schematic copy of its input pair. Run B2 of ``doc/cmlbuf_x1.rst``
+made the rows again with the real cell.
 
 Layout
 ------

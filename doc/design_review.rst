@@ -110,9 +110,12 @@ Serious findings
      - Silent
      - The design aims at 380 mV at tt, the tail row is 10%, and each output
        and edge is printed under one name.
-     - cmos2cml_x1_tran prints swing_mv four times, Y and Y_N on the rise and
-       on the fall of A, and ``signoff run signoff/central.toml`` judges each
-       at tt and ss (run C1 of ``doc/cmos2cml_x1.rst``).
+     - cmos2cml_x1_tran and cmlbuf_x1_tran each print swing_mv four times, Y
+       and Y_N on the rise and on the fall of A, and ``signoff run
+       signoff/central.toml`` judges each at tt and ss (run C1 of
+       ``doc/cmos2cml_x1.rst`` and run B1 of ``doc/cmlbuf_x1.rst``). cmlbuf_x1
+       swings 380 to 382 mV at tt. tests/test_measure.py picks the least and
+       greatest swing over outputs, edges and corners.
        ``tests/test_measure.py`` (CmlTransient) checks that every output and
        edge is printed, on unequal swings in both orders and just past 300 and
        500 mV. The other CML cells are pending.
@@ -130,8 +133,11 @@ Serious findings
      - Silent
      - Each layout fault has ``build = "thruvo build CELL"``, and the tail
        fault removes every contact cut of the tail-source node.
-     - ``thruvo build`` writes the GDS from the macro alone. The five planted
-       faults are pending with the cells they patch.
+     - ``thruvo build`` writes the GDS from the macro alone. In run B1 of
+       ``doc/cmlbuf_x1.rst`` sign-off catches the cmlbuf_x1 tail fault, all 42
+       cuts of XMT's source strips removed, by lvs, and the half-length load by
+       the swing row. The cmlbias and seal-ring faults are pending with their
+       cells.
 
 Second review
 -------------
@@ -203,7 +209,9 @@ on the pending list with its rows.
      - No limit moves. The x1 stage is sized on a schematic ring at ss with
        the gated stage and the divider tap before any ring layout, and narrow
        pairs get a wider tail device.
-     - Not built yet. The rings, cmlbuf_x1 and cmlgate_x1 are pending.
+     - Not run yet. cmlbuf_x1 is drawn with 4 um pairs for its own rows, and
+       the ring probe at ss that may resize it is pending with the rings and
+       cmlgate_x1.
    * - R14
      - The CML latches of div64 and the CML AND of the gated ring stage had no
        rows, no logic check and no abutment. A stacked stage with 3 um pairs

@@ -15,8 +15,7 @@ cmos2cml_x1_rate drives the cell as its transient bench does.
 
 - ``vin`` carries the complement of the pattern with 20 ps edges, and an inv_ref
   shapes it, so A carries the pattern with CMOS edges.
-- Y and Y_N each drive one cmlbuf_x1 input, the copy of its input pair from the
-  transient bench.
+- Y and Y_N drive the inputs of a cmlbuf_x1, as in the transient bench.
 - VBN comes from a 1:4 mirror of IREF = 50 uA.
 
 One ngspice run covers every rate. A ``.control`` loop sets the parameter

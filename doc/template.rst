@@ -186,9 +186,9 @@ XMT's seven source strips, 42 in all.
 cml2cmos_x1 on the template
 ---------------------------
 
-cml2cmos_x1 is 11.52 um wide (24 sites). The gain stage fills the first 9.12 um
-(19 sites) on its own row part, and inv_ref sits at the right end as an instance
-of our inv_ref cell, read from its GDS, with its outline from x 9.12 to 11.52.
+cml2cmos_x1 is 17.76 um wide (37 sites). The gain stage fills the first 15.36 um
+(32 sites) on its own row part, and inv_ref sits at the right end as an instance
+of our inv_ref cell, read from its GDS, with its outline from x 15.36 to 17.76.
 The row part and the instance abut as two cells of a row do. Their ties keep
 0.48 um apart, their n-wells and their VBN strips merge, and the cell draws its
 outline, both rails and the VBN pin once more over the whole width, so that each
@@ -202,16 +202,16 @@ rail and the bias strip is one pin. All values are in um.
      - Active, x
      - Active, y
    * - XM1
-     - 1 of 2
-     - 0.72 to 1.53
+     - 2 of 2
+     - 0.72 to 2.04
      - 3.24 to 5.24
    * - XM2
-     - 1 of 2
-     - 1.74 to 2.55
+     - 2 of 2
+     - 2.25 to 3.57
      - 3.24 to 5.24
    * - XMT
-     - 6 of 2, l 0.5
-     - 2.76 to 8.34
+     - 12 of 2, l 0.5
+     - 3.78 to 14.64
      - 3.24 to 5.24
    * - XM3
      - 1 of 2
@@ -219,21 +219,24 @@ rail and the bias strip is one pin. All values are in um.
      - 6.10 to 8.10
    * - XM4
      - 1 of 2
-     - 1.74 to 2.55
+     - 2.25 to 3.06
      - 6.10 to 8.10
    * - XOUT
      - inv_ref
-     - outline 9.12 to 11.52
+     - outline 15.36 to 17.76
      - outline 0 to 11.34
 
 Each pmos of the mirror sits over the pair device that it loads, with its drain
 strip over the pair's drain strip, so D1 and MID each rise on one Metal1 strip.
 No finger count changed from the schematic. The nets are wired as follows.
 
-- A enters on track P at the left edge and rises on Metal2 to the gate contact
-  of XM2, on a poly bar above its active at y 5.57.
-- A_N enters on track N at the left edge and drops on Metal2 to the gate contact
-  of XM1, on a poly bar of its own at the same height.
+- The pair's gates sit on poly bars above their actives, with their contacts at
+  y 5.57. A Metal2 line runs along XM1's contact row, and a second at y 6.20
+  rises from XM2's contact and runs back over XM1.
+- A enters on track P at the left edge and rises on Metal3 at x 1.50 across both
+  lines. A_N enters on track N and drops on Metal3 at x 0.45 across both. One
+  Via2 on each picks its gate, A_N's on XM1's line and A's on XM2's, so the metal
+  is the same whichever input drives which gate.
 - D1 joins the drains of XM1 and XM3 on Metal1 and goes on up to the contact of
   the mirror's gate bar above both pmos at y 8.43, which makes XM3 a diode.
 - MID joins the drains of XM2 and XM4 on Metal1 and takes a Via1 to track P,
@@ -243,12 +246,69 @@ No finger count changed from the schematic. The nets are wired as follows.
 - TAIL joins the sources of XM1 and XM2 and the drains of XMT on one Metal2 strap
   at y 3.60.
 - VBN reaches XMT's gates as in cmos2cml_x1: a poly bar under the active, a
-  contact and Via1 under each of the three drain strips, and a Metal2 jog from
+  contact and Via1 under each of the six drain strips, and a Metal2 jog from
   each down to a Via2 on the VBN strip.
-- Y is inv_ref's own output pin, labelled once more in the top cell from x 10.355
-  to the right edge.
+- Y is inv_ref's own output pin, labelled once more in the top cell from inv_ref's
+  own pin to the right edge.
 
 ``thruvo build cml2cmos_x1`` builds inv_ref first and the macro reads
 ``build/gds/inv_ref.gds``, failing with a plain message when it is missing. The
 macro also checks that inv_ref is 2.40 um wide and that its A and Y pins lie on
 track P at its left and right edges, since the abutment depends on both.
+
+cmlbuf_x1 on the template
+-------------------------
+
+cmlbuf_x1 is 15.36 um wide (32 sites), the width of cml2cmos_x1's gain stage,
+with the same pair and tail positions. Both loads sit in the n-well below the VDD
+rail, turned along x with their axis on track N, as in cmos2cml_x1. All values
+are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Active or body, x
+     - Active or body, y
+   * - XMA
+     - 2 of 2
+     - 0.72 to 2.04
+     - 3.24 to 5.24
+   * - XMB
+     - 2 of 2
+     - 2.25 to 3.57
+     - 3.24 to 5.24
+   * - XMT
+     - 12 of 2, l 0.5
+     - 3.78 to 14.64
+     - 3.24 to 5.24
+   * - XRY
+     - body 3.5 by 0.5
+     - 3.34 to 6.84
+     - 6.68 to 7.18
+   * - XRYN
+     - body 3.5 by 0.5
+     - 8.64 to 12.14
+     - 6.68 to 7.18
+
+The nets are wired as follows.
+
+- A enters on track P at the left edge and rises on Metal2 to XMA's gate contact
+  at y 5.57, on a poly bar above its active.
+- A_N enters on track N at the left edge, drops on Metal2 at x 0.45 to a line at
+  y 6.20 and runs over XMA to a Metal2 riser on XMB's gate contact. The two
+  inputs need no third metal, since A stays under the line and A_N above it.
+- TAIL joins the sources of XMA and XMB and the drains of XMT on one Metal2 strap
+  at y 3.60, with a Via1 on each of its ten strips.
+- Y takes XMB's drain through a Via1 on track P and runs to the right edge over
+  XMT. The drain also rises on Metal1 to the inner end of XRY.
+- Y_N rises from XMA's drain on Metal1 to track N and runs to the right edge over
+  both loads. It takes the inner end of XRYN through a Via1.
+- VBN reaches XMT's gates as in cmos2cml_x1, through six Via1 and Via2 stacks.
+- The outer ends of both loads rise on Metal1 to the VDD rail, and XMT's sources
+  drop on Metal1 to the VSS rail.
+
+The tail-source node has the contact cuts of the kit's PCell, six on each of
+XMT's seven source strips, 42 in all, as in the converters. The tail fault in
+``tests/faults/cmlbuf_tail_contacts.patch`` flattens the cell and removes all 42.

@@ -40,6 +40,12 @@ CML_LINEAR = {
     ("Y_N", "cell_fall"): lambda s, c: 0.025 + 0.4 * s + 1.25 * c,
 }
 
+# The CML load case: cmlbuf_x1 with pin A at 8.2 fF rising and 7.8 fF falling, so its
+# Liberty capacitance, the mean, is 8.0 fF and not the 7.2 fF that once stood for it
+CMLBUF = CASES / "cmlbuf_tt.json"
+AREAS = {"inv_ref": 27.216, "cmos2cml_x1": 212.28, "cmlbuf_x1": 201.4}
+OLD_CML_INPUT = 0.0072
+
 
 def setup(config="entry.toml"):
     return characterise.cell_setup("cmos2cml_x1", CONFIGS / config)
@@ -97,6 +103,12 @@ def cml_data():
             arc[kind] = [[round(function(s, c), 9) for c in CML_LOADS] for s in SLEWS]
         data["arcs"].append(arc)
     return data
+
+
+def cml_load():
+    """Four inputs of the case's cmlbuf_x1, in pF."""
+    pin = characterise.load(CMLBUF)["pins"]["A"]
+    return 4 * (pin["rise_capacitance_pf"] + pin["fall_capacitance_pf"]) / 2
 
 
 class Volts(Case):
@@ -172,8 +184,8 @@ class Entry(Case):
                 setup(name)
 
     def test_cell_without_a_function(self):
-        with self.assertRaisesRegex(ThruvoError, "no function for cmlbuf_x1"):
-            characterise.cell_setup("cmlbuf_x1", CONFIGS / "entry.toml")
+        with self.assertRaisesRegex(ThruvoError, "no function for cmlbias"):
+            characterise.cell_setup("cmlbias", CONFIGS / "entry.toml")
 
 
 class Decks(Case):
@@ -188,7 +200,7 @@ class Decks(Case):
         self.assertIn("cload_y y 0 1.000000e-14", lines)
         self.assertIn("cload_y_n y_n 0 1.000000e-14", lines)
         self.assertIn("wrdata wave.txt v(a) v(y) v(y_n) v(vdd_cell) i(vvdd) i(va)", lines)
-        self.assertClose(windows[1] - windows[0], timing.ramp_time(20e-12) + 1.5e-9 + 15e3 * 30e-15)
+        self.assertClose(windows[1] - windows[0], timing.ramp_time(20e-12) + 0.75e-9 + 15e3 * 30e-15)
 
     def test_bias_voltage(self):
         found = characterise.Setup("cmos2cml_x1", "A", {"Y": "A", "Y_N": "!A"}, setup().arcs, {"VBN": "vdd - 0.8"})
@@ -410,37 +422,71 @@ class CmlLiberty(Folder):
 
 
 class CmlSpecify(Folder):
-    def library(self):
+    def library(self, *cells):
         inverter = characterise.load(CASES / "inv_tt.json")
-        return liberty.write(TYPICAL, [inverter, cml_data()], {"inv_ref": 27.216, "cmos2cml_x1": 212.28},
-                             folder=self.folder, grid=(SLEWS, LOADS))
+        cells = cells or (cml_data(), characterise.load(CMLBUF))
+        return liberty.write(TYPICAL, [inverter, *cells], AREAS, folder=self.folder, grid=(SLEWS, LOADS))
 
-    def test_arcs_at_four_cml_inputs_from_the_reference_edges(self):
-        path = self.library()
-        load = 4 * specify.CML_INPUT_PF
-
+    @staticmethod
+    def expected(load):
+        """The lines of A to Y and Y_N at load, from the reference inverter's edges."""
         # A rises with the reference inverter's rise transition, and Y_N rises as A falls
         rising, falling = FO4_RISE_TRANSITION, FO4_FALL_TRANSITION
-        expected = [
+        delays = [
             (CML_LINEAR[("Y", "cell_rise")](rising, load), CML_LINEAR[("Y", "cell_fall")](falling, load)),
             (CML_LINEAR[("Y_N", "cell_rise")](falling, load), CML_LINEAR[("Y_N", "cell_fall")](rising, load)),
         ]
+        return [f"    (A => {pin}) = ({rise:.3f}, {fall:.3f});" for pin, (rise, fall) in zip(("Y", "Y_N"), delays)]
+
+    def test_arcs_at_four_cml_inputs_from_the_reference_edges(self):
+        path = self.library()
+        load = cml_load()
+        self.assertClose(load, 0.032)
         lines = specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
         self.assertIn("of cmlbuf_x1 inputs for Y and Y_N", lines[1])
-        self.assertEqual(lines[2:4], [f"    (A => {pin}) = ({rise:.3f}, {fall:.3f});"
-                                      for pin, (rise, fall) in zip(("Y", "Y_N"), expected)])
+        self.assertEqual(lines[2:4], self.expected(load))
+        self.assertEqual(lines[2:4], ["    (A => Y) = (0.087, 0.094);", "    (A => Y_N) = (0.055, 0.096);"])
+
+        # four inputs at the old 7.2 fF give other numbers throughout
+        self.assertEqual(self.expected(4 * OLD_CML_INPUT), ["    (A => Y) = (0.083, 0.090);",
+                                                            "    (A => Y_N) = (0.051, 0.092);"])
 
     def test_swapped_reference_edges_give_other_delays(self):
         path = self.library()
-        load = 4 * specify.CML_INPUT_PF
-        swapped = CML_LINEAR[("Y", "cell_rise")](FO4_FALL_TRANSITION, load)
+        swapped = CML_LINEAR[("Y", "cell_rise")](FO4_FALL_TRANSITION, cml_load())
         line = specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))[2]
         self.assertNotIn(f"({swapped:.3f},", line)
 
     def test_reference_inverter_missing(self):
-        path = liberty.write(TYPICAL, [dict(cml_data(), slews_ns=list(SLEWS))], {"cmos2cml_x1": 212.28},
+        path = liberty.write(TYPICAL, [dict(cml_data(), slews_ns=list(SLEWS)), characterise.load(CMLBUF)], AREAS,
                              folder=self.folder)
         with self.assertRaisesRegex(ThruvoError, "0 cell \\(inv_ref\\) groups"):
+            specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
+
+    def test_load_cell_missing(self):
+        path = self.library(cml_data())
+        with self.assertRaisesRegex(ThruvoError, "0 cell \\(cmlbuf_x1\\) groups"):
+            specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
+
+    def load_pin(self, line):
+        """The case library with the capacitance line of cmlbuf_x1's pin A replaced by line."""
+        path = self.library()
+        text = path.read_text()
+        start = text.index("    pin (A) {", text.index("  cell (cmlbuf_x1) {"))
+        end = text.index("\n    }\n", start)
+        group = text[start:end]
+        self.assertEqual(group.count("      capacitance : 0.008;\n"), 1)
+        path.write_text(text[:start] + group.replace("      capacitance : 0.008;\n", line) + text[end:])
+        return path
+
+    def test_load_capacitance_missing(self):
+        path = self.load_pin("")
+        with self.assertRaisesRegex(ThruvoError, "pin \\(A\\) has no capacitance"):
+            specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
+
+    def test_load_capacitance_garbled(self):
+        path = self.load_pin("      capacitance : 8fF;\n")
+        with self.assertRaisesRegex(ThruvoError, "pin \\(A\\) capacitance is '8fF', not a number"):
             specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
 
     def test_cmos_arc_of_positive_sense_chains_each_edge(self):
@@ -475,7 +521,7 @@ class CommandLine(Case):
     def test_schematic_runs_fail_plainly(self):
         for args, message in [
             (["nocell"], "unknown cell 'nocell'"),
-            (["cmlbuf_x1"], "no function for cmlbuf_x1"),
+            (["cmlbias"], "no function for cmlbias"),
             (["cmos2cml_x1", "--corner", "nokit"], "unknown corner 'nokit'"),
         ]:
             with self.subTest(args=args):
@@ -484,11 +530,12 @@ class CommandLine(Case):
                 self.assertIn(message, result.stderr)
 
     def test_study_flags(self):
-        for args in (["cmos2cml_x1", "--fast"], ["cmos2cml_x1", "--step", "--step"], ["--step"], []):
+        for args in (["cmos2cml_x1", "--fast"], ["cmos2cml_x1", "--step", "--step"], ["--step"], [],
+                     ["cmos2cml_x1", "--step", "--window"]):
             with self.subTest(args=args):
                 result = run_module("thruvo.study", *args)
                 self.assertEqual(result.returncode, 2)
-                self.assertIn("usage: python3 -m thruvo.study CELL [--step] [--schematic]", result.stderr)
+                self.assertIn("usage: python3 -m thruvo.study CELL [--step | --window] [--schematic]", result.stderr)
 
 
 # The second opinion on one CML delay: Y_N falls as A rises, at the fastest slew and 50 fF

@@ -8,7 +8,7 @@ from thruvo.kit import ROOT, corners
 from thruvo.measure import crossings, read_wrdata
 from tests import Case, Folder
 from tests.test_characterise import FO4_FALL_TRANSITION, FO4_RISE_TRANSITION, LOADS, SLEWS, TYPICAL
-from tests.test_cml_characterise import cml_data
+from tests.test_cml_characterise import AREAS, CML_LOADS, CMLBUF, OLD_CML_INPUT, cml_data, cml_load
 from tests.test_measure import ramp, triangle
 
 CASES = ROOT / "tests" / "cases" / "characterise"
@@ -46,6 +46,17 @@ LINEAR = {
 # The second opinion: Liberty against the bench within this share, which a factor of 2 leaves
 BAND = 0.15
 
+# CML in and CML out: cmlbuf_x1, and the delay tables of its case, in ns and pF. Each
+# output's A_N arc holds the tables of its A arc, as the characteriser writes them.
+BUFFER = "cmlbuf_x1"
+BUFFER_CDL = ROOT / "cells" / BUFFER / f"{BUFFER}.cdl"
+BUFFER_LINEAR = {
+    ("Y", "cell_rise"): lambda s, c: 0.015 + 0.25 * s + 1.5 * c,
+    ("Y", "cell_fall"): lambda s, c: 0.02 + 0.35 * s + 1.4 * c,
+    ("Y_N", "cell_rise"): lambda s, c: 0.025 + 0.15 * s + 1.6 * c,
+    ("Y_N", "cell_fall"): lambda s, c: 0.01 + 0.45 * s + 1.45 * c,
+}
+
 
 def setup(config="c2m_entry.toml"):
     return characterise.cell_setup(CELL, CONFIGS / config)
@@ -75,6 +86,28 @@ def pair_wave(folder, skew=0.0, same_sense=False, high=HIGH):
     columns = characterise.wave_columns(setup())
     text = " ".join(columns) + "\n" + "".join(" ".join(f"{value:.12e}" for value in row) + "\n" for row in rows)
     (Path(folder) / characterise.WAVE).write_text(text)
+
+
+def split_driver():
+    """cml_data with Y_N's edges apart from Y's, so that a swapped driver output shows."""
+    driver = cml_data()
+    for arc in driver["arcs"]:
+        if arc["pin"] == "Y_N":
+            for kind, function in (("rise_transition", lambda s, c: 0.05 + 0.3 * s + 2 * c),
+                                   ("fall_transition", lambda s, c: 0.04 + 0.4 * s + 3 * c)):
+                arc[kind] = [[round(function(s, c), 9) for c in CML_LOADS] for s in SLEWS]
+    return driver
+
+
+def driver_edges(load):
+    """{input: (rise, fall)} of the edges that split_driver gives A and A_N at load, in ns.
+
+    A takes Y's edges and A_N takes Y_N's, from the reference inverter's edges at fanout
+    of four; Y_N rises as the driver's input falls.
+    """
+    rising, falling = FO4_RISE_TRANSITION, FO4_FALL_TRANSITION
+    return {"A": (0.02 + 0.1 * rising + load, 0.02 + 0.1 * falling + load),
+            "A_N": (0.05 + 0.3 * falling + 2 * load, 0.04 + 0.4 * rising + 3 * load)}
 
 
 def pair_data(corner="tt", vdd=1.2, temp=25.0):
@@ -257,8 +290,8 @@ class Decks(Case):
         self.assertEqual(characterise.included(CDL, True), [CDL, ROOT / "cells" / "inv_ref" / "inv_ref.cdl"])
         extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
         self.assertEqual(characterise.included(extracted, False), [extracted])
-        with self.assertRaisesRegex(ThruvoError, "calls cmlbuf_x1, and cells/cmlbuf_x1/cmlbuf_x1.cdl is not found"):
-            characterise.included(CASES / "calls_cmlbuf.cdl", True)
+        with self.assertRaisesRegex(ThruvoError, "calls cmllatch_x1, and cells/cmllatch_x1/cmllatch_x1.cdl is not found"):
+            characterise.included(CASES / "calls_cmllatch.cdl", True)
 
 
 class PairWave(Folder):
@@ -320,19 +353,11 @@ class PairWave(Folder):
 
 
 class PairLiberty(Folder):
-    def write(self):
+    def write(self, load_cell=True):
         inverter = characterise.load(CASES / "inv_tt.json")
-        driver = cml_data()
-
-        # Y_N's edges apart from Y's, so that a swapped driver output shows
-        for arc in driver["arcs"]:
-            if arc["pin"] == "Y_N":
-                for kind, function in (("rise_transition", lambda s, c: 0.05 + 0.3 * s + 2 * c),
-                                       ("fall_transition", lambda s, c: 0.04 + 0.4 * s + 3 * c)):
-                    arc[kind] = [[round(function(s, c), 9) for c in (0.005, 0.02, 0.08)] for s in SLEWS]
-        self.driver = driver
-        areas = {"inv_ref": 27.216, "cmos2cml_x1": 212.28, CELL: 130.64}
-        return liberty.write(TYPICAL, [inverter, driver, pair_data()], areas, folder=self.folder, grid=(SLEWS, LOADS))
+        self.driver = split_driver()
+        cells = [inverter, self.driver, pair_data()] + ([characterise.load(CMLBUF)] if load_cell else [])
+        return liberty.write(TYPICAL, cells, dict(AREAS, **{CELL: 130.64}), folder=self.folder, grid=(SLEWS, LOADS))
 
     def test_pins_arcs_and_conditions(self):
         path = self.write()
@@ -367,25 +392,33 @@ class PairLiberty(Folder):
         start = text.index(f"  cell ({cell}) {{")
         return text[start:text.index("\n  }\n", start)]
 
+    @staticmethod
+    def expected(edges):
+        """The lines of A and A_N to Y from the edges of driver_edges."""
+        # Y rises as A rises and as A_N falls
+        (y_rise, y_fall), (y_n_rise, y_n_fall) = edges["A"], edges["A_N"]
+        receivers = 4 * 0.005
+        delays = [("A", LINEAR["cell_rise"](y_rise, receivers), LINEAR["cell_fall"](y_fall, receivers)),
+                  ("A_N", LINEAR["cell_rise"](y_n_fall, receivers), LINEAR["cell_fall"](y_n_rise, receivers))]
+        return [f"    ({pin} => Y) = ({rise:.3f}, {fall:.3f});" for pin, rise, fall in delays]
+
     def test_specify_from_the_driver_edges(self):
         path = self.write()
-        load = 4 * specify.CML_INPUT_PF
-        rising, falling = FO4_RISE_TRANSITION, FO4_FALL_TRANSITION
-
-        # A takes Y's edges and A_N takes Y_N's; Y rises as A rises and as A_N falls
-        y_rise, y_fall = 0.02 + 0.1 * rising + load, 0.02 + 0.1 * falling + load
-        y_n_rise, y_n_fall = 0.05 + 0.3 * falling + 2 * load, 0.04 + 0.4 * rising + 3 * load
-        receivers = 4 * 0.005
-        expected = [("A", LINEAR["cell_rise"](y_rise, receivers), LINEAR["cell_fall"](y_fall, receivers)),
-                    ("A_N", LINEAR["cell_rise"](y_n_fall, receivers), LINEAR["cell_fall"](y_n_rise, receivers))]
+        edges = driver_edges(cml_load())
         lines = specify.specify_lines(path, [path], CELL, cml_inputs=("A", "A_N"))
         self.assertIn("with A and A_N driven by the edges of cmos2cml_x1 at four cmlbuf_x1 inputs", lines[1])
-        self.assertEqual(lines[2:4], [f"    ({pin} => Y) = ({rise:.3f}, {fall:.3f});" for pin, rise, fall in expected])
+        self.assertEqual(lines[2:4], self.expected(edges))
+        self.assertEqual(lines[2:4], ["    (A => Y) = (0.178, 0.149);", "    (A_N => Y) = (0.210, 0.187);"])
 
         # A had it taken Y_N's edge, and A_N had it taken its rise for Y's rise
-        swapped = [LINEAR["cell_rise"](y_n_fall, receivers), LINEAR["cell_rise"](y_n_rise, receivers)]
+        receivers = 4 * 0.005
+        swapped = [LINEAR["cell_rise"](edges["A_N"][1], receivers), LINEAR["cell_rise"](edges["A_N"][0], receivers)]
         for line, wrong in zip(lines[2:4], swapped):
             self.assertNotIn(f"({wrong:.3f},", line)
+
+        # the driver's edges at four inputs of the old 7.2 fF give other numbers throughout
+        self.assertEqual(self.expected(driver_edges(4 * OLD_CML_INPUT)),
+                         ["    (A => Y) = (0.177, 0.148);", "    (A_N => Y) = (0.207, 0.184);"])
 
     def test_specify_needs_the_driver(self):
         inverter = characterise.load(CASES / "inv_tt.json")
@@ -393,6 +426,120 @@ class PairLiberty(Folder):
                              grid=(SLEWS, LOADS))
         with self.assertRaisesRegex(ThruvoError, "0 cell \\(cmos2cml_x1\\) groups"):
             specify.specify_lines(path, [path], CELL, cml_inputs=("A", "A_N"))
+
+    def test_specify_needs_the_load_cell(self):
+        path = self.write(load_cell=False)
+        with self.assertRaisesRegex(ThruvoError, "0 cell \\(cmlbuf_x1\\) groups"):
+            specify.specify_lines(path, [path], CELL, cml_inputs=("A", "A_N"))
+
+
+class BufferEntry(Case):
+    def test_pair_in_and_pair_out(self):
+        found = characterise.cell_setup(BUFFER)
+        self.assertEqual((found.pin, found.partner, found.inputs), ("A", "A_N", ["A", "A_N"]))
+        self.assertEqual((found.cml, found.cml_inputs), (["Y", "Y_N"], ["A", "A_N"]))
+        self.assertEqual({output: arc["sense"] for output, arc in found.arcs.items()},
+                         {"Y": "positive_unate", "Y_N": "negative_unate"})
+        self.assertEqual(found.bias, {"VBN": "open"})
+        for pin in ("A", "A_N"):
+            low, high = found.drive(pin, VDD)
+            self.assertClose(low, LOW)
+            self.assertClose(high, HIGH)
+        for output in ("Y", "Y_N"):
+            low, high = found.bounds(output, VDD)
+            self.assertClose(low, 0.9)
+            self.assertClose(high, 1.1)
+
+    def test_grid_of_a_cml_output(self):
+        found = characterise.grid_of(characterise.cell_setup(BUFFER))
+        self.assertEqual(found, (characterise.CML_SLEWS_NS, characterise.CML_LOADS_PF))
+        self.assertNotEqual(found, (characterise.CML_INPUT_SLEWS_NS, characterise.CML_INPUT_LOADS_PF))
+
+
+class BufferDeck(Case):
+    def test_pair_switches_together_and_outputs_settle_as_cml(self):
+        slew, load = 20e-12, 10e-15
+        body, (first, second, stop) = characterise.timing_body(characterise.cell_setup(BUFFER), BUFFER_CDL, slew,
+                                                               load)
+        lines = body.splitlines()
+        self.assertEqual(lines[0], "xdut a a_n y y_n vbn vdd_cell vss cmlbuf_x1")
+
+        # A rises and falls back between its levels, A_N the other way at the same times
+        ramp_time = timing.ramp_time(slew)
+        times = [f"{time:.6e}" for time in (first, first + ramp_time, second, second + ramp_time)]
+        low, high = "{vdd - 0.38}", "{vdd}"
+        self.assertIn(f"va a 0 pwl(0 {low} {times[0]} {low} {times[1]} {high} {times[2]} {high} {times[3]} {low})",
+                      lines)
+        self.assertIn(f"va_n a_n 0 pwl(0 {high} {times[0]} {high} {times[1]} {low} {times[2]} {low} {times[3]} {high})",
+                      lines)
+        self.assertIn("cload_y y 0 1.000000e-14", lines)
+        self.assertIn("cload_y_n y_n 0 1.000000e-14", lines)
+        self.assertIn("vfixture vdd 0 {vdd}", lines)
+        self.assertIn("Iref VREF VBN 50u", lines)
+        self.assertIn("wrdata wave.txt v(a) v(y) v(y_n) v(vdd_cell) i(vvdd) i(va) v(a_n) i(va_n)", lines)
+
+        # the window of a CML output, not that of a CML input into CMOS
+        floor, ohms, own = characterise.CML_SETTLE
+        self.assertClose(second - first, ramp_time + floor + ohms * (load + own))
+        self.assertClose(stop - second, second - first)
+        floor, ohms, own = characterise.CML_INPUT_SETTLE
+        self.assertGreater(abs(second - first - (ramp_time + floor + ohms * (load + own))), 100e-12)
+
+
+class BufferSpecify(Folder):
+    def lines(self):
+        cells = [characterise.load(CASES / "inv_tt.json"), split_driver(), characterise.load(CMLBUF)]
+        path = liberty.write(TYPICAL, cells, AREAS, folder=self.folder, grid=(SLEWS, LOADS))
+        return path, specify.specify_lines(path, [path], BUFFER, cml=("Y", "Y_N"), cml_inputs=("A", "A_N"))
+
+    @staticmethod
+    def expected(edges, load):
+        """The line of every arc from the input edges of driver_edges, at load on each output."""
+        # an arc of positive sense takes its input's own edge, one of negative sense the other
+        found = []
+        for related, output, positive in [("A", "Y", True), ("A_N", "Y", False),
+                                          ("A", "Y_N", False), ("A_N", "Y_N", True)]:
+            into_rise, into_fall = edges[related] if positive else reversed(edges[related])
+            rise = BUFFER_LINEAR[(output, "cell_rise")](into_rise, load)
+            fall = BUFFER_LINEAR[(output, "cell_fall")](into_fall, load)
+            found.append(f"    ({related} => {output}) = ({rise:.3f}, {fall:.3f});")
+        return found
+
+    def test_both_arcs_of_each_output(self):
+        path, lines = self.lines()
+        load = cml_load()
+        self.assertClose(specify.cml_load(liberty.read(path)), load)
+        self.assertEqual(lines[2:], self.expected(driver_edges(load), load) + ["  endspecify"])
+
+        # by hand at 32 fF: A's edges rise in 59.7 ps and fall in 58.9 ps, A_N's in 134.6 and 166.9 ps
+        self.assertEqual(lines[2:6], ["    (A => Y) = (0.078, 0.085);", "    (A_N => Y) = (0.105, 0.112);",
+                                      "    (A => Y_N) = (0.085, 0.083);", "    (A_N => Y_N) = (0.096, 0.131);"])
+
+    def test_swapped_edges_give_other_delays(self):
+        path, lines = self.lines()
+        load = cml_load()
+        edges = driver_edges(load)
+
+        # each input's rise taken for its fall: A's edges lie 0.9 ps apart, A_N's 32 ps
+        swapped = self.expected({pin: (fall, rise) for pin, (rise, fall) in edges.items()}, load)
+        self.assertEqual([swapped[1], swapped[3]], ["    (A_N => Y) = (0.097, 0.123);",
+                                                    "    (A_N => Y_N) = (0.101, 0.117);"])
+        for line in (swapped[1], swapped[3]):
+            self.assertNotIn(line, lines)
+
+        # each input with the other's edges
+        crossed = self.expected({"A": edges["A_N"], "A_N": edges["A"]}, load)
+        for line in crossed:
+            self.assertNotIn(line, lines)
+
+    def test_header_joins_both_parts(self):
+        path, lines = self.lines()
+        self.assertEqual(lines[:2], [
+            "  specify",
+            f"    // Generated by thruvo verilog (thruvo/specify.py) from {path.name}, delays at fanout of four, "
+            "of cmlbuf_x1 inputs for Y and Y_N, with A and A_N driven by the edges of cmos2cml_x1 at four "
+            "cmlbuf_x1 inputs; do not edit.",
+        ])
 
 
 def bench_load():

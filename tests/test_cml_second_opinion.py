@@ -1,28 +1,14 @@
-import re
 import unittest
 
+from tests import rppd_resistance
 from thruvo import sim
-from thruvo.kit import ROOT, corners, kit_path
+from thruvo.kit import ROOT, corners
 
 CELL = "cmos2cml_x1"
 FOLDER = ROOT / "build" / "sim" / "second_opinion" / CELL
 
 # Hand and bench swing must agree within this share, which a factor of 2 leaves
 BAND = 0.10
-
-# Sheet resistance library of each corner's res key, in the kit's cornerRES.lib
-RES_SECTIONS = {"typ": "res_typ", "wcs": "res_wcs"}
-
-
-def sheet_resistance(res):
-    """rsh_rppd of the kit's corner library section, in Ohm per square."""
-    text = kit_path("libs.tech", "ngspice", "models", "cornerRES.lib").read_text()
-    section = re.search(rf"^\.LIB {RES_SECTIONS[res]}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not section:
-        raise AssertionError(f"no section {RES_SECTIONS[res]} in cornerRES.lib")
-    value = re.search(r"rsh_rppd\s*=\s*([\d.]+)", section.group(1))
-    return float(value.group(1))
-
 
 def load_size():
     """w and l of the Y load in the schematic, in um."""
@@ -35,13 +21,8 @@ def load_size():
 
 
 def hand_resistance(res):
-    """The kit's rppd model by hand: sheet part over the effective width, and two heads.
-
-    The ngspice rppd subcircuit takes weff = w + 6 nm and an end resistance
-    rzspec / w with rzspec = 35e-6 Ohm m at each of its two ends.
-    """
-    w, l = load_size()
-    return sheet_resistance(res) * l / (w + 0.006) + 2 * 35e-6 / (w * 1e-6)
+    """The Y load's resistance by hand, from its schematic size."""
+    return rppd_resistance(res, *load_size())
 
 
 class HandSwing(unittest.TestCase):

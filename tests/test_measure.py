@@ -542,6 +542,127 @@ class Cml2CmosTransient(Folder):
                          ["mid_high_ratio = 0.98", "mid_low_ratio = 0.18", "mid_high_ratio = 0.98"])
 
 
+CMLBUF_COLUMNS = ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"]
+
+
+def cml_pair(t, skew, swing=0.38, edge=40e-12):
+    """A and A_N of a CML pair, A high from 600 to 2600 ps, A_N moving skew before A.
+
+    Both ramp by swing over edge, so with skew under edge the pair crosses midway between
+    their own mid levels, at 600 and 2600 ps exactly.
+    """
+    if t < 1.6e-9:
+        a = ramp(t, 600e-12 + skew / 2 - edge / 2, edge, VDD - swing, VDD)
+        a_n = ramp(t, 600e-12 - skew / 2 - edge / 2, edge, VDD, VDD - swing)
+    else:
+        a = ramp(t, 2600e-12 + skew / 2 - edge / 2, edge, VDD, VDD - swing)
+        a_n = ramp(t, 2600e-12 - skew / 2 - edge / 2, edge, VDD - swing, VDD)
+    return a, a_n
+
+
+def cmlbuf_transient(skew=20e-12, **options):
+    """cml_transient with its CMOS input replaced by a CML pair from cml_pair."""
+    return [(t, *cml_pair(t, skew), y, yn, vdd, current) for t, _, y, yn, vdd, current in cml_transient(**options)]
+
+
+class CmlbufTransient(Folder):
+    def figures(self, rows):
+        write_wrdata(self.folder / "tran.txt", CMLBUF_COLUMNS, rows)
+        return measure.measure("cmlbuf_x1_tran", self.folder)
+
+    def values(self, rows, name):
+        return [value for figure, value in self.figures(rows) if figure == name]
+
+    def test_every_output_and_edge(self):
+        # Y - Y_N crosses 0 at 9/20 of the 20 ps rise ramp, 1 ps before its middle
+        found = self.figures(cmlbuf_transient(swings=(0.36, 0.40, 0.44, 0.48), tails=(190e-6, 210e-6),
+                                              delays=(40e-12, 55e-12)))
+        self.assertEqual([name for name, _ in found], ["swing_mv"] * 4 + ["tail_ua"] * 2 + ["delay_ps"] * 2)
+        for (_, value), wanted in zip(found, (360, 400, 440, 480, 190, 210, 39, 55)):
+            self.assertAlmostEqual(value, wanted, delta=1e-6)
+
+    def test_unequal_swings_per_output_in_both_orders(self):
+        for swings in [(0.31, 0.31, 0.49, 0.49), (0.49, 0.49, 0.31, 0.31)]:
+            with self.subTest(swings=swings):
+                found = self.values(cmlbuf_transient(swings=swings), "swing_mv")
+                self.assertEqual([round(value, 6) for value in found], [swing * 1e3 for swing in swings])
+
+    def test_delay_between_differential_crossings(self):
+        # Y_N moves 10 ps before Y, so Y - Y_N crosses 0 at 640 and 2660 ps
+        rows = [(t, a, a_n, y, yn, vdd, i) for (t, a, a_n, y, _, vdd, i), (*_, yn, _, _) in zip(
+            cmlbuf_transient(delays=(45e-12, 65e-12)), cmlbuf_transient(delays=(35e-12, 55e-12)))]
+
+        # A alone reaches its mid level 10 ps after the pair crosses, A_N 10 ps before
+        time, a, a_n = list(zip(*rows))[:3]
+        self.assertAlmostEqual(measure.crossings(time, a, VDD - 0.19)[0][0], 610e-12, delta=1e-15)
+        self.assertAlmostEqual(measure.crossings(time, a_n, VDD - 0.19)[0][0], 590e-12, delta=1e-15)
+
+        found = self.values(rows, "delay_ps")
+        self.assertEqual(len(found), 2)
+        self.assertAlmostEqual(found[0], 40, delta=1e-6)
+        self.assertAlmostEqual(found[1], 60, delta=1e-6)
+
+    def test_output_against_its_function(self):
+        rows = [(t, a, a_n, yn, y, vdd, i) for t, a, a_n, y, yn, vdd, i in cmlbuf_transient()]
+        with self.assertRaisesRegex(ThruvoError, "against its function"):
+            self.figures(rows)
+
+    def test_output_still_moving_at_the_settled_time(self):
+        # Y creeps 12.5 mV, past 1% of VDD, over the 200 ps up to 300 ps before the crossing,
+        # then holds, so a reading 100 ps before the crossing would find it steady
+        rows = []
+        for t, a, a_n, y, yn, vdd, i in cmlbuf_transient():
+            y += 0.0125 * min(max(t - 100e-12, 0.0), 200e-12) / 200e-12 if t < 1.6e-9 else 0.0125
+            rows.append((t, a, a_n, y, yn, vdd, i))
+        with self.assertRaisesRegex(ThruvoError, "Y moved 12.5 mV in the 200 ps before 300 ps"):
+            self.figures(rows)
+
+    def test_swing_just_past_each_limit(self):
+        for swing, inside in [(0.2999, False), (0.3001, True), (0.4999, True), (0.5001, False)]:
+            with self.subTest(swing=swing):
+                found = self.values(cmlbuf_transient(swings=(0.38, 0.38, swing, swing)), "swing_mv")
+                self.assertAlmostEqual(found[2], swing * 1e3, delta=1e-6)
+                self.assertEqual(all(within("cmlbuf_x1_tran.swing_mv", value) for value in found), inside)
+
+    def test_tail_just_past_each_limit(self):
+        for tails, inside in [((179.9e-6, 200e-6), False), ((200e-6, 180.1e-6), True),
+                              ((219.9e-6, 200e-6), True), ((200e-6, 220.1e-6), False)]:
+            with self.subTest(tails=tails):
+                found = self.values(cmlbuf_transient(tails=tails), "tail_ua")
+                self.assertEqual([round(value, 6) for value in found], [round(tail * 1e6, 6) for tail in tails])
+                self.assertEqual(all(within("cmlbuf_x1_tran.tail_ua", value) for value in found), inside)
+
+    def test_missing_and_garbled_files(self):
+        with self.assertRaisesRegex(ThruvoError, "not found"):
+            measure.measure("cmlbuf_x1_tran", self.folder)
+
+        path = self.folder / "tran.txt"
+        write_wrdata(path, CMLBUF_COLUMNS, cmlbuf_transient())
+        lines = path.read_text().splitlines()
+        garbled = {
+            "does not parse": lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:],
+            "line 41 has 6 fields, not 7": lines[:40] + [lines[40].rsplit(maxsplit=1)[0]] + lines[41:],
+        }
+        for message, text in garbled.items():
+            path.write_text("\n".join(text) + "\n")
+            with self.subTest(case=message), self.assertRaisesRegex(ThruvoError, message):
+                measure.measure("cmlbuf_x1_tran", self.folder)
+
+        write_wrdata(path, CML_COLUMNS, cml_transient())
+        with self.assertRaisesRegex(ThruvoError, "has columns"):
+            measure.measure("cmlbuf_x1_tran", self.folder)
+
+    def test_command_line_on_a_garbled_file(self):
+        path = self.folder / "tran.txt"
+        write_wrdata(path, CMLBUF_COLUMNS, cmlbuf_transient())
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
+        done = run_module("thruvo.measure", "cmlbuf_x1_tran", str(self.folder))
+        self.assertEqual(done.returncode, 1)
+        self.assertEqual(done.stdout, "")
+        self.assertIn("does not parse", done.stderr)
+
+
 class LevelPicks(unittest.TestCase):
     CORNERS = ["tt", "ss"]
 
@@ -599,6 +720,77 @@ class LevelPicks(unittest.TestCase):
         rows = self.rows((0.98, 0.18, 0.98), (0.97, 0.10, 0.97)) + [("nokit", "mid_low_ratio", 0.2)]
         with self.assertRaisesRegex(ThruvoError, "corner 'nokit'"):
             measure.level_picks(rows, self.CORNERS)
+
+
+class SwingPicks(unittest.TestCase):
+    CORNERS = ["tt", "ss"]
+
+    @staticmethod
+    def rows(tt, ss):
+        """(corner, figure, value) as thruvo sim gives them, each corner's swings in bench order."""
+        found = []
+        for corner, swings in (("tt", tt), ("ss", ss)):
+            found += [(corner, "swing_mv", swing) for swing in swings]
+            found += [(corner, "tail_ua", 200.0), (corner, "tail_ua", 201.0)]
+            found += [(corner, "delay_ps", 20.0), (corner, "delay_ps", 21.0)]
+        return found
+
+    def test_unequal_values_in_both_orders(self):
+        low, high = (380.0, 310.0, 400.0, 390.0), (330.0, 350.0, 340.0, 470.0)
+        for tt, ss, least, greatest in [(low, high, "tt", "ss"), (high, low, "ss", "tt")]:
+            for rows in (self.rows(tt, ss), list(reversed(self.rows(tt, ss)))):
+                with self.subTest(tt=tt, reversed=rows[0][0] == "ss"):
+                    self.assertEqual(measure.swing_picks(rows, self.CORNERS),
+                                     [("least_swing_mv", 310.0, least), ("greatest_swing_mv", 470.0, greatest)])
+
+    def test_equal_values_keep_the_first(self):
+        rows = self.rows((380.0,) * 4, (380.0,) * 4)
+        self.assertEqual([corner for _, _, corner in measure.swing_picks(rows, self.CORNERS)], ["tt", "tt"])
+        self.assertEqual([corner for _, _, corner in measure.swing_picks(list(reversed(rows)), self.CORNERS)],
+                         ["ss", "ss"])
+
+    def test_picks_just_past_each_limit(self):
+        for tt, ss, inside in [
+            ((380.0, 300.1, 380.0, 380.0), (380.0, 380.0, 499.9, 380.0), True),
+            ((380.0, 380.0, 380.0, 380.0), (299.9, 380.0, 380.0, 380.0), False),
+            ((380.0, 380.0, 380.0, 500.1), (380.0, 380.0, 380.0, 380.0), False),
+        ]:
+            with self.subTest(tt=tt, ss=ss):
+                picks = measure.swing_picks(self.rows(tt, ss), self.CORNERS)
+                self.assertEqual(all(within("cmlbuf_x1_tran.swing_mv", value) for _, value, _ in picks), inside)
+
+    def test_a_corner_missing_its_swing(self):
+        rows = [row for row in self.rows((380.0,) * 4, (390.0,) * 4) if row[0] == "tt" or row[1] != "swing_mv"]
+        with self.assertRaisesRegex(ThruvoError, "no swing_mv at ss"):
+            measure.swing_picks(rows, self.CORNERS)
+
+    def test_a_corner_short_of_its_four_swings(self):
+        for tt, ss, message in [((380.0,) * 4, (390.0,), "1 swing_mv values at ss, not 4"),
+                                ((380.0,) * 5, (390.0,) * 4, "5 swing_mv values at tt, not 4")]:
+            with self.subTest(tt=len(tt), ss=len(ss)), self.assertRaisesRegex(ThruvoError, message):
+                measure.swing_picks(self.rows(tt, ss), self.CORNERS)
+
+    def test_garbled_values(self):
+        for value in (float("nan"), float("inf"), "380", None, True):
+            rows = self.rows((380.0,) * 4, (390.0,) * 4)
+            rows[1] = ("tt", "swing_mv", value)
+            with self.subTest(value=value), self.assertRaisesRegex(ThruvoError, "not a finite number"):
+                measure.swing_picks(rows, self.CORNERS)
+
+    def test_unknown_corner(self):
+        rows = self.rows((380.0,) * 4, (390.0,) * 4) + [("nokit", "swing_mv", 380.0)]
+        with self.assertRaisesRegex(ThruvoError, "corner 'nokit'"):
+            measure.swing_picks(rows, self.CORNERS)
+
+    def test_no_corners(self):
+        with self.assertRaisesRegex(ThruvoError, "no corners"):
+            measure.swing_picks(self.rows((380.0,) * 4, (390.0,) * 4), [])
+
+    def test_other_figures_passed_over(self):
+        rows = self.rows((380.0,) * 4, (390.0,) * 4)
+        rows += [("tt", "tail_ua", 1.0), ("ss", "delay_ps", 900.0), ("ss", "tail_ua", float("nan"))]
+        self.assertEqual(measure.swing_picks(rows, self.CORNERS),
+                         [("least_swing_mv", 380.0, "tt"), ("greatest_swing_mv", 390.0, "ss")])
 
 
 if __name__ == "__main__":

@@ -129,11 +129,14 @@ class Pattern(unittest.TestCase):
         self.assertIn(4, CMOS_BENCH.rates)
         self.assertGreater(max(CMOS_BENCH.rates), 6)
 
-    def test_load_copied_from_the_transient_bench(self):
+    def test_load_is_the_transient_bench_cmlbuf(self):
         def load(path):
             text = (ROOT / path).read_text()
-            return re.search(r"(?ms)^\.subckt cmlbuf_input .*?^\.ends cmlbuf_input$", text)[0]
+            self.assertNotIn(".subckt", text.lower())
+            (line,) = re.findall(r"(?m)^xload .*$", text)
+            return line
 
+        self.assertEqual(load(BENCH.deck), "xload y y_n z z_n vbn vdd 0 cmlbuf_x1")
         self.assertEqual(load(BENCH.deck), load("cells/cmos2cml_x1/bench_tran.sp"))
 
 

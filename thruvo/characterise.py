@@ -25,6 +25,7 @@ FUNCTIONS = {
     "inv_ref": {"Y": "!A"},
     "cmos2cml_x1": {"Y": "A", "Y_N": "!A"},
     "cml2cmos_x1": {"Y": "A"},
+    "cmlbuf_x1": {"Y": "A", "Y_N": "!A"},
 }
 
 # Table grid: input transition in ns, output load in pF. The slew axis is dense at
@@ -33,7 +34,7 @@ SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32, 0.64, 1.28)
 LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
 
 # CML outputs: a load resistor of about 1.9 kOhm, so delay grows linearly with load.
-# Loads run from about one CML input (a cmlbuf_x1 input is 7.2 fF) past a pad driver's
+# Loads run from about one CML input (a cmlbuf_x1 input is 7.5 fF) past a pad driver's
 # input (28 fF) to 80 fF. At ss, input edges of 0.32 ns and slower into a light load
 # pull an output below VDD/2, which sign-off's arcs check times as a crossing of its
 # own, and A sees under 0.1 ns in use. The slews are dense where the delay steps.
@@ -59,8 +60,10 @@ SETTLE_SELF = 5e-15
 # constants at ss. Each edge kicks VBN through the tail device, and the fixture's
 # mirror takes about a nanosecond to pull the tail current back, so the output's level
 # creeps for that long: at 2 fF it is within 1% of its swing after 0.55 ns and 0.1%
-# after 1.05 ns.
-CML_SETTLE = (1.5e-9, 15e3, 20e-15)
+# after 1.05 ns. The floor of 0.75 ns and a largest step of 10 ps keep the CML cells
+# within the stage's budget; the window study (doc/cmlbuf_x1.rst) doubles the floor.
+CML_SETTLE = (0.75e-9, 15e3, 20e-15)
+CML_STEP_MOST = 10e-12
 
 # CML inputs into a CMOS output: each edge kicks VBN through the gain stage's tail
 # device, and the supply current settles about 0.5 ns later as the fixture's mirror pulls
@@ -378,13 +381,14 @@ def instance(cell, netlist, nodes):
     return f"xdut {' '.join(nodes[port] for port in ports)} {cell}"
 
 
-def edge_times(slew, load, step_share=STEP_SHARE, settle=(SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF)):
+def edge_times(slew, load, step_share=STEP_SHARE, settle=(SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF),
+               most=STEP_MOST):
     """Start of the first ramp, the ramp time, the window length and the largest step."""
     ramp = timing.ramp_time(slew)
     floor, ohms, own = settle
     length = ramp + floor + ohms * (load + own)
     step = max(ramp, STEP_OHMS * (load + SETTLE_SELF)) * step_share
-    step = min(STEP_MOST, step)
+    step = min(most, step)
     return SETTLE_FLOOR / 4, ramp, length, step
 
 
@@ -438,15 +442,16 @@ def ramps(setup, pin, rising_first, first, second, ramp):
             f"{second:.6e} {other} {second + ramp:.6e} {start})")
 
 
-def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None):
+def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, window=1.0):
     """A deck body: the input rises and falls back, each output loaded by load.
 
     A CML pair's complement falls and rises back at the same times. slew and load are
-    in s and F.
+    in s and F. window multiplies the floor of each edge's window, for the window study.
     """
-    settle = (CML_SETTLE if setup.cml else CML_INPUT_SETTLE if setup.cml_inputs
-              else (SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF))
-    first, ramp, length, step = edge_times(slew, load, step_share, settle)
+    floor, ohms, own = (CML_SETTLE if setup.cml else CML_INPUT_SETTLE if setup.cml_inputs
+                        else (SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF))
+    most = CML_STEP_MOST if setup.cml else STEP_MOST
+    first, ramp, length, step = edge_times(slew, load, step_share, (floor * window, ohms, own), most)
     second = first + length
     stop = second + length
 
@@ -607,7 +612,7 @@ def measure_point(folder, windows, load, input_first, output_first, leakage):
 
 
 def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None, step_share=STEP_SHARE,
-                 schematic=False):
+                 schematic=False, window=1.0):
     """Tables, pin capacitance and leakage of each arc at each corner; JSON per corner.
 
     With kit_cell, the kit's standard cell of the same function is characterised on our
@@ -660,7 +665,7 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None,
         corner, i, j = job
         slew, load = slews[i], loads[j]
         folder = top / corner.name / f"{pin}_{label}_{i}_{j}"
-        body, windows = timing_body(setup, netlist, slew * 1e-9, load * 1e-12, step_share, name)
+        body, windows = timing_body(setup, netlist, slew * 1e-9, load * 1e-12, step_share, name, window)
         run_deck(folder, f"{name} {pin} to {' and '.join(setup.outputs)}, slew {slew} ns, load {load} pF, "
                  f"at {corner.name}; written by thruvo characterise", corner, netlists, body)
         drop_repeated_end(folder / WAVE)

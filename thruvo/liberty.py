@@ -285,6 +285,14 @@ class Group:
             raise ThruvoError(f"{self.kind} ({', '.join(self.names)}) has no {key}")
         return self.attributes[key]
 
+    def number(self, key):
+        """A simple attribute that must be one number, such as capacitance."""
+        value = self.attribute(key)
+        try:
+            return float(value)
+        except ValueError:
+            raise ThruvoError(f"{self.kind} ({', '.join(self.names)}) {key} is {value!r}, not a number") from None
+
     def numbers(self, key):
         """A complex attribute such as index_1 or values as a list of rows of floats."""
         if key not in self.complex:

@@ -261,6 +261,10 @@ def tran_bench(folder):
 # CML benches: values are read this long before each input edge and at the end
 CML_SETTLED = 100e-12
 
+# A cmos2cml_x1 source moves A_N up to one inverter delay before A, so a cell driven by it
+# is read this long before the differential crossing
+CML_SOURCE_SETTLED = 300e-12
+
 # A level counts as settled when it moved less than this share of VDD over the span before it
 CML_STEADY_SPAN = 200e-12
 CML_STEADY_SHARE = 0.01
@@ -290,28 +294,29 @@ def steady(time, values, when, vdd, what):
     return now
 
 
-def cml_settle_times(time, vin, vdd, level=None):
+def cml_settle_times(time, vin, vdd, level=None, settled=CML_SETTLED):
     """Input edges at level, which must be one rise then one fall, and the three settled times.
 
-    level is VDD/2 unless given, 0 for a differential input. The settled times are just
-    before the rise, just before the fall and the end of the run.
+    level is VDD/2 unless given, 0 for a differential input. The settled times are settled
+    before the rise, settled before the fall and the end of the run.
     """
     edges = crossings(time, vin, vdd / 2 if level is None else level)
     senses = [sense for _, sense in edges]
     if senses != ["rise", "fall"]:
         raise ThruvoError(f"the input must rise once and then fall once; it does {', '.join(senses) or 'nothing'}")
     (rise, _), (fall, _) = edges
-    return edges, [rise - CML_SETTLED, fall - CML_SETTLED, time[-1]]
+    return edges, [rise - settled, fall - settled, time[-1]]
 
 
-def swing_figures(time, outputs, vin, vdd):
+def swing_figures(time, outputs, vin, vdd, level=None, settled=CML_SETTLED):
     """swing_mv of each output on each input edge, in the order of outputs, rise before fall.
 
     outputs is a list of (name, values, follows), where follows is True for an output that
     goes with the input (Y = A) and False for its complement. An output that moves the
     wrong way on an edge fails, since its swing would then be judged on a wrong edge.
+    level and settled are as in cml_settle_times.
     """
-    _, times = cml_settle_times(time, vin, vdd)
+    _, times = cml_settle_times(time, vin, vdd, level, settled)
     figures = []
     for name, values, follows in outputs:
         levels = [steady(time, values, when, vdd, name) for when in times]
@@ -326,13 +331,13 @@ def swing_figures(time, outputs, vin, vdd):
     return figures
 
 
-def tail_figures(time, isupply, vin, vdd):
+def tail_figures(time, isupply, vin, vdd, level=None, settled=CML_SETTLED):
     """tail_ua, the cell's supply current in each state: input low, then input high.
 
     Each is the mean over CML_STEADY_SPAN before the settled time. The source's current
     flows into its positive node, so the cell draws its negative.
     """
-    _, times = cml_settle_times(time, vin, vdd)
+    _, times = cml_settle_times(time, vin, vdd, level, settled)
     figures = []
     for when in times[:2]:
         start = when - CML_STEADY_SPAN
@@ -344,13 +349,13 @@ def tail_figures(time, isupply, vin, vdd):
     return figures
 
 
-def differential_delay_figures(time, vin, positive, negative, vdd):
-    """delay_ps from each input edge at VDD/2 to the differential output's crossing it causes.
+def differential_delay_figures(time, vin, positive, negative, vdd, level=None):
+    """delay_ps from each input edge at VDD/2 (or level) to the differential output's crossing it causes.
 
     Output crossings are paired with input edges by count and sense, never by nearness,
     so a missing or extra crossing fails.
     """
-    edges, _ = cml_settle_times(time, vin, vdd)
+    edges, _ = cml_settle_times(time, vin, vdd, level)
     difference = [p - n for p, n in zip(positive, negative)]
     return paired_delay_figures(edges, crossings(time, difference, 0.0), "differential output")
 
@@ -377,6 +382,20 @@ def cmos2cml_tran_bench(folder):
     figures = swing_figures(time, outputs, vin, vdd)
     figures += tail_figures(time, data["i(vdut)"], vin, vdd)
     figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd)
+    return figures
+
+
+def cmlbuf_tran_bench(folder):
+    data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"])
+    time = data["time"]
+    vdd = supply(data["v(vdut)"], "v(vdut)")
+
+    # the input is A - A_N, crossing 0
+    vin = [p - n for p, n in zip(data["v(a)"], data["v(a_n)"])]
+    outputs = [("Y", data["v(y)"], True), ("Y_N", data["v(y_n)"], False)]
+    figures = swing_figures(time, outputs, vin, vdd, 0.0, CML_SOURCE_SETTLED)
+    figures += tail_figures(time, data["i(vdut)"], vin, vdd, 0.0, CML_SOURCE_SETTLED)
+    figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd, 0.0)
     return figures
 
 
@@ -418,16 +437,15 @@ def cml2cmos_tran_bench(folder):
     return figures
 
 
-def level_picks(rows, corners):
-    """The least mid_high_ratio and the greatest mid_low_ratio over edges and corners.
+def corner_values(rows, corners, figures):
+    """{figure: [(value, corner)]} of rows (corner, figure, value) for each of figures.
 
-    rows are (corner, figure, value) of cml2cmos_x1_tran; other figures are passed over.
-    Every corner named must give both figures, each a finite number. Returns
-    [(figure, value, corner)] for mid_high_ratio, then mid_low_ratio.
+    Other figures are passed over. Every corner named must give each figure, each value a
+    finite number.
     """
     if not corners:
-        raise ThruvoError("no corners to pick the levels over")
-    found = {"mid_high_ratio": [], "mid_low_ratio": []}
+        raise ThruvoError("no corners to pick over")
+    found = {figure: [] for figure in figures}
     for corner, figure, value in rows:
         if figure not in found:
             continue
@@ -440,6 +458,16 @@ def level_picks(rows, corners):
         missing = [corner for corner in corners if corner not in {where for _, where in values}]
         if missing:
             raise ThruvoError(f"no {figure} at {', '.join(missing)}")
+    return found
+
+
+def level_picks(rows, corners):
+    """The least mid_high_ratio and the greatest mid_low_ratio over edges and corners.
+
+    rows are (corner, figure, value) of cml2cmos_x1_tran. Returns [(figure, value, corner)]
+    for mid_high_ratio, then mid_low_ratio.
+    """
+    found = corner_values(rows, corners, ("mid_high_ratio", "mid_low_ratio"))
 
     # the first of equal values stands
     high = min(found["mid_high_ratio"], key=lambda item: item[0])
@@ -447,11 +475,35 @@ def level_picks(rows, corners):
     return [("mid_high_ratio", *high), ("mid_low_ratio", *low)]
 
 
+# Two outputs, each on two edges
+SWINGS_PER_CORNER = 4
+
+
+def swing_picks(rows, corners, count=SWINGS_PER_CORNER):
+    """The least and the greatest swing_mv over outputs, edges and corners.
+
+    rows are (corner, figure, value) of a CML cell's tran bench, count swing_mv rows at
+    each corner, one for each output and edge. Returns [(name, value, corner)] for the
+    least, then the greatest.
+    """
+    found = corner_values(rows, corners, ("swing_mv",))["swing_mv"]
+    for corner in corners:
+        given = sum(1 for _, where in found if where == corner)
+        if given != count:
+            raise ThruvoError(f"{given} swing_mv values at {corner}, not {count}, one for each output and edge")
+
+    # the first of equal values stands
+    least = min(found, key=lambda item: item[0])
+    greatest = max(found, key=lambda item: item[0])
+    return [("least_swing_mv", *least), ("greatest_swing_mv", *greatest)]
+
+
 BENCHES = {
     "inv_ref_dc": dc_bench,
     "inv_ref_tran": tran_bench,
     "cmos2cml_x1_tran": cmos2cml_tran_bench,
     "cml2cmos_x1_tran": cml2cmos_tran_bench,
+    "cmlbuf_x1_tran": cmlbuf_tran_bench,
 }
 
 

@@ -53,6 +53,9 @@ class RateBench:
 # cml2cmos_x1: six rates around the 4 Gb/s floor and the 6 Gb/s target. Its input comes
 # through an inv_ref and a cmos2cml_x1, so six wrapped bits hold up to four bits of input
 # delay and latency, 400 ps at 10 Gb/s.
+# cmlbuf_x1: six rates from the 8 Gb/s floor to twice the 12.5 Gb/s target. Its input
+# comes through a cmos2cml_x1, so five wrapped bits hold up to three bits of input delay
+# and latency, 120 ps at 25 Gb/s.
 BENCHES = {
     "cmos2cml_x1_rate": RateBench(
         cell="cmos2cml_x1",
@@ -69,6 +72,14 @@ BENCHES = {
         wrapped=6,
         input=("v(a)", "v(a_n)"),
         output=("v(y)",),
+    ),
+    "cmlbuf_x1_rate": RateBench(
+        cell="cmlbuf_x1",
+        deck="cells/cmlbuf_x1/bench_rate.sp",
+        rates=(8, 10, 12.5, 16, 20, 25),
+        wrapped=5,
+        input=("v(a)", "v(a_n)"),
+        output=("v(y)", "v(y_n)"),
     ),
 }
 

@@ -12,8 +12,10 @@ KINDS = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 BAND_SHARE = 0.05
 BAND_NS = 0.002
 
-# The step study divides the largest time step by this
+# The step study divides the largest time step by this, and the window study
+# multiplies the floor of each edge's window by this
 STEP_DIVIDE = 4
+WINDOW_MULTIPLY = 2
 
 
 def with_midpoints(axis):
@@ -71,6 +73,23 @@ def finer_step(cell, corners, divide=STEP_DIVIDE, schematic=False):
     normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal", schematic=schematic)
     finer, _, _ = characterise.characterise(cell, corners, out=STUDY / "finer",
                                             step_share=characterise.STEP_SHARE / divide, schematic=schematic)
+    worst = largest_change(normal, finer)
+    print(f"step divided by {divide}: largest change {worst:.3f} of the band")
+    return worst
+
+
+def longer_window(cell, corners, multiply=WINDOW_MULTIPLY, schematic=False):
+    """Characterise with each edge's window floor multiplied, and print the largest table change."""
+    normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal", schematic=schematic)
+    longer, _, _ = characterise.characterise(cell, corners, out=STUDY / "longer", schematic=schematic,
+                                             window=multiply)
+    worst = largest_change(normal, longer)
+    print(f"window floor multiplied by {multiply}: largest change {worst:.3f} of the band")
+    return worst
+
+
+def largest_change(normal, finer):
+    """The largest change of any timing table entry between two characterisations, over its band."""
     worst = 0.0
     for before, after in zip(normal, finer):
         old, new = characterise.load(before), characterise.load(after)
@@ -83,24 +102,27 @@ def finer_step(cell, corners, divide=STEP_DIVIDE, schematic=False):
                         changes.append((abs(a - b) / band, abs(a - b), i, j))
                 ratio, change, i, j = max(changes)
                 worst = max(worst, ratio)
-                print(f"{old['corner']} {kind}: largest change {change * 1e3:.3f} ps at slew "
-                      f"{old['slews_ns'][i]:g} ns, load {old['loads_pf'][j]:g} pF, {ratio:.3f} of the band")
-    print(f"step divided by {divide}: largest change {worst:.3f} of the band")
+                print(f"{old['corner']} {old_arc['related_pin']} to {old_arc['pin']} {kind}: largest change "
+                      f"{change * 1e3:.3f} ps at slew {old['slews_ns'][i]:g} ns, load {old['loads_pf'][j]:g} pF, "
+                      f"{ratio:.3f} of the band")
     return worst
 
 
 def main(argv=None):
     args = sys.argv[1:] if argv is None else argv
     flags = args[1:]
-    if not args or args[0].startswith("-") or any(flag not in ("--step", "--schematic") for flag in flags) \
-            or len(set(flags)) != len(flags):
-        print("usage: python3 -m thruvo.study CELL [--step] [--schematic]", file=sys.stderr)
+    if not args or args[0].startswith("-") or any(flag not in ("--step", "--window", "--schematic")
+                                                    for flag in flags) \
+            or len(set(flags)) != len(flags) or {"--step", "--window"} <= set(flags):
+        print("usage: python3 -m thruvo.study CELL [--step | --window] [--schematic]", file=sys.stderr)
         return 2
     cell, schematic = args[0], "--schematic" in flags
     try:
         found = kit.corners()
         if "--step" in flags:
             worst = finer_step(cell, [found["tt"], found["ss"]], schematic=schematic)
+        elif "--window" in flags:
+            worst = longer_window(cell, [found["tt"], found["ss"]], schematic=schematic)
         else:
             worst = between_points(cell, [found["tt"], found["ss"]], schematic=schematic)
     except ThruvoError as error:

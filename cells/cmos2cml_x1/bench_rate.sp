@@ -3,21 +3,12 @@
 * Stages, from the pattern source:
 * - vin carries the complement of the pattern, and xshape, an inv_ref, turns its 20 ps
 *   edges into CMOS edges at a, so a carries the pattern itself.
-* - Y and Y_N each drive one cmlbuf_x1 input, through the copy of its input pair below,
-*   as in the transient bench.
+* - Y and Y_N drive the inputs of xload, a cmlbuf_x1, as in the transient bench.
 * - VBN comes from a 1:4 mirror of IREF = 50 uA, as in the transient bench.
 * Each rate is one tran of 127 + 2 x 4 bits: the PRBS7 period with its last four bits
 * before it and its first four after it. thruvo.rate pairs the edges, finds the latency
 * and samples every judged bit at its centre. The source's times are expressions in ui,
 * so alterparam and reset move every edge with the rate.
-
-.subckt cmlbuf_input a a_n vbn vdd vss
-xma o_n a tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xmb o a_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xmt tail vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12 m=1
-xro vdd o vdd rppd w=0.5u l=3.3u b=0 m=1
-xron vdd o_n vdd rppd w=0.5u l=3.3u b=0 m=1
-.ends cmlbuf_input
 
 .param rate=4
 .param ui={1n/rate}
@@ -109,8 +100,8 @@ xshape in a vdd 0 inv_ref
 * device under test
 xdut a y y_n vbn vdd 0 cmos2cml_x1
 
-* one cmlbuf_x1 input as load
-xload y y_n vbn vdd 0 cmlbuf_input
+* one cmlbuf_x1 as load
+xload y y_n z z_n vbn vdd 0 cmlbuf_x1
 
 * one tran a rate over the 135 bits, largest step 1 ps, then its time for thruvo.rate
 .control

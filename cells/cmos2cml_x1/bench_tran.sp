@@ -5,20 +5,11 @@
 *   inverted, so a is high from 0.6 to 2.6 ns. Each state lasts 2 ns, since VBN
 *   takes about a nanosecond to settle after the tails kick it.
 * - xdut has its own supply vdut, so its supply current is measured alone.
-* - Y and Y_N each drive one cmlbuf_x1 input. cmlbuf_x1 is not drawn yet, so cmlbuf_input
-*   below is a schematic copy of its input pair: a 4 um pair, its tail and its loads.
+* - Y and Y_N drive the inputs of xload, a cmlbuf_x1.
 * - VBN comes from a 1:4 mirror of IREF = 50 uA with the reference device that cmlbias
 *   will use, since cmlbias is not drawn yet.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
 * supply current of the cell in each state and the delay of each edge.
-
-.subckt cmlbuf_input a a_n vbn vdd vss
-xma o_n a tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xmb o a_n tail vss sg13_lv_nmos w=4u l=0.13u ng=2 m=1
-xmt tail vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12 m=1
-xro vdd o vdd rppd w=0.5u l=3.3u b=0 m=1
-xron vdd o_n vdd rppd w=0.5u l=3.3u b=0 m=1
-.ends cmlbuf_input
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -34,8 +25,8 @@ xshape in a vdd 0 inv_ref
 * device under test
 xdut a y y_n vbn vdut 0 cmos2cml_x1
 
-* one cmlbuf_x1 input as load
-xload y y_n vbn vdd 0 cmlbuf_input
+* one cmlbuf_x1 as load
+xload y y_n z z_n vbn vdd 0 cmlbuf_x1
 
 * fixed end time and largest step
 .tran 1p 4.6n 0 1p

@@ -1,0 +1,126 @@
+* cmlbuf_x1_rate: PRBS7 at six rates through cmlbuf_x1, judged by thruvo.rate
+
+* Stages, from the pattern source:
+* - vin carries the complement of the pattern with 20 ps edges, and xsrc, a cmos2cml_x1
+*   with its outputs crossed, makes the CML pair a and a_n of the pattern itself, with
+*   its own levels and edges. Through an inv_ref, as in the cmos2cml_x1 bench, xsrc
+*   swallows bits above 6.4 Gb/s at ss, so the pattern drives it directly.
+* - Y and Y_N drive the inputs of xload, a second cmlbuf_x1.
+* - VBN comes from IREF = 50 uA and feeds the three tails, as in the transient bench.
+* Each rate is one tran of 127 + 2 x 5 bits: the PRBS7 period with its last five bits
+* before it and its first five after it, since the input arrives through a stage.
+* thruvo.rate pairs A - A_N with the pattern and Y - Y_N with A - A_N, finds the latency
+* and samples every judged bit of Y - Y_N at its centre. The source's times are
+* expressions in ui, so alterparam and reset move every edge with the rate.
+
+.param rate=8
+.param ui={1n/rate}
+.param edge=20p
+
+vdd vdd 0 {vdd}
+
+* bias
+iref vdd vbn 50u
+xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+
+* pattern
+* PRBS7 source, written by python3 -m thruvo.rate --source cmlbuf_x1_rate; do not edit
+vin in 0 pwl(0 {vdd}
++ {1*ui-edge/2} {vdd} {1*ui+edge/2} 0
++ {2*ui-edge/2} 0 {2*ui+edge/2} {vdd}
++ {3*ui-edge/2} {vdd} {3*ui+edge/2} 0
++ {4*ui-edge/2} 0 {4*ui+edge/2} {vdd}
++ {5*ui-edge/2} {vdd} {5*ui+edge/2} 0
++ {12*ui-edge/2} 0 {12*ui+edge/2} {vdd}
++ {18*ui-edge/2} {vdd} {18*ui+edge/2} 0
++ {19*ui-edge/2} 0 {19*ui+edge/2} {vdd}
++ {24*ui-edge/2} {vdd} {24*ui+edge/2} 0
++ {26*ui-edge/2} 0 {26*ui+edge/2} {vdd}
++ {30*ui-edge/2} {vdd} {30*ui+edge/2} 0
++ {31*ui-edge/2} 0 {31*ui+edge/2} {vdd}
++ {32*ui-edge/2} {vdd} {32*ui+edge/2} 0
++ {33*ui-edge/2} 0 {33*ui+edge/2} {vdd}
++ {36*ui-edge/2} {vdd} {36*ui+edge/2} 0
++ {40*ui-edge/2} 0 {40*ui+edge/2} {vdd}
++ {42*ui-edge/2} {vdd} {42*ui+edge/2} 0
++ {43*ui-edge/2} 0 {43*ui+edge/2} {vdd}
++ {46*ui-edge/2} {vdd} {46*ui+edge/2} 0
++ {47*ui-edge/2} 0 {47*ui+edge/2} {vdd}
++ {48*ui-edge/2} {vdd} {48*ui+edge/2} 0
++ {50*ui-edge/2} 0 {50*ui+edge/2} {vdd}
++ {52*ui-edge/2} {vdd} {52*ui+edge/2} 0
++ {55*ui-edge/2} 0 {55*ui+edge/2} {vdd}
++ {56*ui-edge/2} {vdd} {56*ui+edge/2} 0
++ {57*ui-edge/2} 0 {57*ui+edge/2} {vdd}
++ {58*ui-edge/2} {vdd} {58*ui+edge/2} 0
++ {59*ui-edge/2} 0 {59*ui+edge/2} {vdd}
++ {61*ui-edge/2} {vdd} {61*ui+edge/2} 0
++ {66*ui-edge/2} 0 {66*ui+edge/2} {vdd}
++ {67*ui-edge/2} {vdd} {67*ui+edge/2} 0
++ {68*ui-edge/2} 0 {68*ui+edge/2} {vdd}
++ {72*ui-edge/2} {vdd} {72*ui+edge/2} 0
++ {75*ui-edge/2} 0 {75*ui+edge/2} {vdd}
++ {78*ui-edge/2} {vdd} {78*ui+edge/2} 0
++ {79*ui-edge/2} 0 {79*ui+edge/2} {vdd}
++ {81*ui-edge/2} {vdd} {81*ui+edge/2} 0
++ {82*ui-edge/2} 0 {82*ui+edge/2} {vdd}
++ {84*ui-edge/2} {vdd} {84*ui+edge/2} 0
++ {86*ui-edge/2} 0 {86*ui+edge/2} {vdd}
++ {87*ui-edge/2} {vdd} {87*ui+edge/2} 0
++ {89*ui-edge/2} 0 {89*ui+edge/2} {vdd}
++ {90*ui-edge/2} {vdd} {90*ui+edge/2} 0
++ {91*ui-edge/2} 0 {91*ui+edge/2} {vdd}
++ {92*ui-edge/2} {vdd} {92*ui+edge/2} 0
++ {94*ui-edge/2} 0 {94*ui+edge/2} {vdd}
++ {95*ui-edge/2} {vdd} {95*ui+edge/2} 0
++ {99*ui-edge/2} 0 {99*ui+edge/2} {vdd}
++ {100*ui-edge/2} {vdd} {100*ui+edge/2} 0
++ {102*ui-edge/2} 0 {102*ui+edge/2} {vdd}
++ {105*ui-edge/2} {vdd} {105*ui+edge/2} 0
++ {107*ui-edge/2} 0 {107*ui+edge/2} {vdd}
++ {108*ui-edge/2} {vdd} {108*ui+edge/2} 0
++ {109*ui-edge/2} 0 {109*ui+edge/2} {vdd}
++ {111*ui-edge/2} {vdd} {111*ui+edge/2} 0
++ {112*ui-edge/2} 0 {112*ui+edge/2} {vdd}
++ {113*ui-edge/2} {vdd} {113*ui+edge/2} 0
++ {116*ui-edge/2} 0 {116*ui+edge/2} {vdd}
++ {117*ui-edge/2} {vdd} {117*ui+edge/2} 0
++ {120*ui-edge/2} 0 {120*ui+edge/2} {vdd}
++ {122*ui-edge/2} {vdd} {122*ui+edge/2} 0
++ {124*ui-edge/2} 0 {124*ui+edge/2} {vdd}
++ {126*ui-edge/2} {vdd} {126*ui+edge/2} 0
++ {127*ui-edge/2} 0 {127*ui+edge/2} {vdd}
++ {128*ui-edge/2} {vdd} {128*ui+edge/2} 0
++ {129*ui-edge/2} 0 {129*ui+edge/2} {vdd}
++ {130*ui-edge/2} {vdd} {130*ui+edge/2} 0
++ {131*ui-edge/2} 0 {131*ui+edge/2} {vdd}
++ {132*ui-edge/2} {vdd} {132*ui+edge/2} 0
++ )
+* end of the PRBS7 source
+
+* CML source, its outputs crossed since vin carries the complement of the pattern
+xsrc in a_n a vbn vdd 0 cmos2cml_x1
+
+* device under test
+xdut a a_n y y_n vbn vdd 0 cmlbuf_x1
+
+* one cmlbuf_x1 as load
+xload y y_n z z_n vbn vdd 0 cmlbuf_x1
+
+* one tran a rate over the 137 bits, largest step 1 ps, then its time for thruvo.rate
+* ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=17
+foreach rate 8 10 12.5 16 20 25
+  alterparam rate = $rate
+  reset
+  let stop = 137n/$rate
+  tran 1p $&stop 0 1p
+  wrdata rate_{$rate}.txt v(a) v(a_n) v(y) v(y_n) v(vdd)
+  rusage time
+end
+.endc
+.end

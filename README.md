@@ -47,7 +47,7 @@ PATH first when you call `signoff run` yourself.
 | `python3 -m thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
 | `python3 -m thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
 | `python3 -m thruvo.sidewall` | the Metal1 sidewall study of `doc/extraction.rst`: two Metal1 lines extracted by `signoff extract`, kpex's Magic and kpex's 2.5D engine against a hand calculation |
-| `python3 -m thruvo.study CELL [--step]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step |
+| `python3 -m thruvo.study CELL [--step \| --window]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step, or with a longer window after each edge |
 
 `core` in place of cell names means every cell drawn so far. Every command writes
 under `build/` only and stops with a plain message on a missing tool, file, cell or corner.
