@@ -10,7 +10,8 @@ from thruvo import sim
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, corners
 from thruvo.pex import parse_netlist
-from tests import run_module
+from thruvo.tools import run
+from tests import Folder, run_module
 
 FIGURES = {
     "inv_ref_dc": ["vm_ratio", "gain"],
@@ -223,3 +224,41 @@ class PexNetlist(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class CpuTime(Folder):
+    def test_own_cpu_time_of_a_busy_child(self):
+        busy = run([sys.executable, "-c", "sum(range(3 * 10 ** 7))"], cwd=self.folder, log=self.folder / "busy.log",
+                   timeout=60)
+        idle = run(["sleep", "0.5"], cwd=self.folder, log=self.folder / "idle.log", timeout=60)
+        self.assertGreater(busy.cpu_seconds, 0.1)
+        self.assertLess(idle.cpu_seconds, 0.1)
+
+    def test_time_out_and_exit_fail(self):
+        with self.assertRaisesRegex(ThruvoError, "sleep did not finish in 1 s"):
+            run(["sleep", "5"], cwd=self.folder, log=self.folder / "sleep.log", timeout=1)
+        with self.assertRaisesRegex(ThruvoError, "false exited with 1"):
+            run(["false"], cwd=self.folder, log=self.folder / "false.log", timeout=10)
+
+    def test_missing_and_garbled_cpu_file_fail(self):
+        with self.assertRaisesRegex(ThruvoError, "ngspice.cpu not found"):
+            sim.cpu_seconds(self.folder)
+        for text in ("fast\n", "-1\n", "nan\n", ""):
+            with self.subTest(text=text):
+                (self.folder / sim.CPU_FILE).write_text(text)
+                with self.assertRaisesRegex(ThruvoError, "not a number of seconds"):
+                    sim.cpu_seconds(self.folder)
+
+    def test_rate_line_for_each_corner(self):
+        found = corners()
+        jobs = []
+        for name, seconds in (("tt", "12.5"), ("ss", "47.5")):
+            folder = self.folder / name
+            folder.mkdir()
+            (folder / sim.CPU_FILE).write_text(seconds + "\n")
+            jobs.append(({"name": "cmlbuf_x1_rate"}, found[name], "extracted", None, folder))
+        jobs.append(({"name": "cmlbuf_x1_tran"}, found["tt"], "extracted", None, self.folder / "none"))
+        (line,) = sim.rate_cpu_lines("cmlbuf_x1", jobs)
+        self.assertIn("cmlbuf_x1_rate: ngspice CPU 12.5 s at tt (extracted), 47.5 s at ss (extracted);", line)
+        self.assertIn("1.00 CPU minutes of the 24 that signoff central may take", line)
+

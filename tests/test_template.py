@@ -1,9 +1,11 @@
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 import klayout.db as db
 
+from thruvo import build
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT
 from thruvo.tools import run
@@ -123,6 +125,35 @@ class PlacementTest(Placement, unittest.TestCase):
     CELL = "cmos2cml_x1"
     SITES = 39
     COUNTS = {"nmos": 4, "pmos": 1, "rppd": 2}
+
+
+class CmlBufferPlacement(Placement, unittest.TestCase):
+    CELL = "cmlbuf_x1"
+    SITES = 32
+    COUNTS = {"nmos": 3, "pmos": 0, "rppd": 2}
+
+
+class PrivateTemporaryFolder(unittest.TestCase):
+    """thruvo build gives KLayout a TMPDIR of its own, since the kit's PCell library
+    writes and deletes fixed file names there."""
+
+    def test_each_build_has_its_own_folder(self):
+        seen = []
+
+        def record(command, cwd, log, timeout, env=None):
+            folder = Path(env["TMPDIR"])
+            seen.append((folder, folder.is_dir()))
+            raise ThruvoError("stopped after the environment was read")
+
+        with mock.patch.object(build, "run", record):
+            for _ in range(2):
+                with self.assertRaisesRegex(ThruvoError, "stopped after the environment was read"):
+                    build.build("inv_ref")
+        (first, first_there), (second, second_there) = seen
+        self.assertTrue(first_there and second_there)
+        self.assertNotEqual(first, second)
+        self.assertNotEqual(first, Path(tempfile.gettempdir()))
+        self.assertFalse(first.exists() or second.exists())
 
 
 class CmlToCmosPlacement(Placement, unittest.TestCase):

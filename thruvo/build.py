@@ -1,6 +1,8 @@
+import tempfile
+
 from thruvo.cells import check_cell
 from thruvo.errors import ThruvoError
-from thruvo.kit import ROOT
+from thruvo.kit import ROOT, child_env
 from thruvo.tools import run
 
 GDS = ROOT / "build" / "gds"
@@ -21,13 +23,19 @@ def build(cell):
     target = GDS / f"{cell}.gds"
     target.unlink(missing_ok=True)
     log = ROOT / "build" / "log" / f"build_{cell}.log"
+
+    # The kit's PCell library writes each device's preprocessed code to one fixed name in
+    # the temporary folder and deletes it, so two builds at once on one TMPDIR can read
+    # the other's half-written or deleted file. Each build gets a folder of its own.
     try:
-        run(
-            ["klayout", "-zz", "-rd", f"output={target}", "-r", str(folder / f"{cell}.rb")],
-            cwd=ROOT,
-            log=log,
-            timeout=300,
-        )
+        with tempfile.TemporaryDirectory(prefix=f"thruvo-build-{cell}-") as private:
+            run(
+                ["klayout", "-zz", "-rd", f"output={target}", "-r", str(folder / f"{cell}.rb")],
+                cwd=ROOT,
+                log=log,
+                timeout=300,
+                env=child_env({"TMPDIR": private}),
+            )
     except ThruvoError as error:
         text = log.read_text(errors="replace") if log.is_file() else ""
         errors = [line.strip() for line in text.splitlines() if "ERROR" in line]

@@ -11,7 +11,7 @@ from thruvo.kit import ROOT, child_env, kit_path, need_tool
 from thruvo.pex import kpex_paths, read_netlist
 from thruvo.rate import BENCHES as RATE_BENCHES
 from thruvo.rate import eye
-from thruvo.tools import run, workers
+from thruvo.tools import read_text, run, workers
 
 CONFIG = ROOT / "signoff" / "central.toml"
 
@@ -23,6 +23,11 @@ KIT_CELLS = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 
 # ngspice runs: a hang guard only, the decks fix their own end time and step
 TIMEOUT = 600
+
+# Each run's ngspice CPU seconds, and the budget of the sign-off stage that runs the
+# same benches (architecture, CI and budgets table)
+CPU_FILE = "ngspice.cpu"
+SIGNOFF_CPU_MINUTES = 24
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -304,8 +309,35 @@ def run_deck(folder, title, corner, netlist, body):
     shutil.copy(kit_path("libs.tech", "ngspice", ".spiceinit"), folder / ".spiceinit")
     (folder / "run.sp").write_text(deck_text(title, corner, netlist, body))
     log = folder / "ngspice.log"
-    run(["ngspice", "-b", "run.sp"], cwd=folder, log=log, timeout=TIMEOUT, env=child_env())
+    done = run(["ngspice", "-b", "run.sp"], cwd=folder, log=log, timeout=TIMEOUT, env=child_env())
+    (folder / CPU_FILE).write_text(f"{done.cpu_seconds:.3f}\n")
     return check_log(log)
+
+
+def cpu_seconds(folder):
+    """ngspice's CPU time of the run in folder, as run_deck wrote it."""
+    path = Path(folder) / CPU_FILE
+    text = read_text(relative(path), "; thruvo sim writes it with each run")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ThruvoError(f"{relative(path)} holds {text.strip()!r}, not a number of seconds") from None
+    if not value >= 0:
+        raise ThruvoError(f"{relative(path)} holds {value!r}, not a number of seconds")
+    return value
+
+
+def rate_cpu_lines(cell, jobs):
+    """One line for each rate bench: its ngspice CPU time at each corner against the stage's budget."""
+    lines = []
+    for name in dict.fromkeys(entry["name"] for entry, *_ in jobs if entry["name"] in RATE_BENCHES):
+        found = [(corner.name, label, cpu_seconds(folder)) for entry, corner, label, _, folder in jobs
+                 if entry["name"] == name]
+        total = sum(seconds for _, _, seconds in found)
+        parts = ", ".join(f"{seconds:.1f} s at {corner} ({label})" for corner, label, seconds in found)
+        lines.append(f"{name}: ngspice CPU {parts}; {total / 60:.2f} CPU minutes of the "
+                     f"{SIGNOFF_CPU_MINUTES} that signoff central may take")
+    return lines
 
 
 def corner_env(folder, corner):
@@ -411,6 +443,8 @@ def simulate(cell, corners, schematic=False, benches=None, against=None, netlist
         for label, bench, corner, name, value in rows:
             writer.writerow([label, bench, corner, name, f"{value:.6g}"])
     print(f"figures in {relative(table)}")
+    for line in rate_cpu_lines(cell, jobs):
+        print(line)
 
     # eyes of the rate benches
     for entry, _, _, _, folder in jobs:
