@@ -145,7 +145,8 @@ class PrivateTemporaryFolder(unittest.TestCase):
             seen.append((folder, folder.is_dir()))
             raise ThruvoError("stopped after the environment was read")
 
-        with mock.patch.object(build, "run", record):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as gds, mock.patch.object(build, "run", record), \
+                mock.patch.object(build, "GDS", Path(gds)):
             for _ in range(2):
                 with self.assertRaisesRegex(ThruvoError, "stopped after the environment was read"):
                     build.build("inv_ref")
