@@ -93,8 +93,10 @@ Layout
 ------
 
 The cell is 15.36 um wide, 32 sites (``doc/template.rst``, section cmlbuf_x1 on
-the template). The pair and tail sit where cml2cmos_x1 has them, and the loads lie
-in the n-well with their axis on track N, as in cmos2cml_x1. A and A_N reach
+the template). It uses the template as it is, and draws its tail, tail strap, gate
+bars and load straps with ``layout/cml.rb``, as the converters do. The pair and
+tail sit where cml2cmos_x1 has them, and the loads lie in the n-well with their
+axis on track N, as in cmos2cml_x1. A and A_N reach
 their gates on Metal2 alone. The tail-source node has 42 contact cuts, six on each
 of XMT's seven source strips.
 
@@ -116,7 +118,8 @@ Results
 The runs were made on 2026-12-20 on the netlist of ``signoff extract``. The cell,
 its benches and the characteriser are as at commit c30abb3. The commits after it
 change thruvo build's temporary folder, the CPU time that thruvo sim prints, tests
-and documents.
+and documents, and move the three CML macros onto ``layout/cml.rb`` with their GDS
+unchanged.
 
 - Run B1: ``signoff run signoff/central.toml -v`` with ``bin/`` on PATH, at commit
   b5abce4.

@@ -111,6 +111,16 @@ pmos below the VDD rail, with one gate line between them. The gate contact and
 the joined drains each carry a Via1 to track P, where A reaches the left edge
 and Y the right edge.
 
+The CML cells
+-------------
+
+The three CML cells share one way of drawing their nmos row, and
+``layout/cml.rb`` holds it on top of the template: the row's heights and finger
+pitches, the tail device of 12 fingers with its sources on the VSS rail and its
+gates on the VBN strip, the Metal2 strap of the tail node, the pair's gate bars
+and the straps from each load to the VDD rail. Moving the cells onto it left
+their GDS unchanged under KLayout's LayoutDiff.
+
 cmos2cml_x1 on the template
 ---------------------------
 

@@ -259,6 +259,15 @@ class Legal(Case):
         self.assertEqual((characterise.when(found, "high"), characterise.when(found, "low")), ("A", "!A"))
 
 
+def assert_pair_drive(case, lines, times):
+    """A rises at times[0] to times[1] and falls back at times[2] to times[3] between its
+    CML levels, and A_N moves the other way at the same times."""
+    low, high = "{vdd - 0.38}", "{vdd}"
+    case.assertIn(f"va a 0 pwl(0 {low} {times[0]} {low} {times[1]} {high} {times[2]} {high} {times[3]} {low})", lines)
+    case.assertIn(f"va_n a_n 0 pwl(0 {high} {times[0]} {high} {times[1]} {low} {times[2]} {low} {times[3]} {high})",
+                  lines)
+
+
 class Decks(Case):
     def test_pair_switches_together_between_its_levels(self):
         found = setup()
@@ -267,11 +276,7 @@ class Decks(Case):
         self.assertEqual(lines[0], "xdut a a_n y vbn vdd_cell vss cml2cmos_x1")
         ramp_time = 40e-12 / 0.6
         times = [f"{time:.6e}" for time in (first, first + ramp_time, second, second + ramp_time)]
-        low, high = "{vdd - 0.38}", "{vdd}"
-        self.assertIn(f"va a 0 pwl(0 {low} {times[0]} {low} {times[1]} {high} {times[2]} {high} {times[3]} {low})",
-                      lines)
-        self.assertIn(f"va_n a_n 0 pwl(0 {high} {times[0]} {high} {times[1]} {low} {times[2]} {low} {times[3]} {high})",
-                      lines)
+        assert_pair_drive(self, lines, times)
         self.assertIn("wrdata wave.txt v(a) v(y) v(vdd_cell) i(vvdd) i(va) v(a_n) i(va_n)", lines)
 
     def test_leakage_states_are_the_legal_vectors(self):
@@ -467,11 +472,7 @@ class BufferDeck(Case):
         # A rises and falls back between its levels, A_N the other way at the same times
         ramp_time = timing.ramp_time(slew)
         times = [f"{time:.6e}" for time in (first, first + ramp_time, second, second + ramp_time)]
-        low, high = "{vdd - 0.38}", "{vdd}"
-        self.assertIn(f"va a 0 pwl(0 {low} {times[0]} {low} {times[1]} {high} {times[2]} {high} {times[3]} {low})",
-                      lines)
-        self.assertIn(f"va_n a_n 0 pwl(0 {high} {times[0]} {high} {times[1]} {low} {times[2]} {low} {times[3]} {high})",
-                      lines)
+        assert_pair_drive(self, lines, times)
         self.assertIn("cload_y y 0 1.000000e-14", lines)
         self.assertIn("cload_y_n y_n 0 1.000000e-14", lines)
         self.assertIn("vfixture vdd 0 {vdd}", lines)

@@ -317,13 +317,23 @@ def cml_transient(swings=(0.38, 0.38, 0.38, 0.38), tails=(200e-6, 200e-6), delay
     return rows
 
 
-class CmlTransient(Folder):
+class BenchFolder(Folder):
+    """A bench's tran.txt written from rows, then measured."""
+
+    BENCH = ""
+    COLUMNS = []
+
     def figures(self, rows):
-        write_wrdata(self.folder / "tran.txt", CML_COLUMNS, rows)
-        return measure.measure("cmos2cml_x1_tran", self.folder)
+        write_wrdata(self.folder / "tran.txt", self.COLUMNS, rows)
+        return measure.measure(self.BENCH, self.folder)
 
     def values(self, rows, name):
         return [value for figure, value in self.figures(rows) if figure == name]
+
+
+class CmlTransient(BenchFolder):
+    BENCH = "cmos2cml_x1_tran"
+    COLUMNS = CML_COLUMNS
 
     def test_every_output_and_edge(self):
         swings = (0.36, 0.42, 0.39, 0.45)
@@ -429,13 +439,9 @@ def cml2cmos_transient(mids=(0.98, 0.18, 0.98), delays=(140e-12, 90e-12), step=5
     return rows
 
 
-class Cml2CmosTransient(Folder):
-    def figures(self, rows):
-        write_wrdata(self.folder / "tran.txt", CML2CMOS_COLUMNS, rows)
-        return measure.measure("cml2cmos_x1_tran", self.folder)
-
-    def values(self, rows, name):
-        return [value for figure, value in self.figures(rows) if figure == name]
+class Cml2CmosTransient(BenchFolder):
+    BENCH = "cml2cmos_x1_tran"
+    COLUMNS = CML2CMOS_COLUMNS
 
     def test_every_state_and_edge(self):
         found = self.figures(cml2cmos_transient(mids=(0.97, 0.21, 0.99), delays=(140e-12, 90e-12)))
@@ -565,13 +571,9 @@ def cmlbuf_transient(skew=20e-12, **options):
     return [(t, *cml_pair(t, skew), y, yn, vdd, current) for t, _, y, yn, vdd, current in cml_transient(**options)]
 
 
-class CmlbufTransient(Folder):
-    def figures(self, rows):
-        write_wrdata(self.folder / "tran.txt", CMLBUF_COLUMNS, rows)
-        return measure.measure("cmlbuf_x1_tran", self.folder)
-
-    def values(self, rows, name):
-        return [value for figure, value in self.figures(rows) if figure == name]
+class CmlbufTransient(BenchFolder):
+    BENCH = "cmlbuf_x1_tran"
+    COLUMNS = CMLBUF_COLUMNS
 
     def test_every_output_and_edge(self):
         # Y - Y_N crosses 0 at 9/20 of the 20 ps rise ramp, 1 ps before its middle

@@ -70,22 +70,23 @@ def between_points(cell, corners, schematic=False):
 
 def finer_step(cell, corners, divide=STEP_DIVIDE, schematic=False):
     """Characterise with the largest time step divided, and print the largest table change."""
-    normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal", schematic=schematic)
-    finer, _, _ = characterise.characterise(cell, corners, out=STUDY / "finer",
-                                            step_share=characterise.STEP_SHARE / divide, schematic=schematic)
-    worst = largest_change(normal, finer)
+    worst = against_normal(cell, corners, "finer", schematic, step_share=characterise.STEP_SHARE / divide)
     print(f"step divided by {divide}: largest change {worst:.3f} of the band")
     return worst
 
 
 def longer_window(cell, corners, multiply=WINDOW_MULTIPLY, schematic=False):
     """Characterise with each edge's window floor multiplied, and print the largest table change."""
-    normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal", schematic=schematic)
-    longer, _, _ = characterise.characterise(cell, corners, out=STUDY / "longer", schematic=schematic,
-                                             window=multiply)
-    worst = largest_change(normal, longer)
+    worst = against_normal(cell, corners, "longer", schematic, window=multiply)
     print(f"window floor multiplied by {multiply}: largest change {worst:.3f} of the band")
     return worst
+
+
+def against_normal(cell, corners, label, schematic, **changed):
+    """The largest table change of a characterisation with changed settings against the normal one."""
+    normal, _, _ = characterise.characterise(cell, corners, out=STUDY / "normal", schematic=schematic)
+    other, _, _ = characterise.characterise(cell, corners, out=STUDY / label, schematic=schematic, **changed)
+    return largest_change(normal, other)
 
 
 def largest_change(normal, finer):

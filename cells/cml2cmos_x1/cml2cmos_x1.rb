@@ -1,7 +1,8 @@
 # encoding: utf-8
-require_relative "../../layout/template"
+require_relative "../../layout/cml"
 
 T = Thruvo::Template
+C = Thruvo::Cml
 
 # The gain stage on its own row part, inv_ref abutted at its right end
 STAGE_WIDTH = 15.36
@@ -11,26 +12,14 @@ WIDTH = STAGE_WIDTH + INVERTER_WIDTH
 # inv_ref's GDS, which thruvo build makes first, or -rd inverter_gds=PATH in tests
 INVERTER_GDS = $inverter_gds || File.expand_path("../../build/gds/inv_ref.gds", __dir__)
 
-# Device origins, lower left of each active
-NMOS_Y = 3.24
-PMOS_Y = 6.10
+# Device origins in x, lower left of each active
 LEFT_X = 0.72
 RIGHT_X = 2.25
 TAIL_X = 3.78
 
-# Finger pitch of the kit's PCells at l = 0.13 and 0.5
-THIN_PITCH = 0.51
-TAIL_PITCH = 0.88
-FINGER = 2.00
-
-# Gate bars: the tail's under its active, the pair's above, the mirror's above the pmos
-LOW_BAR = 2.76
-HIGH_BAR = 5.42
+# The mirror's gate bar above the pmos
 MIRROR_BAR = 8.28
-BAR_HEIGHT = 0.30
-LOW_CONTACT_Y = LOW_BAR + BAR_HEIGHT / 2.0
-HIGH_CONTACT_Y = HIGH_BAR + BAR_HEIGHT / 2.0
-MIRROR_CONTACT_Y = MIRROR_BAR + BAR_HEIGHT / 2.0
+MIRROR_CONTACT_Y = MIRROR_BAR + C::BAR_HEIGHT / 2.0
 
 # Input crossing: A and A_N run on Metal3 across a Metal2 line from each pair gate,
 # XM1's at the gate contacts and XM2's above them. One Via2 on each Metal3 picks
@@ -38,12 +27,8 @@ MIRROR_CONTACT_Y = MIRROR_BAR + BAR_HEIGHT / 2.0
 # which gate, and the inputs-swapped fault moves only these two vias.
 A_N_X = 0.45
 A_X = 1.50
-XM1_LINE_Y = HIGH_CONTACT_Y
+XM1_LINE_Y = C::HIGH_CONTACT_Y
 XM2_LINE_Y = 6.20
-
-# Metal2 strap of the tail node
-TAIL_Y = 3.60
-STRAP_WIDTH = 0.30
 
 # Pin box of a labelled net in a cell, in the cell's own um
 def pin_box(cell, metal, net)
@@ -95,34 +80,28 @@ T.place(top, inverter, STAGE_WIDTH, 0.0)
 # devices: XM1 and XM3 on the left, XM2 and XM4 on the right, then the tail
 pair = T.device(layout, "nmos", { "w" => "4u", "l" => "0.13u", "ng" => "2" })
 mirror = T.device(layout, "pmos", { "w" => "2u", "l" => "0.13u", "ng" => "1" })
-tail = T.device(layout, "nmos", { "w" => "24u", "l" => "0.5u", "ng" => "12" })
-T.place(top, pair, LEFT_X, NMOS_Y)
-T.place(top, pair, RIGHT_X, NMOS_Y)
-T.place(top, mirror, LEFT_X, PMOS_Y)
-T.place(top, mirror, RIGHT_X, PMOS_Y)
-T.place(top, tail, TAIL_X, NMOS_Y)
-nmos_top = NMOS_Y + FINGER
-pmos_top = PMOS_Y + FINGER
+T.place(top, pair, LEFT_X, C::NMOS_Y)
+T.place(top, pair, RIGHT_X, C::NMOS_Y)
+T.place(top, mirror, LEFT_X, C::PMOS_Y)
+T.place(top, mirror, RIGHT_X, C::PMOS_Y)
+tail_drains = C.tail(top, TAIL_X)
+pmos_top = C::PMOS_Y + C::FINGER
 
 # Each pair device has its two source strips at its sides, the first under its
 # gate contact, and its drain strip between them, under the drain of the pmos above.
-left_source = T.strip_x(LEFT_X, THIN_PITCH, 0)
-left_drain = T.strip_x(LEFT_X, THIN_PITCH, 1)
-right_source = T.strip_x(RIGHT_X, THIN_PITCH, 0)
-right_drain = T.strip_x(RIGHT_X, THIN_PITCH, 1)
-pair_sources = [LEFT_X, RIGHT_X].flat_map { |origin| [0, 2].map { |index| T.strip_x(origin, THIN_PITCH, index) } }
+left_source = T.strip_x(LEFT_X, C::THIN_PITCH, 0)
+left_drain = T.strip_x(LEFT_X, C::THIN_PITCH, 1)
+right_source = T.strip_x(RIGHT_X, C::THIN_PITCH, 0)
+right_drain = T.strip_x(RIGHT_X, C::THIN_PITCH, 1)
+pair_sources = [LEFT_X, RIGHT_X].flat_map { |origin| [0, 2].map { |index| T.strip_x(origin, C::THIN_PITCH, index) } }
 
-# pair gate bars above the nmos, joining both fingers, contact over the first source
-[LEFT_X, RIGHT_X].each do |origin|
-  x = T.strip_x(origin, THIN_PITCH, 0)
-  T.box(top, "GatPoly", x - 0.15, HIGH_BAR, origin + 0.98, HIGH_BAR + BAR_HEIGHT)
-  T.gate_via(top, x, HIGH_CONTACT_Y)
-end
+# pair gate bars above the nmos, joining both fingers
+[LEFT_X, RIGHT_X].each { |origin| C.pair_gate(top, origin) }
 
 # gate lines: XM1's along its contact row, XM2's up from its contact and over XM1
-line_half = STRAP_WIDTH / 2.0
+line_half = C::STRAP_WIDTH / 2.0
 T.box(top, "Metal2", A_N_X - line_half, XM1_LINE_Y - line_half, A_X + line_half, XM1_LINE_Y + line_half)
-T.box(top, "Metal2", right_source - 0.145, HIGH_CONTACT_Y - 0.105, right_source + 0.145, XM2_LINE_Y + line_half)
+T.box(top, "Metal2", right_source - 0.145, C::HIGH_CONTACT_Y - 0.105, right_source + 0.145, XM2_LINE_Y + line_half)
 T.box(top, "Metal2", A_N_X - line_half, XM2_LINE_Y - line_half, right_source + 0.145, XM2_LINE_Y + line_half)
 
 # A_N: track N, Metal3 down across both gate lines
@@ -140,40 +119,25 @@ T.via2(top, A_N_X, XM1_LINE_Y)
 T.via2(top, A_X, XM2_LINE_Y)
 
 # mirror gates: one bar above both pmos, its contact on the drain of XM3
-T.box(top, "GatPoly", LEFT_X + 0.34, MIRROR_BAR, RIGHT_X + 0.47, MIRROR_BAR + BAR_HEIGHT)
+T.box(top, "GatPoly", LEFT_X + 0.34, MIRROR_BAR, RIGHT_X + 0.47, MIRROR_BAR + C::BAR_HEIGHT)
 T.gate_contact(top, left_drain, MIRROR_CONTACT_Y)
 
 # D1: XM1 drain up to XM3 drain, and on to the mirror's gate contact
-T.strip(top, left_drain, nmos_top, PMOS_Y)
+T.strip(top, left_drain, C::NMOS_TOP, C::PMOS_Y)
 T.strip(top, left_drain, pmos_top, MIRROR_CONTACT_Y)
 
 # MID: XM2 drain up to XM4 drain, labelled for the benches, and track P to inv_ref
-T.strip(top, right_drain, nmos_top, PMOS_Y)
-T.label(top, "Metal1", "MID", right_drain, (nmos_top + PMOS_Y) / 2.0)
+T.strip(top, right_drain, C::NMOS_TOP, C::PMOS_Y)
+T.label(top, "Metal1", "MID", right_drain, (C::NMOS_TOP + C::PMOS_Y) / 2.0)
 T.strip_via(top, right_drain, T::TRACK_P)
 half = T::TRACK_WIDTH / 2.0
 T.box(top, "Metal2", right_drain - 0.145, T::TRACK_P - half, STAGE_WIDTH, T::TRACK_P + half)
 
 # pmos sources to the VDD rail, across the mirror bar
-[LEFT_X, RIGHT_X].each { |origin| T.strip(top, T.strip_x(origin, THIN_PITCH, 0), pmos_top, 8.84) }
+[LEFT_X, RIGHT_X].each { |origin| T.strip(top, T.strip_x(origin, C::THIN_PITCH, 0), pmos_top, 8.84) }
 
-# TAIL: pair sources and tail drains on one Metal2 strap
-tail_strips = pair_sources + [1, 3, 5, 7, 9, 11].map { |index| T.strip_x(TAIL_X, TAIL_PITCH, index) }
-tail_strips.each { |x| T.strip_via(top, x, TAIL_Y) }
-T.box(top, "Metal2", tail_strips.min - 0.10, TAIL_Y - half, tail_strips.max + 0.10, TAIL_Y + half)
-
-# tail sources to the VSS rail, across the gate bar
-(0..12).step(2).each { |index| T.strip(top, T.strip_x(TAIL_X, TAIL_PITCH, index), 2.50, NMOS_Y) }
-
-# VBN: tail gate bar, Via1 under each drain, Metal2 jogs off the rail to the strip
-T.box(top, "GatPoly", TAIL_X + 0.34, LOW_BAR, TAIL_X + 0.34 + TAIL_PITCH * 11 + 0.50, LOW_BAR + BAR_HEIGHT)
-bias_xs = [1, 3, 5, 7, 9, 11].map { |index| T.strip_x(TAIL_X, TAIL_PITCH, index) }
-bias_xs.each do |x|
-  T.gate_via(top, x, LOW_CONTACT_Y)
-  T.box(top, "Metal2", x - 0.15, 1.10, x + 0.15, LOW_BAR)
-  T.via2(top, x, T::VBN_Y)
-end
-T.box(top, "Metal2", bias_xs.min - 0.15, LOW_BAR, bias_xs.max + 0.15, LOW_BAR + BAR_HEIGHT)
+# TAIL: pair sources and tail drains
+C.tail_strap(top, pair_sources + tail_drains)
 
 # Y: inv_ref's output pin, labelled in this cell
 T.output_pin(top, "Y", "P", STAGE_WIDTH + inverter_y.left, WIDTH)
