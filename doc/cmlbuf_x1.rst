@@ -220,6 +220,11 @@ from the edges of cmos2cml_x1's outputs at its own fanout of four. The fanout of
 four of every CML output is now read from cmlbuf_x1's pin A in the library, in
 place of the 7.2 fF of the schematic copy.
 
+The slew axis stops at 0.16 ns, which is the max_transition of A and A_N. The
+cell's own outputs are slower than that above about 30 fF: at ss, 80 fF and a
+0.16 ns input its rise transition is 275 ps. So a CML output that drives more than
+four CML inputs puts the next stage off its table. This stands on the pending list.
+
 Characterisation budget
 -----------------------
 

@@ -270,3 +270,53 @@ on the pending list with its rows.
        and every stage measured before that step.
      - Not built yet. The fast corner and mismatch runs are pending. The
        stages built so far print their wall and CPU time in every CI run.
+
+Findings from the cells
+-----------------------
+
+Building the cells found four more cases. Each has its fix and the test or run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - Sign-off builds the planted faults side by side, and the kit's PCell
+       library writes each device's code to one fixed name in the temporary
+       folder and deletes it. One of two cmlbuf_x1 fault builds failed with a
+       missing ``via_stack_code_pre.py``, which sign-off counts as no catch.
+     - Blocking
+     - ``thruvo build`` runs KLayout with a temporary folder of its own.
+     - ``tests/test_template.py`` (PrivateTemporaryFolder). Run B1 of
+       ``doc/cmlbuf_x1.rst`` builds both cmlbuf_x1 faults and catches both.
+   * - R21
+     - A cmos2cml_x1 driven through an inv_ref swallows bits above 6.4 Gb/s at
+       ss, so a rate bench of a CML cell fed that way judges its source, not
+       the cell.
+     - Blocking
+     - The pattern drives the source cmos2cml_x1 directly with its 20 ps edges,
+       the source's outputs crossed for the complemented pattern.
+     - Run B2 of ``doc/cmlbuf_x1.rst``: the input pairs with the pattern at
+       every rate up to 20 Gb/s at ss.
+   * - R22
+     - With cmlbuf_x1, characterisation would take about 12.7 CPU minutes,
+       the sum of the four cells' runs, over its 10.
+     - Budget
+     - The CML output runs' window floor went from 1.5 to 0.75 ns and their
+       largest step from 2 to 10 ps.
+     - Runs B3 to B5 of ``doc/cmlbuf_x1.rst`` (window and step studies) and
+       the characterisation stage's time in every CI run.
+   * - R23
+     - The unit tests take 3.2 wall and CPU minutes under ``taskset -c 0,1``,
+       over their 1 wall and 2 CPU minutes. Most of it is the simulation,
+       LVS and KLayout runs that the tests make for themselves.
+     - Budget
+     - Not cut back yet.
+     - The unit stage's time in every CI run. The row
+       ``thruvo:budget:unit_tests`` stands on the pending list.
