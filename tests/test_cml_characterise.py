@@ -529,6 +529,12 @@ class CommandLine(Case):
                 self.assertEqual(result.returncode, 1)
                 self.assertIn(message, result.stderr)
 
+    def test_step_share_of_each_cell(self):
+        self.assertEqual(characterise.step_share_of("cmlbuf_x1"), 1 / 25)
+        for cell in ("inv_ref", "cmos2cml_x1", "cml2cmos_x1"):
+            with self.subTest(cell=cell):
+                self.assertEqual(characterise.step_share_of(cell), characterise.STEP_SHARE)
+
     def test_study_flags(self):
         for args in (["cmos2cml_x1", "--fast"], ["cmos2cml_x1", "--step", "--step"], ["--step"], [],
                      ["cmos2cml_x1", "--step", "--window"]):

@@ -75,6 +75,11 @@ STEP_SHARE = 1 / 50
 STEP_MOST = 2e-12
 STEP_OHMS = 3e3
 
+# Cells whose tables hold at a coarser share: cmlbuf_x1's moved by 0.046 of the arcs band
+# from 1/50 to 1/25, which saves a third of its runs' time (doc/cmlbuf_x1.rst). At 1/25
+# cmos2cml_x1's moved by 0.44 of the band, at the shelf of its two-step edge.
+CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25}
+
 # Budget of the characterisation stage, architecture CI and budgets table
 BUDGET_CPU_MINUTES = 10
 BUDGET_WALL_MINUTES = 5
@@ -611,7 +616,12 @@ def measure_point(folder, windows, load, input_first, output_first, leakage):
     return measure_outputs(folder, windows, load, setup, input_first, leakage)["Y"]
 
 
-def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None, step_share=STEP_SHARE,
+def step_share_of(cell):
+    """The share of the slower of ramp and time constant that bounds the cell's time step."""
+    return CELL_STEP_SHARES.get(cell, STEP_SHARE)
+
+
+def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None, step_share=None,
                  schematic=False, window=1.0):
     """Tables, pin capacitance and leakage of each arc at each corner; JSON per corner.
 
@@ -621,6 +631,8 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None,
     """
     setup = cell_setup(cell)
     pin = setup.pin
+    if step_share is None:
+        step_share = STEP_SHARE if kit_cell else step_share_of(cell)
     grid_slews, grid_loads = grid_of(setup)
     slews = grid_slews if slews is None else slews
     loads = grid_loads if loads is None else loads

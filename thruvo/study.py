@@ -70,7 +70,7 @@ def between_points(cell, corners, schematic=False):
 
 def finer_step(cell, corners, divide=STEP_DIVIDE, schematic=False):
     """Characterise with the largest time step divided, and print the largest table change."""
-    worst = against_normal(cell, corners, "finer", schematic, step_share=characterise.STEP_SHARE / divide)
+    worst = against_normal(cell, corners, "finer", schematic, step_share=characterise.step_share_of(cell) / divide)
     print(f"step divided by {divide}: largest change {worst:.3f} of the band")
     return worst
 
