@@ -231,7 +231,13 @@ Characterisation budget
 The fourth cell took the characterisation stage past its 10 CPU minutes. The CML
 output runs were the costly ones, with a window floor of 1.5 ns after each edge
 for VBN to settle and a largest step of 2 ps. The floor is now 0.75 ns and the
-largest step of a CML output run 10 ps.
+largest step of a CML output run 10 ps. With those, three CI runs took the stage
+8.0 to 9.9 CPU minutes and 4.2 to 5.0 wall minutes, at the edge of its 5. So
+cmlbuf_x1's runs also bound their step by a 25th of the slower of ramp and time
+constant, where every other cell takes a 50th. That saves about a third of its
+runs' time. In probes, a floor of 0.5 ns failed the characteriser's settling
+check on five of cmos2cml_x1's slow-edge runs at ss, and a 25th moved
+cmos2cml_x1's tables by 0.44 of the band, so neither is taken.
 
 The studies below were run at commit b5abce4 and compare whole tables at tt and
 ss against the arcs check's band of 5% or 2 ps.
@@ -243,14 +249,15 @@ ss against the arcs check's band of 5% or 2 ps.
   is 0.158 of the band (cell_rise of A to Y_N at tt, 0.315 ps at 30 ps and
   15 fF).
 - Run B5: ``python3 -m thruvo.study cmlbuf_x1 --step``, every largest step
-  divided by four. The largest change is 0.028 of the band.
+  divided by four. The largest change is 0.028 of the band with a 50th. Run
+  again at commit 740aa26 with a 25th, from a 25th to a 100th, it is 0.059
+  (run B7).
 
 Against the committed Liberty of commit 7094923, made with the old floor and
 step, cmos2cml_x1's tables moved by at most 0.182 of the band (fall_transition
 of A to Y at ss, 30.00 to 30.36 ps), and inv_ref's and cml2cmos_x1's not at all.
-``make views`` on the sources of commit c30abb3 took 8.31 CPU minutes in the
-characterisation stage for the four cells, on 8 workers, where the three cells
-before took 8.54 in CI.
+Going from a 50th to a 25th moved cmlbuf_x1's tables by at most 0.046 of the band
+and its Verilog delays by at most 1 ps.
 
 Second opinions
 ---------------

@@ -309,9 +309,10 @@ that covers it.
        the sum of the four cells' runs, over its 10.
      - Budget
      - The CML output runs' window floor went from 1.5 to 0.75 ns and their
-       largest step from 2 to 10 ps.
-     - Runs B3 to B5 of ``doc/cmlbuf_x1.rst`` (window and step studies) and
-       the characterisation stage's time in every CI run.
+       largest step from 2 to 10 ps, and cmlbuf_x1's runs bound their step by
+       a 25th of ramp or time constant in place of a 50th.
+     - Runs B3 to B5 and B7 of ``doc/cmlbuf_x1.rst`` (window and step
+       studies) and the characterisation stage's time in every CI run.
    * - R23
      - The unit tests take 3.2 wall and CPU minutes under ``taskset -c 0,1``,
        over their 1 wall and 2 CPU minutes. Most of it is the simulation,
