@@ -58,6 +58,11 @@ module Thruvo
       drains
     end
 
+    # Centres of the source strips of a pair device at origin, every second strip from its first
+    def self.pair_sources(origin, fingers)
+      (0..fingers).step(2).map { |index| T.strip_x(origin, THIN_PITCH, index) }
+    end
+
     # TAIL: the given source and drain strips on one Metal2 strap, a Via1 on each
     def self.tail_strap(cell, strips)
       strips.each { |x| T.strip_via(cell, x, TAIL_Y) }

@@ -93,7 +93,7 @@ left_source = T.strip_x(LEFT_X, C::THIN_PITCH, 0)
 left_drain = T.strip_x(LEFT_X, C::THIN_PITCH, 1)
 right_source = T.strip_x(RIGHT_X, C::THIN_PITCH, 0)
 right_drain = T.strip_x(RIGHT_X, C::THIN_PITCH, 1)
-pair_sources = [LEFT_X, RIGHT_X].flat_map { |origin| [0, 2].map { |index| T.strip_x(origin, C::THIN_PITCH, index) } }
+pair_sources = [LEFT_X, RIGHT_X].flat_map { |origin| C.pair_sources(origin, 2) }
 
 # pair gate bars above the nmos, joining both fingers
 [LEFT_X, RIGHT_X].each { |origin| C.pair_gate(top, origin) }

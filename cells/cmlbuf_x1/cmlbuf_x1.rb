@@ -40,7 +40,7 @@ a_gate_x = T.strip_x(PAIR_A_X, C::THIN_PITCH, 0)
 b_gate_x = T.strip_x(PAIR_B_X, C::THIN_PITCH, 0)
 y_n_x = T.strip_x(PAIR_A_X, C::THIN_PITCH, 1)
 y_x = T.strip_x(PAIR_B_X, C::THIN_PITCH, 1)
-pair_sources = [PAIR_A_X, PAIR_B_X].flat_map { |origin| [0, 2].map { |index| T.strip_x(origin, C::THIN_PITCH, index) } }
+pair_sources = [PAIR_A_X, PAIR_B_X].flat_map { |origin| C.pair_sources(origin, 2) }
 
 # pair gate bars above the actives
 [PAIR_A_X, PAIR_B_X].each { |origin| C.pair_gate(top, origin) }

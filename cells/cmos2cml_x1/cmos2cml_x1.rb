@@ -67,7 +67,7 @@ T.box(top, "GatPoly", b_gate_x - 0.15, C::HIGH_BAR, PAIR_B_X + 2.00, C::HIGH_BAR
 T.gate_via(top, b_gate_x, C::HIGH_CONTACT_Y)
 
 # TAIL: pair sources and tail drains
-pair_sources = [PAIR_A_X, PAIR_B_X].flat_map { |origin| [0, 2, 4].map { |index| T.strip_x(origin, C::THIN_PITCH, index) } }
+pair_sources = [PAIR_A_X, PAIR_B_X].flat_map { |origin| C.pair_sources(origin, 4) }
 C.tail_strap(top, pair_sources + tail_drains)
 
 # Y_N: XMA drains up to track N, and the Y_N load's inner end
