@@ -197,7 +197,13 @@ are in ``build/sim/cmlbuf_x1/cmlbuf_x1_rate/tt/eye_16.png`` and
 
 The rate bench took 142.2 s of ngspice CPU time at tt and 143.2 s at ss in run B2,
 4.76 CPU minutes of the 24 that the central sign-off stage may take. thruvo sim
-prints this line for every rate bench it runs.
+prints this line for every rate bench it runs. On a slow day of the CI machine the
+whole stage then took 24.90 CPU and 12.76 wall minutes, over its row, so the deck's
+largest step went from 1 to 2 ps. Run B8, ``thruvo sim cmlbuf_x1 --bench
+cmlbuf_x1_rate`` at commit 490a5fa with the 2 ps deck, gives every rate the same
+verdict at tt and ss as run B2, every latency within 0.1 ps, every worst sample
+within 0.4 mV and the input's crossings the same up to 20 Gb/s. It took 82.8 s at
+tt and 79.8 s at ss, 2.71 CPU minutes.
 
 cmos2cml_x1 with a real load
 ----------------------------

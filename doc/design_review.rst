@@ -274,7 +274,7 @@ on the pending list with its rows.
 Findings from the cells
 -----------------------
 
-Building the cells found four more cases. Each has its fix and the test or run
+Building the cells found five more cases. Each has its fix and the test or run
 that covers it.
 
 .. list-table::
@@ -321,3 +321,12 @@ that covers it.
      - Not cut back yet.
      - The unit stage's time in every CI run. The row
        ``thruvo:budget:unit_tests`` stands on the pending list.
+   * - R24
+     - On a slow day of the CI machine, with cmlbuf_x1's rate bench at a
+       largest step of 1 ps, the central sign-off stage took 24.90 CPU and
+       12.76 wall minutes, over its 24 and 12.
+     - Budget
+     - cmlbuf_x1's rate deck takes a largest step of 2 ps, which saves about
+       2 of its 4.76 CPU minutes.
+     - Run B8 of ``doc/cmlbuf_x1.rst`` (the same verdicts as at 1 ps) and the
+       stage's time in every CI run.

@@ -20,7 +20,7 @@ cmos2cml_x1_rate drives the cell as its transient bench does.
 
 One ngspice run covers every rate. A ``.control`` loop sets the parameter
 ``rate`` with ``alterparam``, runs ``reset`` and one ``tran`` with a largest step
-of 1 ps, one thread, and writes ``rate_RATE.txt`` with ``wrdata``. The times of
+of 1 ps (2 ps in cmlbuf_x1's deck, run B8 of ``doc/cmlbuf_x1.rst``), one thread, and writes ``rate_RATE.txt`` with ``wrdata``. The times of
 the source's PWL points are expressions in ``ui = 1n/rate``. We checked that
 ngspice 45 evaluates them again after ``alterparam`` and ``reset``: a two-rate
 probe moved its edges from 250 ps to 125 ps. The deck needs no data file, so it

@@ -107,7 +107,8 @@ xdut a a_n y y_n vbn vdd 0 cmlbuf_x1
 * one cmlbuf_x1 as load
 xload y y_n z z_n vbn vdd 0 cmlbuf_x1
 
-* one tran a rate over the 137 bits, largest step 1 ps, then its time for thruvo.rate
+* one tran a rate over the 137 bits, largest step 2 ps, then its time for thruvo.rate;
+* against 1 ps every verdict and latency held and no worst sample moved 0.5 mV
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 .control
 set num_threads=1
@@ -118,7 +119,7 @@ foreach rate 8 10 12.5 16 20 25
   alterparam rate = $rate
   reset
   let stop = 137n/$rate
-  tran 1p $&stop 0 1p
+  tran 2p $&stop 0 2p
   wrdata rate_{$rate}.txt v(a) v(a_n) v(y) v(y_n) v(vdd)
   rusage time
 end
