@@ -9,6 +9,7 @@ CELLS = [
     "cml2cmos_x1",
     "cmlbuf_x1",
     "cmlbias",
+    "cmlbuf_x1_chain",
     "cmlpair_x1",
     "cmos2cml_x2",
     "cml2cmos_x2",
