@@ -3,7 +3,9 @@ PYTHON ?= python3
 # bin/thruvo for the fault builds that sign-off runs in its copies of the project
 export PATH := $(CURDIR)/bin:$(PATH)
 THRUVO = $(PYTHON) -m thruvo
-CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
+CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1 cmlbias cmlbuf_x1_chain
+# Cells with logic, which have Liberty arcs and a specify block
+LOGIC_CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
 SIGNOFF_CONFIG = signoff/central.toml
 TIMED = $(PYTHON) -m thruvo.timed
 
@@ -27,17 +29,17 @@ extract: build
 
 # Views from a clean build/: extract, characterise, then write Liberty and Verilog
 characterise: extract
-	@$(TIMED) characterise $(THRUVO) characterise $(CELLS) --corner tt,ss
+	@$(TIMED) characterise $(THRUVO) characterise $(LOGIC_CELLS) --corner tt,ss
 
 views: lef characterise
 	@$(TIMED) write $(THRUVO) liberty --corner tt,ss
-	@$(THRUVO) verilog $(CELLS)
+	@$(THRUVO) verilog $(LOGIC_CELLS)
 
 # Copies the built views over the committed ones, after a change that moves them
 update-views: views
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
-	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
+	for cell in $(LOGIC_CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 sim: extract
 	@$(TIMED) sim $(THRUVO) sim $(CELLS) --corner tt,ss
