@@ -13,8 +13,8 @@ BAND = 0.15
 COMMON = 0.19
 
 FIXTURE = """vdd vdd 0 {vdd}
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 """
 
 
@@ -23,8 +23,9 @@ def run(name, netlist, lines):
     body = FIXTURE + "\n".join(lines) + "\n"
 
     # the CDL calls inv_ref; the extracted netlist is flat
-    netlists = [netlist]
-    if netlist == sim.cell_netlist(CELL, schematic=True):
+    schematic = netlist == sim.cell_netlist(CELL, schematic=True)
+    netlists = [netlist, sim.cell_netlist("cmlbias", schematic=schematic)]
+    if schematic:
         netlists += [sim.cell_netlist(other, schematic=True) for other in sim.called_cells(CELL)]
     log = sim.run_deck(FOLDER / name, f"{CELL} {name}; written by tests/test_cml2cmos_second_opinion.py",
                        corners()["tt"], netlists, body)

@@ -298,6 +298,19 @@ class Decks(Case):
         with self.assertRaisesRegex(ThruvoError, "calls cmllatch_x1, and cells/cmllatch_x1/cmllatch_x1.cdl is not found"):
             characterise.included(CASES / "calls_cmllatch.cdl", True)
 
+    def test_fixture_cells_are_included(self):
+        fixture = "Vbias VBIAS 0 {vdd}\nIbias VBIAS IREF 50u\nXBIAS IREF VBN SWREF VBIAS VSS cmlbias"
+        bias = ROOT / "cells" / "cmlbias" / "cmlbias.cdl"
+        self.assertEqual(characterise.included(CDL, True, fixture),
+                         [CDL, ROOT / "cells" / "inv_ref" / "inv_ref.cdl", bias])
+        extracted = ROOT / "build" / "extracted" / f"{CELL}.spice"
+        self.assertEqual(characterise.included(extracted, False, fixture),
+                         [extracted, ROOT / "build" / "extracted" / "cmlbias.spice"])
+
+    def test_fixture_cell_without_a_netlist(self):
+        with self.assertRaisesRegex(ThruvoError, "cmlbuf_x1_chain.spice not found"):
+            characterise.included(CDL, False, "XCHAIN A A_N Y Y_N IREF VBN SWREF VDD VSS cmlbuf_x1_chain")
+
 
 class PairWave(Folder):
     def measure(self):
@@ -476,7 +489,7 @@ class BufferDeck(Case):
         self.assertIn("cload_y y 0 1.000000e-14", lines)
         self.assertIn("cload_y_n y_n 0 1.000000e-14", lines)
         self.assertIn("vfixture vdd 0 {vdd}", lines)
-        self.assertIn("Iref VREF VBN 50u", lines)
+        self.assertIn("XBIAS IREF VBN SWREF VBIAS VSS cmlbias", lines)
         self.assertIn("wrdata wave.txt v(a) v(y) v(y_n) v(vdd_cell) i(vvdd) i(va) v(a_n) i(va_n)", lines)
 
         # the window of a CML output, not that of a CML input into CMOS

@@ -37,8 +37,8 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 # ideal ramps of opposite sense. The charge each source gives over an edge, over the
 # span, is the pin's capacitance with the pair's gate-drain overlap at its Miller value.
 INPUT_DECK = """vdd vdd 0 {{vdd}}
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 va a 0 pulse({{vdd-{swing}}} {{vdd}} 1n 20p 20p 980p 4n)
 van a_n 0 pulse({{vdd}} {{vdd-{swing}}} 1n 20p 20p 980p 4n)
 xnext a a_n z z_n vbn vdd 0 cmlbuf_x1
@@ -144,6 +144,11 @@ def output_capacitance(path):
     return totals
 
 
+def extracted_netlists():
+    """The cell's extracted netlist and that of cmlbias, which makes VBN in every deck here."""
+    return [sim.cell_netlist(CELL, False), sim.cell_netlist("cmlbias", False)]
+
+
 @functools.cache
 def bench_figures():
     """The tran bench's figures on the extracted netlist, by corner."""
@@ -159,7 +164,7 @@ def input_capacitance(name):
     """Capacitance of A and A_N in F at corner name, each the mean of its rise and fall."""
     folder = FOLDER / f"{name}-input"
     log = sim.run_deck(folder, f"{CELL} input capacitance; written by tests/test_cmlbuf_second_opinion.py",
-                       corners()[name], sim.cell_netlist(CELL, False), INPUT_DECK.format(swing=INPUT_SWING))
+                       corners()[name], extracted_netlists(), INPUT_DECK.format(swing=INPUT_SWING))
     values = dict(sim.parse_figures(log, folder / "ngspice.log"))
     found = {}
     for pin in NEXT_PIN.values():
@@ -208,8 +213,8 @@ STATES = {"high": ("vdd", f"vdd-{INPUT_SWING}"), "low": (f"vdd-{INPUT_SWING}", "
 # VBN holds still over a 25 ps edge, so f45 gives the RC the edge sees. pole_fit checks
 # that |Z| is near R0 / sqrt(2) at f45, as for one pole.
 ADMITTANCE_DECK = """vdd vdd 0 {{vdd}}
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 va a 0 {{{a}}}
 van a_n 0 {{{a_n}}}
 xdut a a_n y y_n vbn vdd 0 cmlbuf_x1
@@ -290,7 +295,7 @@ def total_capacitance(name):
     for state, (a, a_n) in STATES.items():
         folder = FOLDER / f"{name}-ac-{state}"
         log = sim.run_deck(folder, f"{CELL} admittance of Y, A {state}; written by tests/test_cmlbuf_second_opinion.py",
-                           corners()[name], sim.cell_netlist(CELL, False), ADMITTANCE_DECK.format(a=a, a_n=a_n))
+                           corners()[name], extracted_netlists(), ADMITTANCE_DECK.format(a=a, a_n=a_n))
         held_state(log, state == "high", folder / "ngspice.log")
         found[state] = pole_fit(folder / "admittance.txt")
     return found
@@ -319,7 +324,7 @@ def step_figures(name):
     (entry,) = sim.load_benches(CELL, ["cmlbuf_x1_tran"])
     folder = FOLDER / f"{name}-step"
     sim.run_deck(folder, f"{entry['name']} on ideal CML steps at {name}; written by tests/test_cmlbuf_second_opinion.py",
-                 corners()[name], sim.cell_netlist(CELL, False), step_body(sim.bench_body(entry["deck"])))
+                 corners()[name], sim.bench_netlists(entry, sim.cell_netlist(CELL, False), "extracted"), step_body(sim.bench_body(entry["deck"])))
     return measure.measure(entry["name"], folder)
 
 

@@ -81,8 +81,8 @@ STEP_OHMS = 3e3
 CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25}
 
 # Budget of the characterisation stage, architecture CI and budgets table
-BUDGET_CPU_MINUTES = 10
-BUDGET_WALL_MINUTES = 5
+BUDGET_CPU_MINUTES = 14
+BUDGET_WALL_MINUTES = 7
 
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -362,17 +362,23 @@ def netlist_of(cell, kit_cell=None, schematic=False):
     return path
 
 
-def included(netlist, schematic):
-    """The netlists a deck includes: the cell's, and on a schematic the CDL of each cell of
-    ours that it calls, since the netlist of signoff extract is flat and a CDL is not."""
-    if not schematic:
-        return [netlist]
+def included(netlist, schematic, fixture=""):
+    """The netlists a deck includes: the cell's, on a schematic the CDL of each cell of ours
+    that it calls, since the netlist of signoff extract is flat and a CDL is not, and the
+    netlist of the same kind of each cell of ours that the fixture places."""
     found = [netlist]
-    for other in cells_used(Path(netlist).read_text(errors="replace")):
-        path = ROOT / "cells" / other / f"{other}.cdl"
-        if not path.is_file():
-            raise ThruvoError(f"{relative(netlist)} calls {other}, and {relative(path)} is not found")
-        found.append(path)
+    if schematic:
+        for other in cells_used(Path(netlist).read_text(errors="replace")):
+            path = ROOT / "cells" / other / f"{other}.cdl"
+            if not path.is_file():
+                raise ThruvoError(f"{relative(netlist)} calls {other}, and {relative(path)} is not found")
+            found.append(path)
+
+    # the fixture's cells, cmlbias among them
+    for other in cells_used(fixture):
+        path = netlist_of(other, schematic=schematic)
+        if path not in found:
+            found.append(path)
     return found
 
 
@@ -641,7 +647,7 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None,
                           f"{CAPACITANCE_POINT[1]} pF")
     name = kit_cell or cell
     netlist = netlist_of(cell, kit_cell, schematic)
-    netlists = included(netlist, schematic)
+    netlists = included(netlist, schematic, setup.fixture)
     top = Path(out or CHARACTERISED) / name
     started = time.monotonic()
     cpu_before = children_cpu()

@@ -48,9 +48,11 @@ class RateBench:
         return ["time", *self.input, *self.output, SUPPLY]
 
 
-# cmos2cml_x1: six rates around the 5 Gb/s floor and the 8 Gb/s target. Four wrapped bits
+# Each list starts at its rate row's floor, since the figure only counts from there and
+# the lowest rate is the longest run (architecture, CI and budgets).
+# cmos2cml_x1: five rates from the 5 Gb/s floor past the 8 Gb/s target. Four wrapped bits
 # each side hold an input delay and latency of up to two bits, 160 ps at 12.5 Gb/s.
-# cml2cmos_x1: six rates around the 4 Gb/s floor and the 6 Gb/s target. Its input comes
+# cml2cmos_x1: five rates from the 4 Gb/s floor past the 6 Gb/s target. Its input comes
 # through an inv_ref and a cmos2cml_x1, so six wrapped bits hold up to four bits of input
 # delay and latency, 400 ps at 10 Gb/s.
 # cmlbuf_x1: six rates from the 8 Gb/s floor to twice the 12.5 Gb/s target. Its input
@@ -60,7 +62,7 @@ BENCHES = {
     "cmos2cml_x1_rate": RateBench(
         cell="cmos2cml_x1",
         deck="cells/cmos2cml_x1/bench_rate.sp",
-        rates=(4, 5, 6.4, 8, 10, 12.5),
+        rates=(5, 6.4, 8, 10, 12.5),
         wrapped=4,
         input=("v(a)",),
         output=("v(y)", "v(y_n)"),
@@ -68,7 +70,7 @@ BENCHES = {
     "cml2cmos_x1_rate": RateBench(
         cell="cml2cmos_x1",
         deck="cells/cml2cmos_x1/bench_rate.sp",
-        rates=(3, 4, 5, 6.4, 8, 10),
+        rates=(4, 5, 6.4, 8, 10),
         wrapped=6,
         input=("v(a)", "v(a_n)"),
         output=("v(y)",),

@@ -27,7 +27,7 @@ TIMEOUT = 600
 # Each run's ngspice CPU seconds, and the budget of the sign-off stage that runs the
 # same benches (architecture, CI and budgets table)
 CPU_FILE = "ngspice.cpu"
-SIGNOFF_CPU_MINUTES = 24
+SIGNOFF_CPU_MINUTES = 20
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 

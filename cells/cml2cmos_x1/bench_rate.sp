@@ -1,4 +1,4 @@
-* cml2cmos_x1_rate: PRBS7 at six rates through cml2cmos_x1, judged by thruvo.rate
+* cml2cmos_x1_rate: PRBS7 at five rates through cml2cmos_x1, judged by thruvo.rate
 
 * Stages, from the pattern source:
 * - vin carries the complement of the pattern, and xshape, an inv_ref, turns its 20 ps
@@ -6,7 +6,7 @@
 * - xsrc, a cmos2cml_x1, makes the CML pair a and a_n with its own levels and edges,
 *   so the cell's input is the pattern as a CML stage sends it.
 * - xdut drives 10 fF on Y.
-* - VBN comes from IREF = 50 uA and feeds both tails, as in the transient bench.
+* - VBN comes from cmlbias and feeds both tails, as in the transient bench.
 * Each rate is one tran of 127 + 2 x 6 bits: the PRBS7 period with its last six bits
 * before it and its first six after it, since the input arrives through two stages.
 * thruvo.rate pairs A - A_N with the pattern and Y with A - A_N, finds the latency and
@@ -20,8 +20,8 @@
 vdd vdd 0 {vdd}
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * pattern
 * PRBS7 source, written by python3 -m thruvo.rate --source cml2cmos_x1_rate; do not edit
@@ -116,7 +116,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=17
-foreach rate 3 4 5 6.4 8 10
+foreach rate 4 5 6.4 8 10
   alterparam rate = $rate
   reset
   let stop = 139n/$rate

@@ -2,12 +2,11 @@
 
 * Stages, from the ideal pulse:
 * - xshape, an inv_ref, turns the 20 ps ideal edge into a CMOS edge at ain. The pulse is
-*   inverted, so ain is high from 0.6 to 2.6 ns. Each state lasts 2 ns, since VBN
-*   takes about a nanosecond to settle after the tails kick it.
+*   inverted, so ain is high from 0.6 to 2.6 ns. Each state lasts 2 ns, so that MID,
+*   Y and VBN have settled before each reading (doc/cmlbias.rst).
 * - xsrc, a cmos2cml_x1, makes the CML pair a and a_n with its own levels and edges.
 * - xdut drives 10 fF on Y.
-* - VBN comes from IREF = 50 uA through the reference device that cmlbias will use,
-*   since cmlbias is not drawn yet. It feeds both tails, 1:4 in each.
+* - VBN comes from cmlbias on IREF = 50 uA and feeds both tails.
 * thruvo.measure reads tran.txt and prints MID as a share of VDD in each settled state
 * and the delay of each edge.
 
@@ -15,8 +14,8 @@ vdd vdd 0 {vdd}
 vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * input shaping
 xshape in ain vdd 0 inv_ref

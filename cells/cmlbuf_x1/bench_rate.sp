@@ -6,7 +6,7 @@
 *   its own levels and edges. Through an inv_ref, as in the cmos2cml_x1 bench, xsrc
 *   swallows bits above 6.4 Gb/s at ss, so the pattern drives it directly.
 * - Y and Y_N drive the inputs of xload, a second cmlbuf_x1.
-* - VBN comes from IREF = 50 uA and feeds the three tails, as in the transient bench.
+* - VBN comes from cmlbias and feeds the three tails, as in the transient bench.
 * Each rate is one tran of 127 + 2 x 5 bits: the PRBS7 period with its last five bits
 * before it and its first five after it, since the input arrives through a stage.
 * thruvo.rate pairs A - A_N with the pattern and Y - Y_N with A - A_N, finds the latency
@@ -20,8 +20,8 @@
 vdd vdd 0 {vdd}
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * pattern
 * PRBS7 source, written by python3 -m thruvo.rate --source cmlbuf_x1_rate; do not edit

@@ -3,13 +3,12 @@
 * Stages, from the ideal pulse:
 * - xsrc, a cmos2cml_x1, makes the CML pair a and a_n with its own levels and edges. The
 *   pulse is inverted, and xsrc's outputs are crossed, so a is high from 0.6 to 2.6 ns.
-*   Each state lasts 2 ns, since VBN takes about a nanosecond to settle after the tails
-*   kick it. The pulse's 20 ps edges drive xsrc directly: through an inv_ref, xsrc
+*   Each state lasts 2 ns, so that the outputs and VBN have settled before each reading
+*   (doc/cmlbias.rst). The pulse's 20 ps edges drive xsrc directly: through an inv_ref, xsrc
 *   itself swallows bits above 6.4 Gb/s at ss, and the rate bench is driven the same way.
 * - xdut has its own supply vdut, so its supply current is measured alone.
 * - Y and Y_N drive the inputs of xload, a second cmlbuf_x1.
-* - VBN comes from a 1:4 mirror of IREF = 50 uA with the reference device that cmlbias
-*   will use, since cmlbias is not drawn yet. It feeds the three tails.
+* - VBN comes from cmlbias on IREF = 50 uA and feeds the three tails.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
 * supply current of the cell in each state and the delay of each edge, from the crossing
 * of A - A_N to the crossing of Y - Y_N.
@@ -19,8 +18,8 @@ vdut vdut 0 {vdd}
 vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * CML source
 xsrc in a_n a vbn vdd 0 cmos2cml_x1

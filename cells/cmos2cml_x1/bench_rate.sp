@@ -1,10 +1,10 @@
-* cmos2cml_x1_rate: PRBS7 at six rates through cmos2cml_x1, judged by thruvo.rate
+* cmos2cml_x1_rate: PRBS7 at five rates through cmos2cml_x1, judged by thruvo.rate
 
 * Stages, from the pattern source:
 * - vin carries the complement of the pattern, and xshape, an inv_ref, turns its 20 ps
 *   edges into CMOS edges at a, so a carries the pattern itself.
 * - Y and Y_N drive the inputs of xload, a cmlbuf_x1, as in the transient bench.
-* - VBN comes from a 1:4 mirror of IREF = 50 uA, as in the transient bench.
+* - VBN comes from cmlbias, as in the transient bench.
 * Each rate is one tran of 127 + 2 x 4 bits: the PRBS7 period with its last four bits
 * before it and its first four after it. thruvo.rate pairs the edges, finds the latency
 * and samples every judged bit at its centre. The source's times are expressions in ui,
@@ -17,8 +17,8 @@
 vdd vdd 0 {vdd}
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * pattern
 * PRBS7 source, written by python3 -m thruvo.rate --source cmos2cml_x1_rate; do not edit
@@ -110,7 +110,7 @@ set wr_singlescale
 set wr_vecnames
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 set numdgt=17
-foreach rate 4 5 6.4 8 10 12.5
+foreach rate 5 6.4 8 10 12.5
   alterparam rate = $rate
   reset
   let stop = 135n/$rate

@@ -2,12 +2,11 @@
 
 * Stages, from the ideal pulse:
 * - xshape, an inv_ref, turns the 20 ps ideal edge into a CMOS edge at a. The pulse is
-*   inverted, so a is high from 0.6 to 2.6 ns. Each state lasts 2 ns, since VBN
-*   takes about a nanosecond to settle after the tails kick it.
+*   inverted, so a is high from 0.6 to 2.6 ns. Each state lasts 2 ns, so that the
+*   outputs and VBN have settled before each reading (doc/cmlbias.rst).
 * - xdut has its own supply vdut, so its supply current is measured alone.
 * - Y and Y_N drive the inputs of xload, a cmlbuf_x1.
-* - VBN comes from a 1:4 mirror of IREF = 50 uA with the reference device that cmlbias
-*   will use, since cmlbias is not drawn yet.
+* - VBN comes from cmlbias on IREF = 50 uA and feeds both tails.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
 * supply current of the cell in each state and the delay of each edge.
 
@@ -16,8 +15,8 @@ vdut vdut 0 {vdd}
 vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
 
 * bias
-iref vdd vbn 50u
-xmref vbn vbn 0 0 sg13_lv_nmos w=6u l=0.5u ng=3 m=1
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
 
 * input shaping
 xshape in a vdd 0 inv_ref
