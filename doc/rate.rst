@@ -216,6 +216,55 @@ judged bit is drawn from the start to the end of its bit on the shifted grid,
 with its centre sample marked and the 150 mV levels (or the 10% levels) drawn.
 matplotlib is the only package it needs, and ``tools/install`` installs it.
 
+VBN ripple of the chain
+-----------------------
+
+cmlbuf_x1_chain_rate sends the pattern through the chain array, a cmlbias and
+two cmlbuf_x1, at the 8 Gb/s floor of cmlbuf_x1 only. Every tail of the bench
+sits on the VBN that the array's own cmlbias makes. Its entry in
+``thruvo/rate.py`` names a ripple column, ``v(vbn)``, which the deck writes
+after ``v(vdd)``.
+
+- For such a bench the post prints ``vbn_ripple_mv`` at each rate, also at a
+  failing one. It is the peak-to-peak of the column from the start of the first
+  judged bit to the end of the last, in the pattern's own times. The source's
+  bit k starts at k ui, as in the deck's PWL.
+- A run without the column fails.
+- The rate and ripple rows of the chain are the project's own, in
+  ``signoff/central.toml``. The post takes the rate row's minimum from there
+  when the locked limits have no row on the bench.
+
+With one listed rate, a passing run also prints the note that the top listed
+rate passes and that the list must be extended. The note reads as no figure,
+and the rate row is judged on ``max_rate_gbps`` alone.
+
+We ran the bench on the schematic at tt and ss with ``thruvo.sim.simulate``,
+since ``thruvo sim`` refuses a cell without a layout macro.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_rate_gbps
+     - Latency
+     - Input delay
+     - Worst sample
+     - vbn_ripple_mv
+   * - tt
+     - 8
+     - 38.9 ps
+     - 37.6 ps
+     - +370.3 mV, bit 13
+     - 4.76
+   * - ss
+     - 8
+     - 40.8 ps
+     - 48.5 ps
+     - +373.1 mV, bit 0
+     - 5.64
+
+ngspice took 4.2 CPU seconds a corner.
+
 Tests
 -----
 
@@ -228,3 +277,8 @@ eye opening from the same file with a few lines of its own, which fold by the
 bit period and centre on the mean phase of the zero crossings. Both gave a
 pass, with a worst sample of +255.5 mV in the post and an opening of 259.7 mV
 in the test.
+
+``tests/test_cmlbias.py`` covers the ripple over the judged span with larger
+spikes outside it, ripples just under and just past the project's row, the
+ripple of a failing rate, a run without the column and the post on a whole
+synthetic run.

@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from thruvo.errors import ThruvoError
-from thruvo.kit import LIMITS
+from thruvo.kit import LIMITS, ROOT
 from thruvo.measure import LEVEL, crossings, read_wrdata, supply
 
 # PRBS7, x^7 + x^6 + 1, from the all-ones state
@@ -17,6 +17,9 @@ PRBS7_START = 0b1111111
 JUDGED = 127
 
 SUPPLY = "v(vdd)"
+
+# The project's own rows, beside the locked ones that it includes
+CONFIG = ROOT / "signoff" / "central.toml"
 
 # ngspice prints this after every tran with `rusage time`. This build times analyses on the
 # wall clock (two runs sharing one core each read twice their time alone), not in CPU time.
@@ -32,7 +35,8 @@ class RateBench:
 
     input and output name one column for a CMOS signal and two, true then complement,
     for a CML one. wrapped is the number of pattern bits run before and after the
-    judged ones, each side.
+    judged ones, each side. ripple names a column, written after the supply, whose
+    peak-to-peak over the judged bits the post prints as vbn_ripple_mv.
     """
 
     cell: str
@@ -42,10 +46,11 @@ class RateBench:
     input: tuple
     output: tuple
     inverting: bool = False
+    ripple: str = None
 
     @property
     def columns(self):
-        return ["time", *self.input, *self.output, SUPPLY]
+        return ["time", *self.input, *self.output, SUPPLY, *([self.ripple] if self.ripple else [])]
 
 
 # cmos2cml_x1: six rates around the 5 Gb/s floor and the 8 Gb/s target. Four wrapped bits
@@ -56,6 +61,10 @@ class RateBench:
 # cmlbuf_x1: six rates from the 8 Gb/s floor to twice the 12.5 Gb/s target. Its input
 # comes through a cmos2cml_x1, so five wrapped bits hold up to three bits of input delay
 # and latency, 120 ps at 25 Gb/s.
+# cmlbuf_x1_chain: the 8 Gb/s floor of cmlbuf_x1 through both stages of the chain, with the
+# ripple of the VBN that the chain's own cmlbias makes. Its input comes through a
+# cmos2cml_x1 as cmlbuf_x1's does, and five wrapped bits hold three bits of input delay and
+# latency, 375 ps at 8 Gb/s.
 BENCHES = {
     "cmos2cml_x1_rate": RateBench(
         cell="cmos2cml_x1",
@@ -81,6 +90,15 @@ BENCHES = {
         input=("v(a)", "v(a_n)"),
         output=("v(y)", "v(y_n)"),
     ),
+    "cmlbuf_x1_chain_rate": RateBench(
+        cell="cmlbuf_x1_chain",
+        deck="cells/cmlbuf_x1_chain/bench_rate.sp",
+        rates=(8,),
+        wrapped=5,
+        input=("v(a)", "v(a_n)"),
+        output=("v(y)", "v(y_n)"),
+        ripple="v(vbn)",
+    ),
 }
 
 
@@ -94,6 +112,7 @@ class Verdict:
     worst: float = None
     worst_bit: int = None
     failing: int = None
+    ripple: float = None
 
 
 # Pattern
@@ -116,6 +135,14 @@ def wrapped_pattern(wrapped, bits=None):
     if not 0 < wrapped <= len(bits):
         raise ThruvoError(f"{wrapped} wrapped bits; need 1 to {len(bits)}")
     return bits[-wrapped:] + bits + bits[:wrapped]
+
+
+def judged_span(bench, ui):
+    """Start of the first judged bit and end of the last, in the pattern's own times.
+
+    The source's bit k starts at k * ui, as the deck's PWL has it.
+    """
+    return bench.wrapped * ui, (bench.wrapped + JUDGED) * ui
 
 
 def transitions(bits, ui, start=0.0):
@@ -218,6 +245,19 @@ def value_at(time, values, t):
     return values[index - 1] + (values[index] - values[index - 1]) * (t - t0) / (t1 - t0)
 
 
+def ripple(bench, rate, data):
+    """Peak-to-peak of the bench's ripple column over the judged bits, in V."""
+    if not bench.ripple:
+        raise ThruvoError("the bench names no ripple column")
+    if bench.ripple not in data:
+        raise ThruvoError(f"the run at {rate:g} Gb/s has no column {bench.ripple}")
+    time, values = data["time"], data[bench.ripple]
+    start, end = judged_span(bench, 1e-9 / rate)
+    inside = [value_at(time, values, start), value_at(time, values, end)]
+    inside += [value for t, value in zip(time, values) if start < t < end]
+    return max(inside) - min(inside)
+
+
 # Judging
 def judge(bench, rate, data, cml_level):
     """The verdict at one rate from the columns of its wrdata file.
@@ -233,6 +273,7 @@ def judge(bench, rate, data, cml_level):
     # $&stop in the deck keeps six digits, so the run at 6.4 Gb/s ends 0.05 ps short
     if time[-1] < end - 0.01 * ui:
         raise ThruvoError(f"the run at {rate:g} Gb/s ends at {time[-1]:.6g} s, before the pattern's end at {end:.6g} s")
+    spread = ripple(bench, rate, data) if bench.ripple else None
 
     # input edges against the pattern's boundaries; an ideal input crosses on them
     input_level = vdd / 2 if len(bench.input) == 1 else 0.0
@@ -240,18 +281,18 @@ def judge(bench, rate, data, cml_level):
     expected = transitions(bits, ui)
     delays, reason = pair(expected, input_edges, False, len(expected), earliest=-ui / 2)
     if reason:
-        return Verdict(rate, False, f"input {' '.join(bench.input)}: {reason}")
+        return Verdict(rate, False, f"input {' '.join(bench.input)}: {reason}", ripple=spread)
     input_delay = statistics.median(delays)
 
     # output edges against the input's, by count and sense
     output = signal(data, bench.output)
     output_level = vdd / 2 if len(bench.output) == 1 else 0.0
     output_edges = crossings(time, output, output_level)
-    last = (bench.wrapped + JUDGED) * ui
+    _, last = judged_span(bench, ui)
     needed = sum(1 for t, _ in expected if t <= last)
     delays, reason = pair(input_edges, output_edges, bench.inverting, needed)
     if reason:
-        return Verdict(rate, False, f"output: {reason}", input_delay=input_delay)
+        return Verdict(rate, False, f"output: {reason}", input_delay=input_delay, ripple=spread)
     latency = statistics.median(delays)
 
     # the wrapped bits must hold the whole shift of the samples, input delay and latency,
@@ -265,6 +306,7 @@ def judge(bench, rate, data, cml_level):
             f" wrapped bits; the run carries {bench.wrapped}",
             input_delay=input_delay,
             latency=latency,
+            ripple=spread,
         )
 
     # every judged bit at its centre
@@ -283,7 +325,7 @@ def judge(bench, rate, data, cml_level):
             failing += 1
         if worst_margin is None or margin < worst_margin:
             worst, worst_bit, worst_margin = value, number, margin
-    return Verdict(rate, failing == 0, "", input_delay, latency, worst, worst_bit, failing)
+    return Verdict(rate, failing == 0, "", input_delay, latency, worst, worst_bit, failing, ripple=spread)
 
 
 def max_rate(verdicts):
@@ -317,15 +359,18 @@ def cml_level(limits=LIMITS):
     return min(swings) / 2 / 1000
 
 
-def least_rate(name, limits=LIMITS):
-    """The binding minimum of the bench's max_rate_gbps row, in Gb/s."""
+def least_rate(name, limits=LIMITS, config=CONFIG):
+    """The binding minimum of the bench's max_rate_gbps row, in Gb/s.
+
+    The row is a locked one or one of the project's own in config, as the chain's is.
+    """
     rows = [
         row
-        for row in limit_rows(limits)
+        for row in limit_rows(limits) + limit_rows(config)
         if row.get("figure") == f"{name}.max_rate_gbps" and "min" in row and not row.get("stretch")
     ]
     if not rows:
-        raise ThruvoError(f"{limits} has no binding row on {name}.max_rate_gbps")
+        raise ThruvoError(f"neither {limits} nor {config} has a binding row on {name}.max_rate_gbps")
     return max(row["min"] for row in rows)
 
 
@@ -385,6 +430,8 @@ def report(verdicts, minimum, seconds=None):
         if seconds is not None:
             parts.append(f"ngspice {seconds[number]:.1f} s")
         lines.append(head + ": " + ", ".join(parts))
+        if verdict.ripple is not None:
+            lines.append(f"vbn_ripple_mv = {verdict.ripple * 1e3:.6g}")
 
     figure, top = max_rate({verdict.rate: verdict.passed for verdict in verdicts})
     lines.append(f"max_rate_gbps = {figure:g}")
