@@ -318,13 +318,14 @@ def cml_transient(swings=(0.38, 0.38, 0.38, 0.38), tails=(200e-6, 200e-6), delay
 
 
 class BenchFolder(Folder):
-    """A bench's tran.txt written from rows, then measured."""
+    """A bench's wrdata file, tran.txt unless FILE names another, written from rows, then measured."""
 
     BENCH = ""
     COLUMNS = []
+    FILE = "tran.txt"
 
     def figures(self, rows):
-        write_wrdata(self.folder / "tran.txt", self.COLUMNS, rows)
+        write_wrdata(self.folder / self.FILE, self.COLUMNS, rows)
         return measure.measure(self.BENCH, self.folder)
 
     def values(self, rows, name):

@@ -437,6 +437,110 @@ def cml2cmos_tran_bench(folder):
     return figures
 
 
+# cmlbias_dc: the drain voltages of the mirror row, and the share of the tail current at
+# 0.6 V that marks the knee
+MIRROR_DRAINS = (0.25, 0.6)
+KNEE_SHARE = 0.95
+
+
+def sweep_value(sweep, values, at, what):
+    """values at the swept voltage at, which the sweep must reach."""
+    if not sweep[0] <= at <= sweep[-1]:
+        raise ThruvoError(
+            f"the {what} sweep runs from {sweep[0]:.4g} V to {sweep[-1]:.4g} V and does not reach {at:.4g} V"
+        )
+    return value_at(sweep, values, at)
+
+
+def knee(sweep, tail, level):
+    """The swept voltage where tail first reaches level, interpolated from the sample before."""
+    for index, current in enumerate(tail):
+        if current < level:
+            continue
+        if index == 0:
+            raise ThruvoError(
+                f"the tail carries {current * 1e6:.4g} uA at the sweep's start, {sweep[0]:.4g} V,"
+                f" already {level * 1e6:.4g} uA; its knee lies outside the sweep"
+            )
+        v0, v1 = sweep[index - 1], sweep[index]
+        i0 = tail[index - 1]
+        return v0 + (level - i0) * (v1 - v0) / (current - i0)
+    raise ThruvoError(f"the tail current never reaches {level * 1e6:.4g} uA")
+
+
+def mirror_figures(sweep, tail, swref, vdd):
+    """tail_ua at each of MIRROR_DRAINS, knee_mv and swref_mv of the bias cell's drain sweep.
+
+    tail is the current into the replica tail, in A.
+    """
+    check_length(sweep, tail)
+    check_increasing(sweep, "the drain sweep")
+    currents = [sweep_value(sweep, tail, drain, "drain") for drain in MIRROR_DRAINS]
+    full = currents[-1]
+    if not full > 0:
+        raise ThruvoError(f"the tail carries {full * 1e6:.4g} uA at {MIRROR_DRAINS[-1]:g} V, no current")
+    figures = [("tail_ua", current * 1e6) for current in currents]
+    figures.append(("knee_mv", knee(sweep, tail, KNEE_SHARE * full) * 1e3))
+    figures.append(("swref_mv", (vdd - sweep_value(sweep, swref, MIRROR_DRAINS[-1], "drain")) * 1e3))
+    return figures
+
+
+def cmlbias_dc_bench(folder):
+    data = read_wrdata(Path(folder) / "dc.txt", ["v-sweep", "i(vdrain)", "v(vbn)", "v(swref)", "v(vdd)"])
+    vdd = supply(data["v(vdd)"], "v(vdd)")
+
+    # the source's current flows into the drain, so the tail sinks its negative
+    tail = [-current for current in data["i(vdrain)"]]
+    return mirror_figures(data["v-sweep"], tail, data["v(swref)"], vdd)
+
+
+# cmlbias_startup: the run has settled when the tail moves less than this share of its
+# final current over the last part of the run, and starts when it first crosses a share
+SETTLED_PART = 0.1
+SETTLED_SHARE = 0.005
+STARTED_SHARE = 0.9
+
+
+def startup_time(time, tail):
+    """The time the tail first rises through STARTED_SHARE of its final current, in s.
+
+    The final current is the current at the end of the run, which must have settled.
+    """
+    check_length(time, tail)
+    check_increasing(time, "the time axis")
+    final = tail[-1]
+    if not final > 0:
+        raise ThruvoError(f"the tail carries {final * 1e6:.4g} uA at the end of the run, no current")
+
+    # the last part of the run, from its interpolated start
+    start = time[-1] - SETTLED_PART * (time[-1] - time[0])
+    last = [value_at(time, tail, start)] + [current for t, current in zip(time, tail) if t > start]
+    moved = max(last) - min(last)
+    if not moved < SETTLED_SHARE * final:
+        raise ThruvoError(
+            f"the tail moves {moved * 1e6:.4g} uA over the last {SETTLED_PART:.0%} of the run, not less than"
+            f" {SETTLED_SHARE:.1%} of its final {final * 1e6:.4g} uA; it has not settled"
+        )
+
+    level = STARTED_SHARE * final
+    found = crossings(time, tail, level)
+    if not found:
+        raise ThruvoError(f"the tail never crosses {STARTED_SHARE:.0%} of its final {final * 1e6:.4g} uA")
+    when, sense = found[0]
+    if sense != "rise":
+        raise ThruvoError(
+            f"the tail starts above {STARTED_SHARE:.0%} of its final {final * 1e6:.4g} uA and first falls"
+            f" through it at {when * 1e9:.4g} ns; it never rises to it"
+        )
+    return when
+
+
+def cmlbias_startup_bench(folder):
+    data = read_wrdata(Path(folder) / "startup.txt", ["time", "i(vdrain)", "v(vbn)", "v(vdd)"])
+    tail = [-current for current in data["i(vdrain)"]]
+    return [("startup_ns", startup_time(data["time"], tail) * 1e9)]
+
+
 def corner_values(rows, corners, figures):
     """{figure: [(value, corner)]} of rows (corner, figure, value) for each of figures.
 
@@ -498,12 +602,57 @@ def swing_picks(rows, corners, count=SWINGS_PER_CORNER):
     return [("least_swing_mv", *least), ("greatest_swing_mv", *greatest)]
 
 
+# cmlbias_dc prints a tail current at each of its two drain voltages
+TAILS_PER_CORNER = 2
+
+
+def counted_values(rows, corners, figure, count, what):
+    """[(value, corner)] of figure, count of them at each corner."""
+    found = corner_values(rows, corners, (figure,))[figure]
+    for corner in corners:
+        given = sum(1 for _, where in found if where == corner)
+        if given != count:
+            raise ThruvoError(f"{given} {figure} values at {corner}, not {count}, {what}")
+    return found
+
+
+def tail_picks(rows, corners):
+    """The least and the greatest tail_ua of cmlbias_dc over drain voltages and corners.
+
+    Returns [(name, value, corner)] for the least, then the greatest.
+    """
+    found = counted_values(rows, corners, "tail_ua", TAILS_PER_CORNER, "one for each drain voltage")
+
+    # the first of equal values stands
+    least = min(found, key=lambda item: item[0])
+    greatest = max(found, key=lambda item: item[0])
+    return [("least_tail_ua", *least), ("greatest_tail_ua", *greatest)]
+
+
+def ripple_pick(rows, corners):
+    """The greatest vbn_ripple_mv of the chain's rate bench over corners, as (name, value, corner)."""
+    found = counted_values(rows, corners, "vbn_ripple_mv", 1, "one for the bench's one rate")
+
+    # the first of equal values stands
+    return ("greatest_vbn_ripple_mv", *max(found, key=lambda item: item[0]))
+
+
+def startup_pick(rows, corners):
+    """The greatest startup_ns of cmlbias_startup over corners, as (name, value, corner)."""
+    found = counted_values(rows, corners, "startup_ns", 1, "one for the bench's one run")
+
+    # the first of equal values stands
+    return ("greatest_startup_ns", *max(found, key=lambda item: item[0]))
+
+
 BENCHES = {
     "inv_ref_dc": dc_bench,
     "inv_ref_tran": tran_bench,
     "cmos2cml_x1_tran": cmos2cml_tran_bench,
     "cml2cmos_x1_tran": cml2cmos_tran_bench,
     "cmlbuf_x1_tran": cmlbuf_tran_bench,
+    "cmlbias_dc": cmlbias_dc_bench,
+    "cmlbias_startup": cmlbias_startup_bench,
 }
 
 
