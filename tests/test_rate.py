@@ -169,6 +169,14 @@ class MaxRate(unittest.TestCase):
         self.assertEqual([line for line in lines if line.startswith("max_rate_gbps")], ["max_rate_gbps = 12.5"])
         self.assertTrue(any("lower bound" in line and "extended" in line for line in lines))
 
+    def test_one_listed_rate_passing(self):
+        lines = rate.report([rate.Verdict(8, True)], 8)
+        self.assertIn("max_rate_gbps = 8", lines)
+        self.assertTrue(any("one listed rate" in line and "lower bound" in line for line in lines))
+        self.assertFalse(any("extended" in line for line in lines))
+        lines = rate.report([rate.Verdict(8, False, "output: stuck")], 8)
+        self.assertIn("max_rate_gbps = 0", lines)
+
     def test_lowest_failing(self):
         for verdicts in ({4: False, 5: True}, {5: True, 4: False}):
             self.assertEqual(rate.max_rate(verdicts), (0, False))

@@ -438,7 +438,9 @@ def report(verdicts, minimum, seconds=None):
     figure, top = max_rate({verdict.rate: verdict.passed for verdict in verdicts})
     lines.append(f"max_rate_gbps = {figure:g}")
     rates = [verdict.rate for verdict in verdicts]
-    if top:
+    if top and len(rates) == 1:
+        lines.append(f"note: {figure:g} Gb/s is the one listed rate and passes; the figure is a lower bound")
+    elif top:
         lines.append(
             f"note: the top listed rate, {max(rates):g} Gb/s, passes, so {figure:g} Gb/s is a lower bound;"
             " the rate list must be extended"
