@@ -124,10 +124,11 @@ class Pattern(unittest.TestCase):
                 self.assertEqual(columns.split(), bench.columns[1:])
 
     def test_rates_span_floor_and_target(self):
-        # cml2cmos_x1: a rate under the 4 Gb/s floor, the floor, and one past the 6 Gb/s target
-        self.assertLess(min(CMOS_BENCH.rates), 4)
-        self.assertIn(4, CMOS_BENCH.rates)
-        self.assertGreater(max(CMOS_BENCH.rates), 6)
+        # each list starts at its row's floor and reaches past its target
+        for bench, floor, target in ((CMOS_BENCH, 4, 6), (BENCH, 5, 8)):
+            with self.subTest(bench=bench.cell):
+                self.assertEqual(min(bench.rates), floor)
+                self.assertGreater(max(bench.rates), target)
 
     def test_load_is_the_transient_bench_cmlbuf(self):
         def load(path):
@@ -423,7 +424,7 @@ class Post(unittest.TestCase):
             figures = [line for line in done.stdout.splitlines() if line.startswith("max_rate_gbps")]
             self.assertEqual(figures, ["max_rate_gbps = 8"])
             self.assertIn("rate 10 Gb/s fail", done.stdout)
-            self.assertIn("ngspice analysis time 9.0 s for 6 rates", done.stdout)
+            self.assertIn("ngspice analysis time 7.5 s for 5 rates", done.stdout)
 
             # the eye at the figure's rate and at one picked
             self.assertEqual(rate.eye(NAME, folder).name, "eye_8.png")
@@ -462,7 +463,7 @@ class Plot(unittest.TestCase):
         with self.assertRaisesRegex(ThruvoError, "lists no rate 7"):
             sim.plotted_benches("cmos2cml_x1", entries, True, 7)
         entries = sim.load_benches("cml2cmos_x1")
-        self.assertEqual(sim.plotted_benches("cml2cmos_x1", entries, True, 3), [CMOS_NAME])
+        self.assertEqual(sim.plotted_benches("cml2cmos_x1", entries, True, 4), [CMOS_NAME])
         with self.assertRaisesRegex(ThruvoError, "lists no rate 12.5"):
             sim.plotted_benches("cml2cmos_x1", entries, True, 12.5)
 
