@@ -119,7 +119,11 @@ The three CML cells share one way of drawing their nmos row, and
 pitches, the tail device of 12 fingers with its sources on the VSS rail and its
 gates on the VBN strip, the Metal2 strap of the tail node, the pair's gate bars
 and the straps from each load to the VDD rail. Moving the cells onto it left
-their GDS unchanged under KLayout's LayoutDiff.
+their GDS unchanged under KLayout's LayoutDiff. The tail's fingers, the Metal1
+from its sources to the rail, its gate bar and the gate contacts under its drains
+come from one helper with a finger count, which cmlbias also uses for its smaller
+0.5 um devices. That change too left the GDS of the three CML cells unchanged
+under LayoutDiff.
 
 cmos2cml_x1 on the template
 ---------------------------

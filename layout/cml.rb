@@ -38,24 +38,36 @@ module Thruvo
       T.device(layout, "nmos", { "w" => "24u", "l" => "0.5u", "ng" => TAIL_FINGERS.to_s })
     end
 
-    # Tail at x: sources down to the VSS rail across the gate bar, and the gates on
-    # VBN through a poly bar under the active, a contact and Via1 under each drain
-    # strip, and a Metal2 jog from each down over the rail to a Via2 on the VBN strip.
-    # The VSS rail is Metal1 there, so the bias cannot take Metal1. Returns the
-    # centres of the drain strips.
+    # Tail at x: the fingers of bar_fingers, and a Metal2 jog from each gate via down
+    # over the rail to a Via2 on the VBN strip. The VSS rail is Metal1 there, so the
+    # bias cannot take Metal1. Returns the centres of the drain strips.
     def self.tail(cell, x)
       T.place(cell, tail_device(cell.layout), x, NMOS_Y)
-      (0..TAIL_FINGERS).step(2).each { |index| T.strip(cell, T.strip_x(x, TAIL_PITCH, index), 2.50, NMOS_Y) }
+      drains = bar_fingers(cell, x, TAIL_FINGERS)
+      bias_jogs(cell, drains)
+      drains
+    end
 
-      T.box(cell, "GatPoly", x + 0.34, LOW_BAR, x + 0.34 + TAIL_PITCH * (TAIL_FINGERS - 1) + 0.50, LOW_BAR + BAR_HEIGHT)
-      drains = (1...TAIL_FINGERS).step(2).map { |index| T.strip_x(x, TAIL_PITCH, index) }
+    # An nmos of 0.5 um fingers placed at x: sources down to the VSS rail across the
+    # gate bar, and the gates on a poly bar under the active, with a contact and Via1
+    # under each drain strip. With an odd finger count the last strip is a drain, and
+    # the bar reaches on under its contact. Returns the centres of the drain strips.
+    def self.bar_fingers(cell, x, fingers)
+      (0..fingers).step(2).each { |index| T.strip(cell, T.strip_x(x, TAIL_PITCH, index), 2.50, NMOS_Y) }
+      drains = (1..fingers).step(2).map { |index| T.strip_x(x, TAIL_PITCH, index) }
+      right = [x + 0.34 + TAIL_PITCH * (fingers - 1) + 0.50, drains.max + 0.15].max
+      T.box(cell, "GatPoly", x + 0.34, LOW_BAR, right, LOW_BAR + BAR_HEIGHT)
+      drains.each { |drain| T.gate_via(cell, drain, LOW_CONTACT_Y) }
+      drains
+    end
+
+    # VBN: a Metal2 jog from each gate via down to a Via2 on the strip, and a strap along the bar
+    def self.bias_jogs(cell, drains)
       drains.each do |drain|
-        T.gate_via(cell, drain, LOW_CONTACT_Y)
         T.box(cell, "Metal2", drain - 0.15, 1.10, drain + 0.15, LOW_BAR)
         T.via2(cell, drain, T::VBN_Y)
       end
       T.box(cell, "Metal2", drains.min - 0.15, LOW_BAR, drains.max + 0.15, LOW_BAR + BAR_HEIGHT)
-      drains
     end
 
     # Centres of the source strips of a pair device at origin, every second strip from its first
