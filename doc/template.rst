@@ -326,3 +326,110 @@ The nets are wired as follows.
 The tail-source node has the contact cuts of the kit's PCell, six on each of
 XMT's seven source strips, 42 in all, as in the converters. The tail fault in
 ``tests/faults/cmlbuf_tail_contacts.patch`` flattens the cell and removes all 42.
+
+cmlbias on the template
+-----------------------
+
+cmlbias is 41.28 um wide (86 sites), most of it the VBN capacitor XMC. The four
+nmos sit in one row, the replica pair XMRP and the replica tail XMRT at the left,
+the reference XMREF next to them and XMC to the right. The four loads and XRI lie
+in one row over the n-well, turned along x with their axis on track N, so their
+body is VDD. All values are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Fingers
+     - Active or body, x
+     - Active or body, y
+   * - XMRP
+     - 1 of 1, l 0.13
+     - 0.66 to 1.47
+     - 3.24 to 4.24
+   * - XMRT
+     - 3 of 2, l 0.5
+     - 1.71 to 4.65
+     - 3.24 to 5.24
+   * - XMREF
+     - 3 of 1.97, l 0.5
+     - 4.89 to 7.83
+     - 3.24 to 5.21
+   * - XMC
+     - 6 of 3, l 5
+     - 8.07 to 40.65
+     - 2.24 to 5.24
+   * - XRL4
+     - body 3.5 by 0.5
+     - 1.98 to 5.48
+     - 6.68 to 7.18
+   * - XRL3
+     - body 3.5 by 0.5
+     - 6.68 to 10.18
+     - 6.68 to 7.18
+   * - XRL2
+     - body 3.5 by 0.5
+     - 11.38 to 14.88
+     - 6.68 to 7.18
+   * - XRL1
+     - body 3.5 by 0.5
+     - 16.08 to 19.58
+     - 6.68 to 7.18
+   * - XRI
+     - body 1 by 0.5
+     - 20.76 to 21.76
+     - 6.68 to 7.18
+
+XMC's 3 um fingers do not fit between the VSS rail and the n-well, so its active
+reaches down over the rail. Its seven source and drain strips, all VSS, join the
+rail's Metal1 there, and its active keeps 0.41 um from the substrate tie's pSD,
+where pSD.d asks 0.18. No size changed from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Pin
+   * - IREF
+     - Metal2
+     - track P, from the left edge to x 20.63
+   * - SWREF
+     - Metal2
+     - track N, from the left edge to x 1.465
+   * - VBN
+     - Metal3
+     - the bias strip, full width
+   * - VDD, VSS
+     - Metal1
+     - the rails
+
+The nets are wired as follows.
+
+- IREF enters on track P at the left edge, runs over the nmos row and rises on
+  Metal2 at x 20.48 to a Via1 on XRI's left end.
+- SWREF enters on track N at the left edge and takes XMRP's drain, which rises on
+  Metal1 to a Via1 at x 1.32. The Metal1 goes on to XRL4's left end.
+- L3, L2 and L1 join each load's right end to the next one's left end on Metal1.
+  XRL1's right end rises on Metal1 to the VDD rail.
+- XMRP's gate sits on a poly bar above its active at y 4.42, and its contact
+  rises on Metal1 to the VDD rail.
+- RT joins XMRP's source and XMRT's two drains on one Metal2 strap at y 3.60.
+- XMRT's gates reach VBN as the x1 tail's do: a poly bar under the active, a
+  contact and Via1 under each of its two drain strips, and a Metal2 jog from each
+  down to a Via2 on the VBN strip.
+- XMREF is drawn as XMRT, with each drain strip carried down on Metal1 onto the
+  gate contact under it, which makes it a diode. Its two gate vias and a second
+  Via1 on each drain strip at y 3.60 land on one Metal2 plate from y 1.10 to 3.75,
+  and a row of five Via2 joins the plate to the VBN strip. That row is XMREF's only
+  link to VBN. The planted fault in ``tests/faults/cmlbias_mirror_cut.patch``
+  removes it.
+- XMC's gates join on a poly bar above the active, from y 5.42 to 5.72, with 18
+  contacts under one Metal1 strap. XRI's right end drops on Metal1 onto the strap.
+  Four Via1 on the strap, over the fingers right of IREF's riser, carry Metal2
+  jogs down to four Via2 on the VBN strip. The first two fingers lie under IREF's
+  line, so they have no jog of their own and reach the others along the strap.
+
+The mirror's node thus has 2 gate contacts, 4 Via1 and 5 Via2 of its own. The
+cell's Metal2 ends at x 37.96, 3.32 um inside its right edge, so the A and A_N
+pins of a cmlbuf_x1 abutted there meet nothing of it.

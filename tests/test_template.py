@@ -18,6 +18,14 @@ NWELL_BOTTOM = 5.67
 NWELL_SPACE = 0.31
 VDD_RAIL_BOTTOM = 8.74
 INVERTER_WIDTH = 2.40
+TRACK_P = 4.41
+TRACK_N = 6.93
+VBN_Y = 1.30
+TIE_IMPLANT_TOP = 1.83
+IMPLANT_SPACE = 0.18
+RIGHT_METAL2_INSET = 0.3
+BIAS_WIDTH = 41.28
+BUFFER_WIDTH = 15.36
 
 
 def run_macro(macro, folder, **variables):
@@ -35,6 +43,17 @@ def layer_box(layout, cell, layer, datatype):
     if index is None:
         return db.DBox()
     return db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+
+
+def pin_boxes(layout, cell, layer, net):
+    """Pin shapes of the cell itself under its labels of net, in um."""
+    texts = [shape.dtext for shape in cell.shapes(layout.layer(layer, 25)).each() if shape.is_text() and shape.text_string == net]
+    boxes = []
+    for text in texts:
+        for shape in cell.shapes(layout.layer(layer, 2)).each():
+            if shape.dbbox().contains(text.position()):
+                boxes.append(shape.dbbox())
+    return boxes
 
 
 class DeviceTest(unittest.TestCase):
@@ -207,6 +226,48 @@ class CmlToCmosPlacement(Placement, unittest.TestCase):
                 run_macro(ROOT / "cells" / self.CELL / f"{self.CELL}.rb", folder, inverter_gds=Path(folder) / "nothing_here.gds")
             log = (Path(folder) / "klayout.log").read_text()
         self.assertIn("nothing_here.gds not found; run thruvo build inv_ref first", log)
+
+
+class BiasPlacement(Placement, unittest.TestCase):
+    """cmlbias, whose capacitor XMC reaches down over the VSS rail so that its sources and drains join it."""
+
+    CELL = "cmlbias"
+    SITES = 86
+    COUNTS = {"nmos": 4, "pmos": 0, "rppd": 5}
+
+    def capacitor(self):
+        boxes = [box for box in self.devices("nmos") if round(box.height(), 3) == 3.0]
+        self.assertEqual(len(boxes), 1)
+        return boxes[0]
+
+    def test_nmos_between_rail_and_well(self):
+        capacitor = self.capacitor()
+        for box in self.devices("nmos"):
+            if box != capacitor:
+                self.assertGreaterEqual(round(box.bottom, 3), VSS_RAIL_TOP, str(box))
+            self.assertLessEqual(round(box.top, 3), NWELL_BOTTOM - NWELL_SPACE, str(box))
+
+    def test_capacitor_over_the_rail_clear_of_the_tie(self):
+        capacitor = self.capacitor()
+        self.assertLess(capacitor.bottom, VSS_RAIL_TOP)
+        self.assertGreaterEqual(round(capacitor.bottom, 3), TIE_IMPLANT_TOP + IMPLANT_SPACE)
+
+    def test_metal2_off_the_right_edge(self):
+        metal2 = layer_box(self.layout, self.top, 10, 0)
+        self.assertLessEqual(round(metal2.right, 3), round(self.width - RIGHT_METAL2_INSET, 3))
+
+    def test_pins_from_the_left_edge(self):
+        for net, track in (("IREF", TRACK_P), ("SWREF", TRACK_N)):
+            boxes = pin_boxes(self.layout, self.top, 10, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].left, 0.0, places=6)
+            self.assertAlmostEqual(boxes[0].center().y, track, places=6)
+
+    def test_vbn_pin_on_the_strip(self):
+        boxes = pin_boxes(self.layout, self.top, 30, "VBN")
+        self.assertEqual(len(boxes), 1)
+        self.assertAlmostEqual(boxes[0].width(), self.width, places=6)
+        self.assertAlmostEqual(boxes[0].center().y, VBN_Y, places=6)
 
 
 if __name__ == "__main__":
