@@ -433,3 +433,54 @@ The nets are wired as follows.
 The mirror's node thus has 2 gate contacts, 4 Via1 and 5 Via2 of its own. The
 cell's Metal2 ends at x 37.96, 3.32 um inside its right edge, so the A and A_N
 pins of a cmlbuf_x1 abutted there meet nothing of it.
+
+cmlbuf_x1_chain on the template
+-------------------------------
+
+cmlbuf_x1_chain is 72.00 um wide (150 sites): cmlbias at x 0 and two cmlbuf_x1 at
+x 41.28 and 56.64, all three instances of our cells read from their GDS, as
+inv_ref in cml2cmos_x1. The array has no shapes of its own besides its outline,
+its pins and their labels. The rails, the n-wells and the VBN strips of the three
+cells merge, and stage 1's Y and Y_N end on the tracks where stage 2's A and A_N
+start, which makes MID and MID_N. The top cell draws its outline, both rails and
+the VBN pin over the whole width, and a pin and label for each signal port on the
+pin box of the instance that carries it, since the sign-off tools read the ports
+from the top cell's labels. All values are in um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Pin
+   * - IREF
+     - Metal2
+     - cmlbias's, track P, x 0 to 20.63
+   * - SWREF
+     - Metal2
+     - cmlbias's, track N, x 0 to 1.465
+   * - A
+     - Metal2
+     - stage 1's, track P, x 41.28 to 42.295
+   * - A_N
+     - Metal2
+     - stage 1's, track N, x 41.28 to 41.88
+   * - Y
+     - Metal2
+     - stage 2's, track P, x 59.405 to 72.00
+   * - Y_N
+     - Metal2
+     - stage 2's, track N, x 57.875 to 72.00
+   * - VBN
+     - Metal3
+     - the bias strip, full width
+   * - VDD, VSS
+     - Metal1
+     - the rails, full width
+
+``thruvo build cmlbuf_x1_chain`` builds cmlbias and cmlbuf_x1 first, and the
+macro reads ``build/gds/cmlbias.gds`` and ``build/gds/cmlbuf_x1.gds``, failing
+with a plain message when either is missing. It also checks both widths, that
+cmlbuf_x1's A and A_N start at its left edge on the tracks where its Y and Y_N
+end at its right edge, and that cmlbias keeps its Metal2 at least 0.3 um inside
+its right edge.

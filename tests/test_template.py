@@ -270,5 +270,89 @@ class BiasPlacement(Placement, unittest.TestCase):
         self.assertAlmostEqual(boxes[0].center().y, VBN_Y, places=6)
 
 
+class ChainPlacement(Placement, unittest.TestCase):
+    """cmlbuf_x1_chain, with cmlbias and cmlbuf_x1 built into scratch folders and placed as instances."""
+
+    CELL = "cmlbuf_x1_chain"
+    SITES = 150
+    COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.bias_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        cls.buffer_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        run_macro(ROOT / "cells" / "cmlbias" / "cmlbias.rb", cls.bias_folder.name)
+        run_macro(ROOT / "cells" / "cmlbuf_x1" / "cmlbuf_x1.rb", cls.buffer_folder.name)
+        super().setUpClass()
+
+    @classmethod
+    def variables(cls):
+        return {"bias_gds": Path(cls.bias_folder.name) / "out.gds", "buffer_gds": Path(cls.buffer_folder.name) / "out.gds"}
+
+    @classmethod
+    def tearDownClass(cls):
+        super().tearDownClass()
+        cls.bias_folder.cleanup()
+        cls.buffer_folder.cleanup()
+
+    def test_instances_abutted(self):
+        placed = sorted(
+            (instance.dcplx_trans.disp.x, self.layout.cell(instance.cell_index).name, instance.dcplx_trans)
+            for instance in self.top.each_inst()
+        )
+        self.assertEqual([name for _, name, _ in placed], ["cmlbias", "cmlbuf_x1", "cmlbuf_x1"])
+        for (x, _, transform), expected in zip(placed, (0.0, BIAS_WIDTH, BIAS_WIDTH + BUFFER_WIDTH)):
+            self.assertAlmostEqual(x, expected, places=6)
+            self.assertAlmostEqual(transform.disp.y, 0.0, places=6)
+            self.assertEqual(transform.rot(), 0)
+            self.assertFalse(transform.is_mirror())
+
+    def test_port_pins_in_the_top_cell(self):
+        signals = {
+            "IREF": (TRACK_P, 0.0, None),
+            "SWREF": (TRACK_N, 0.0, None),
+            "A": (TRACK_P, BIAS_WIDTH, None),
+            "A_N": (TRACK_N, BIAS_WIDTH, None),
+            "Y": (TRACK_P, None, self.width),
+            "Y_N": (TRACK_N, None, self.width),
+        }
+        for net, (track, left, right) in signals.items():
+            boxes = pin_boxes(self.layout, self.top, 10, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].center().y, track, places=6, msg=net)
+            if left is not None:
+                self.assertAlmostEqual(boxes[0].left, left, places=6, msg=net)
+            if right is not None:
+                self.assertAlmostEqual(boxes[0].right, right, places=6, msg=net)
+        for layer, net in ((30, "VBN"), (8, "VDD"), (8, "VSS")):
+            boxes = pin_boxes(self.layout, self.top, layer, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
+
+    def test_missing_bias_gds_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    bias_gds=Path(folder) / "nothing_here.gds",
+                    buffer_gds=Path(self.buffer_folder.name) / "out.gds",
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("nothing_here.gds not found; run thruvo build cmlbias first", log)
+
+    def test_buffer_gds_without_its_cell_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    bias_gds=Path(self.bias_folder.name) / "out.gds",
+                    buffer_gds=Path(self.bias_folder.name) / "out.gds",
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("has no cell cmlbuf_x1", log)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -8,7 +8,7 @@ from thruvo.tools import run
 GDS = ROOT / "build" / "gds"
 
 # cells whose macros read other cells' GDS, which are built first
-READS = {"cml2cmos_x1": ["inv_ref"]}
+READS = {"cml2cmos_x1": ["inv_ref"], "cmlbuf_x1_chain": ["cmlbias", "cmlbuf_x1"]}
 
 
 def build(cell):

@@ -1,0 +1,88 @@
+# encoding: utf-8
+require_relative "../../layout/template"
+
+T = Thruvo::Template
+
+# cmlbias at the left end, then two cmlbuf_x1 abutted to its right
+BIAS_WIDTH = 41.28
+BUFFER_WIDTH = 15.36
+FIRST_X = BIAS_WIDTH
+SECOND_X = BIAS_WIDTH + BUFFER_WIDTH
+WIDTH = BIAS_WIDTH + 2 * BUFFER_WIDTH
+
+# The cells' GDS, which thruvo build makes first, or -rd bias_gds=PATH and
+# -rd buffer_gds=PATH in tests
+BIAS_GDS = $bias_gds || File.expand_path("../../build/gds/cmlbias.gds", __dir__)
+BUFFER_GDS = $buffer_gds || File.expand_path("../../build/gds/cmlbuf_x1.gds", __dir__)
+
+# Pin box of a labelled net in a cell, in the cell's own um
+def pin_box(cell, metal, net)
+  layout = cell.layout
+  texts = []
+  cell.shapes(T.layer(layout, "#{metal}.text")).each { |shape| texts << shape.dtext if shape.is_text? && shape.text_string == net }
+  raise "#{cell.name} has no #{metal} label #{net}" unless texts.size == 1
+  boxes = []
+  cell.shapes(T.layer(layout, "#{metal}.pin")).each { |shape| boxes << shape.dbbox if shape.dbbox.contains?(texts[0].position) }
+  raise "#{cell.name} has no #{metal}.pin shape under its label #{net}" unless boxes.size == 1
+  boxes[0]
+end
+
+# A cell read from its own GDS, with its outline width checked
+#
+# Read into a layout of its own and copied, since reading into this layout
+# would merge the two cells' PCell variants wherever the cell names agree.
+def read_cell(path, name, width)
+  raise "#{path} not found; run thruvo build #{name} first" unless File.file?(path)
+  source = RBA::Layout.new
+  source.read(path)
+  raise "#{path} has no cell #{name}" unless source.cell(name)
+  outline = source.cell(name).dbbox_per_layer(T.layer(source, "prBoundary"))
+  raise "#{name} is #{outline.width} um wide, not #{width}" unless (outline.width - width).abs < 1e-6
+  source.cell(name)
+end
+
+bias_source = read_cell(BIAS_GDS, "cmlbias", BIAS_WIDTH)
+buffer_source = read_cell(BUFFER_GDS, "cmlbuf_x1", BUFFER_WIDTH)
+iref = pin_box(bias_source, "Metal2", "IREF")
+swref = pin_box(bias_source, "Metal2", "SWREF")
+inputs = { "A" => pin_box(buffer_source, "Metal2", "A"), "A_N" => pin_box(buffer_source, "Metal2", "A_N") }
+outputs = { "Y" => pin_box(buffer_source, "Metal2", "Y"), "Y_N" => pin_box(buffer_source, "Metal2", "Y_N") }
+
+# MID and MID_N join by abutment only if each output ends at cmlbuf_x1's right edge
+# on the track of the input that starts at its left edge; cmlbias keeps its Metal2
+# off its right edge, where stage 1's inputs start
+{ "A" => "Y", "A_N" => "Y_N" }.each do |input, output|
+  raise "cmlbuf_x1's #{input} does not start at its left edge" unless inputs[input].left.abs < 1e-6
+  raise "cmlbuf_x1's #{output} does not end at its right edge" unless (outputs[output].right - BUFFER_WIDTH).abs < 1e-6
+  raise "cmlbuf_x1's #{input} and #{output} lie on different tracks" unless (inputs[input].center.y - outputs[output].center.y).abs < 1e-6
+end
+bias_metal2 = bias_source.dbbox_per_layer(T.layer(bias_source.layout, "Metal2"))
+raise "cmlbias has Metal2 within 0.3 um of its right edge" if bias_metal2.right > BIAS_WIDTH - 0.3 + 1e-6
+
+layout = T.new_layout
+top = layout.create_cell("cmlbuf_x1_chain")
+bias = layout.create_cell("cmlbias")
+bias.copy_tree(bias_source)
+buffer = layout.create_cell("cmlbuf_x1")
+buffer.copy_tree(buffer_source)
+
+# instances
+T.place(top, bias, 0.0, 0.0)
+T.place(top, buffer, FIRST_X, 0.0)
+T.place(top, buffer, SECOND_X, 0.0)
+
+# outline, rails and bias pin over the whole width
+T.box(top, "prBoundary", 0.0, 0.0, WIDTH, T::HEIGHT)
+T.pin(top, "Metal1", "VSS", 0.0, 0.0, WIDTH, T::RAIL_WIDTH)
+T.pin(top, "Metal1", "VDD", 0.0, T::HEIGHT - T::RAIL_WIDTH, WIDTH, T::HEIGHT)
+T.pin(top, "Metal3", "VBN", 0.0, T::VBN_Y - T::VBN_WIDTH / 2.0, WIDTH, T::VBN_Y + T::VBN_WIDTH / 2.0)
+
+# IREF and SWREF on cmlbias's pins
+T.pin(top, "Metal2", "IREF", iref.left, iref.bottom, iref.right, iref.top)
+T.pin(top, "Metal2", "SWREF", swref.left, swref.bottom, swref.right, swref.top)
+
+# A and A_N on stage 1's inputs, Y and Y_N on stage 2's outputs
+inputs.each { |net, box| T.pin(top, "Metal2", net, FIRST_X + box.left, box.bottom, FIRST_X + box.right, box.top) }
+outputs.each { |net, box| T.pin(top, "Metal2", net, SECOND_X + box.left, box.bottom, SECOND_X + box.right, box.top) }
+
+T.write(layout, top)
