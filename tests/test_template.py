@@ -18,6 +18,14 @@ NWELL_BOTTOM = 5.67
 NWELL_SPACE = 0.31
 VDD_RAIL_BOTTOM = 8.74
 INVERTER_WIDTH = 2.40
+TRACK_P = 4.41
+TRACK_N = 6.93
+VBN_Y = 1.30
+TIE_IMPLANT_TOP = 1.83
+IMPLANT_SPACE = 0.18
+RIGHT_METAL2_INSET = 0.3
+BIAS_WIDTH = 41.28
+BUFFER_WIDTH = 15.36
 
 
 def run_macro(macro, folder, **variables):
@@ -35,6 +43,17 @@ def layer_box(layout, cell, layer, datatype):
     if index is None:
         return db.DBox()
     return db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+
+
+def pin_boxes(layout, cell, layer, net):
+    """Pin shapes of the cell itself under its labels of net, in um."""
+    texts = [shape.dtext for shape in cell.shapes(layout.layer(layer, 25)).each() if shape.is_text() and shape.text_string == net]
+    boxes = []
+    for text in texts:
+        for shape in cell.shapes(layout.layer(layer, 2)).each():
+            if shape.dbbox().contains(text.position()):
+                boxes.append(shape.dbbox())
+    return boxes
 
 
 class DeviceTest(unittest.TestCase):
@@ -207,6 +226,132 @@ class CmlToCmosPlacement(Placement, unittest.TestCase):
                 run_macro(ROOT / "cells" / self.CELL / f"{self.CELL}.rb", folder, inverter_gds=Path(folder) / "nothing_here.gds")
             log = (Path(folder) / "klayout.log").read_text()
         self.assertIn("nothing_here.gds not found; run thruvo build inv_ref first", log)
+
+
+class BiasPlacement(Placement, unittest.TestCase):
+    """cmlbias, whose capacitor XMC reaches down over the VSS rail so that its sources and drains join it."""
+
+    CELL = "cmlbias"
+    SITES = 86
+    COUNTS = {"nmos": 4, "pmos": 0, "rppd": 5}
+
+    def capacitor(self):
+        boxes = [box for box in self.devices("nmos") if round(box.height(), 3) == 3.0]
+        self.assertEqual(len(boxes), 1)
+        return boxes[0]
+
+    def test_nmos_between_rail_and_well(self):
+        capacitor = self.capacitor()
+        for box in self.devices("nmos"):
+            if box != capacitor:
+                self.assertGreaterEqual(round(box.bottom, 3), VSS_RAIL_TOP, str(box))
+            self.assertLessEqual(round(box.top, 3), NWELL_BOTTOM - NWELL_SPACE, str(box))
+
+    def test_capacitor_over_the_rail_clear_of_the_tie(self):
+        capacitor = self.capacitor()
+        self.assertLess(capacitor.bottom, VSS_RAIL_TOP)
+        self.assertGreaterEqual(round(capacitor.bottom, 3), TIE_IMPLANT_TOP + IMPLANT_SPACE)
+
+    def test_metal2_off_the_right_edge(self):
+        metal2 = layer_box(self.layout, self.top, 10, 0)
+        self.assertLessEqual(round(metal2.right, 3), round(self.width - RIGHT_METAL2_INSET, 3))
+
+    def test_pins_from_the_left_edge(self):
+        for net, track in (("IREF", TRACK_P), ("SWREF", TRACK_N)):
+            boxes = pin_boxes(self.layout, self.top, 10, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].left, 0.0, places=6)
+            self.assertAlmostEqual(boxes[0].center().y, track, places=6)
+
+    def test_vbn_pin_on_the_strip(self):
+        boxes = pin_boxes(self.layout, self.top, 30, "VBN")
+        self.assertEqual(len(boxes), 1)
+        self.assertAlmostEqual(boxes[0].width(), self.width, places=6)
+        self.assertAlmostEqual(boxes[0].center().y, VBN_Y, places=6)
+
+
+class ChainPlacement(Placement, unittest.TestCase):
+    """cmlbuf_x1_chain, with cmlbias and cmlbuf_x1 built into scratch folders and placed as instances."""
+
+    CELL = "cmlbuf_x1_chain"
+    SITES = 150
+    COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
+
+    @classmethod
+    def setUpClass(cls):
+        cls.bias_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        cls.buffer_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        run_macro(ROOT / "cells" / "cmlbias" / "cmlbias.rb", cls.bias_folder.name)
+        run_macro(ROOT / "cells" / "cmlbuf_x1" / "cmlbuf_x1.rb", cls.buffer_folder.name)
+        super().setUpClass()
+
+    @classmethod
+    def variables(cls):
+        return {"bias_gds": Path(cls.bias_folder.name) / "out.gds", "buffer_gds": Path(cls.buffer_folder.name) / "out.gds"}
+
+    @classmethod
+    def tearDownClass(cls):
+        super().tearDownClass()
+        cls.bias_folder.cleanup()
+        cls.buffer_folder.cleanup()
+
+    def test_instances_abutted(self):
+        placed = sorted(
+            (instance.dcplx_trans.disp.x, self.layout.cell(instance.cell_index).name, instance.dcplx_trans)
+            for instance in self.top.each_inst()
+        )
+        self.assertEqual([name for _, name, _ in placed], ["cmlbias", "cmlbuf_x1", "cmlbuf_x1"])
+        for (x, _, transform), expected in zip(placed, (0.0, BIAS_WIDTH, BIAS_WIDTH + BUFFER_WIDTH)):
+            self.assertAlmostEqual(x, expected, places=6)
+            self.assertAlmostEqual(transform.disp.y, 0.0, places=6)
+            self.assertEqual(transform.rot(), 0)
+            self.assertFalse(transform.is_mirror())
+
+    def test_port_pins_in_the_top_cell(self):
+        signals = {
+            "IREF": (TRACK_P, 0.0, None),
+            "SWREF": (TRACK_N, 0.0, None),
+            "A": (TRACK_P, BIAS_WIDTH, None),
+            "A_N": (TRACK_N, BIAS_WIDTH, None),
+            "Y": (TRACK_P, None, self.width),
+            "Y_N": (TRACK_N, None, self.width),
+        }
+        for net, (track, left, right) in signals.items():
+            boxes = pin_boxes(self.layout, self.top, 10, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].center().y, track, places=6, msg=net)
+            if left is not None:
+                self.assertAlmostEqual(boxes[0].left, left, places=6, msg=net)
+            if right is not None:
+                self.assertAlmostEqual(boxes[0].right, right, places=6, msg=net)
+        for layer, net in ((30, "VBN"), (8, "VDD"), (8, "VSS")):
+            boxes = pin_boxes(self.layout, self.top, layer, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
+
+    def test_missing_bias_gds_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    bias_gds=Path(folder) / "nothing_here.gds",
+                    buffer_gds=Path(self.buffer_folder.name) / "out.gds",
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("nothing_here.gds not found; run thruvo build cmlbias first", log)
+
+    def test_buffer_gds_without_its_cell_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    bias_gds=Path(self.bias_folder.name) / "out.gds",
+                    buffer_gds=Path(self.bias_folder.name) / "out.gds",
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("has no cell cmlbuf_x1", log)
 
 
 if __name__ == "__main__":
