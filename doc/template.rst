@@ -352,7 +352,7 @@ body is VDD. All values are in um.
      - 1.71 to 4.65
      - 3.24 to 5.24
    * - XMREF
-     - 3 of 1.98, l 0.5
+     - 3 of 1.97, l 0.5
      - 4.89 to 7.83
      - 3.24 to 5.21
    * - XMC

@@ -50,7 +50,7 @@ T.row(top, WIDTH, vbn_pin: true)
 # devices: XMRP, XMRT, XMREF and XMC in the nmos row, the loads and XRI over the n-well
 replica_pair = T.device(layout, "nmos", { "w" => "1u", "l" => "0.13u", "ng" => "1" })
 replica_tail = T.device(layout, "nmos", { "w" => "6u", "l" => "0.5u", "ng" => "3" })
-mirror = T.device(layout, "nmos", { "w" => "5.94u", "l" => "0.5u", "ng" => "3" })
+mirror = T.device(layout, "nmos", { "w" => "5.91u", "l" => "0.5u", "ng" => "3" })
 capacitor = T.device(layout, "nmos", { "w" => "18u", "l" => "5u", "ng" => "6" })
 load = T.device(layout, "rppd", { "w" => "0.5u", "l" => "3.5u", "b" => "0" })
 input_resistor = T.device(layout, "rppd", { "w" => "0.5u", "l" => "1u", "b" => "0" })
