@@ -60,7 +60,9 @@ Serious findings
      - Blocking
      - Binding rows cmlbias_mirror and ro_loop_frequency, ro_loop_stages and
        ro_loop_divide are in the locked limits.
-     - Not built yet. cmlbias and ro_loop are pending.
+     - cmlbias's [[cell]] entry names cmlbias_dc, whose mirror row binds at tt
+       and ss, and sign-off takes it in place of logic and arcs in run V1 of
+       ``doc/cmlbias.rst``. ro_loop is pending.
    * - R5
      - Two cells that each keep their n-well 0.25 um inside the side edge are
        clean alone and break NW.b (0.62 um) when they abut.
@@ -72,7 +74,8 @@ Serious findings
      - ``thruvo drc inv_ref`` in CI (each cell abutted to itself, plain and
        mirrored, through the kit's deck) and ``tests/test_drc.py``, where
        n-wells cut back to 0.61 um apart fail NW.b and 0.62 um pass. The
-       abutment arrays, first cmlpair_x1, are pending.
+       first abutment array, cmlbuf_x1_chain, passes sign-off's drc and lvs as
+       a cell in run V1 of ``doc/cmlbias.rst``. cmlpair_x1 is pending.
    * - R6
      - The plan's parallel stages take 74 to 150 minutes on 2 cores.
      - Budget
@@ -136,8 +139,9 @@ Serious findings
      - ``thruvo build`` writes the GDS from the macro alone. In run B1 of
        ``doc/cmlbuf_x1.rst`` sign-off catches the cmlbuf_x1 tail fault, all 42
        cuts of XMT's source strips removed, by lvs, and the half-length load by
-       the swing row. The cmlbias and seal-ring faults are pending with their
-       cells.
+       the swing row. In run V1 of ``doc/cmlbias.rst`` sign-off catches the
+       cmlbias mirror cut by lvs. The seal-ring fault is pending with its
+       cell.
 
 Second review
 -------------
@@ -229,7 +233,8 @@ on the pending list with its rows.
      - cmlbias is a second macro with a Liberty of pin directions, VBN is a
        routed net the resizer leaves alone, and the macros get fast-corner
        Liberty or a pending row with that reason.
-     - Not built yet. srchain32 and cmlbias are pending.
+     - Not built yet. srchain32 is pending. cmlbias is drawn, and its Liberty
+       of pin directions comes with the block.
    * - R16
      - Eight kit flip-flops and eight buffers over 20 ns took 63 s with a 2 ps
        step, which scales to 46 CPU minutes a corner for srchain32. The die
@@ -271,10 +276,75 @@ on the pending list with its rows.
      - Not built yet. The fast corner and mismatch runs are pending. The
        stages built so far print their wall and CPU time in every CI run.
 
+Review of the plan for the bias, the pair, the x2 converters and the block
+--------------------------------------------------------------------------
+
+A review of the plan for cmlbias, cmlpair_x1, the x2 converters, cmlterm and
+srchain32 as a block added five findings after four cells had landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The lock gained four x2 stretch rows in core and srchain32.limits.toml,
+       and sign-off's lock check compares every locked file, so every central
+       run fails until the whole lock is copied.
+     - Blocking
+     - The cmlbias work copies the whole lock first, and the new rows and the
+       block stand on the pending list with their reasons.
+     - The lock check of ``signoff run signoff/central.toml`` in CI, which
+       passes 2 of 2 in run V1 of ``doc/cmlbias.rst``.
+   * - R26
+     - The budget let CI run past its 60 minutes, and characterisation and the
+       central sign-off stage were nearly full before five more logic cells
+       arrive.
+     - Budget
+     - The rows add up to 56 wall minutes with step 6, and each new part pays
+       with cheaper runs. For cmlbias and the chain array, the rate lists of
+       cmos2cml_x1 and cml2cmos_x1 start at their rows' floors, cmlbias is
+       extracted with capacitance only, and the two converters' rate decks take
+       a largest step of 2 ps.
+     - The stage times of the closing CI run, and runs V6 and V7 of
+       ``doc/cmlbias.rst`` (the step study).
+   * - R27
+     - core signs off srchain32 and div64 as cells, whose GDS comes from the
+       flow, so a flow run after core leaves core with no GDS on a fresh clone.
+     - Blocking
+     - The flow runs in the build stage, ahead of extraction. Only the block
+       sign-off of srchain32 runs after core.
+     - Not built yet. srchain32 and div64 are pending, and the row
+       ``thruvo:case:flow_in_build_stage`` stands on the pending list.
+   * - R28
+     - VBN is a diode node. A capacitor on it cuts a kick but slows its decay,
+       so a middling capacitor leaves more error at the characteriser's 0.75 ns
+       window than none.
+     - Silent
+     - XMC, about 1 pF, is sized by the chain's ripple at ss and by the
+       residual at the characteriser's window, and the window study and the
+       settle checks run again on cmlbias's VBN. The note of the cell gives
+       VBN's time constant.
+     - Runs K1 and K2 (sizing), V1 (the chain's ripple row at tt and ss) and
+       V3 to V5 (window studies) of ``doc/cmlbias.rst``. The characteriser's
+       settle check passes on every run of the characterisation stage.
+   * - R29
+     - cmlpair_x1's rate would be measured on one kit flip-flop's D input,
+       about 1.55 fF, against the 10 fF that its row states.
+     - Silent
+     - Y drives the flip-flop's input plus a capacitor that brings the load to
+       10 fF.
+     - Not built yet. cmlpair_x1 is pending, and the row
+       ``thruvo:case:cmlpair_rate_load`` stands on the pending list.
+
 Findings from the cells
 -----------------------
 
-Building the cells found five more cases. Each has its fix and the test or run
+Building the cells found seven more cases. Each has its fix and the test or run
 that covers it.
 
 .. list-table::
@@ -330,3 +400,27 @@ that covers it.
        2 of its 4.76 CPU minutes.
      - Run B8 of ``doc/cmlbuf_x1.rst`` (the same verdicts as at 1 ps) and the
        stage's time in every CI run.
+   * - R30
+     - With an exact 1:4 mirror, the x1 tail's output conductance spreads its
+       current over 35 of the mirror row's 40 uA between a tail node of 0.25 V
+       and of 0.6 V, and the ss current at 0.25 V reads 179.5 uA, under the
+       row.
+     - Blocking
+     - cmlbias's reference device has fingers of 1.97 um in place of 2 um,
+       which gives the tails about 1.5% more current and centres the band.
+     - The mirror row of cmlbias_dc at tt and ss in ``signoff run
+       signoff/central.toml`` (run V1 of ``doc/cmlbias.rst``).
+       ``tests/test_cmlbias.py`` judges tail currents just past 180 and 220 uA,
+       and ``tests/test_cmlbias_second_opinion.py`` holds the bench's current
+       to the mirror's current by hand within 5%.
+   * - R31
+     - An ideal current source into IREF leaves IREF and VBN with no DC path at
+       ngspice's first guess. On the extracted cmlbias, the operating point of
+       cml2cmos_x1's leakage run and of cmos2cml_x1_tran at tt logged a
+       singular matrix, which voids a run.
+     - Blocking
+     - Every deck and fixture that feeds cmlbias from an ideal IREF sets
+       ``.nodeset v(vbn)=0.45``.
+     - Every bench run and characterisation run, whose log check fails on a
+       singular matrix (``thruvo.sim.check_log``), in run V1 and in every CI
+       run.
