@@ -95,3 +95,97 @@ current at 0.25 V is under the row. Making the reference device's fingers
 183.1 to 217.9 uA at tt and 182.5 to 214.3 uA at ss on the schematic. A longer
 reference device would do the same, at the cost of a second finger pitch in the
 row.
+
+The capacitor
+~~~~~~~~~~~~~
+
+Each edge of a CML stage moves its tail node, and the tail's gate-drain
+capacitance kicks VBN. VBN is a diode node, so it returns with the time constant
+of its capacitance over the reference device's gm. A capacitor cuts the kick in
+proportion but slows the return in the same proportion, so it has to be sized by
+both the ripple while a chain switches and the residual that is left when the
+characteriser or a bench reads a level (design review R28).
+
+- Run K1, the ripple: the chain bench's circuit on the schematic at 8 Gb/s, a
+  cmos2cml_x1 source, two cmlbuf_x1 and a cmlbuf_x1 load on one VBN, with an
+  ideal capacitor in place of XMC. VBN's peak-to-peak from 3 ns to the end was
+  18.1, 14.5, 10.3, 5.2 and 2.2 mV at ss for 0, 0.1, 0.3, 1 and 3 pF, and 15.5,
+  12.5, 9.0, 4.6 and 1.9 mV at tt. Under 0.35 pF the ripple misses 10 mV at ss.
+- Run K2, the residual: cmos2cml_x1 alone in the characteriser's deck on the
+  schematic at ss, its input falling over 0.16 ns into 5 fF. A lone diode lets
+  VBN dip 42.8 mV. At the end of the characteriser's window, 1.4 ns after the
+  edge starts, the output is 1.74 mV from its final level with no capacitor,
+  2.32 mV with 0.3 pF, 0.63 mV with 1 pF and 0.17 mV with 2 pF. Every case is
+  within the characteriser's 1% of the swing (about 4 mV), and the middling
+  capacitor is the worst, as R28 foresaw. With a 10 ps edge every residual is
+  under 0.45 mV.
+
+We took about 1 pF: the ripple is half of its limit at ss, and the residual is a
+third of that with no capacitor. A capacitor of 2 pF would halve the ripple again
+at twice the cell's width.
+
+VBN's time constant with two x1 tails on the strip is 2.23 ns at tt and 2.79 ns at
+ss on the extracted netlist (run K3, an AC current into VBN with the tails' drains
+at 0.4 V). VBN's resistance is 1/gm of XMREF, 1.81 kOhm at tt and 2.36 kOhm at
+ss, so the node holds about 1.2 pF with the tails' gates. By hand, each further x1
+tail adds about 0.1 pF, two thirds of its 12 um2 gate at 11 fF/um2.
+
+A hazard for every deck
+~~~~~~~~~~~~~~~~~~~~~~~
+
+An ideal current source into IREF leaves IREF and VBN with no DC path at
+ngspice's first guess, since XMREF is off there and XMC and the tails are gates.
+On the extracted cell some operating points then log a singular matrix before
+gmin stepping finds the answer (design review R31), and our log check voids such
+a run. Every bench and the sign-off fixture that feed cmlbias from an ideal IREF
+therefore set ``.nodeset v(vbn)=0.45``. The hazard is the simulator's first
+guess alone, so the cell needs no change for it.
+
+Layout
+------
+
+The cell is 41.28 um wide, 86 sites (``doc/template.rst``, section cmlbias on the
+template). XMRP, XMRT, XMREF and XMC sit in one row above the VSS rail. XMC's
+3 um fingers start at 2.24 um, so its source and drain strips join the VSS rail
+directly, and its gate bar runs above the active with 18 contacts under one Metal1
+strap. XMREF's gates and drains meet on a Metal2 plate, which joins the VBN strip
+through a row of five Via2. The four loads and XRI lie in one row over the n-well.
+
+The planted fault ``tests/faults/cmlbias_mirror_cut.patch`` leaves out the row of
+five Via2, so XMREF's gate and drain become a net of their own while IREF still
+reaches the strip through XRI.
+
+cmlbuf_x1_chain
+---------------
+
+cmlbuf_x1_chain is the abutment array that proves the row: cmlbias at the left,
+then two cmlbuf_x1, each placed as an instance of its own GDS. The rails and the
+VBN strip join at both junctions, and the second stage takes the first stage's Y
+and Y_N on tracks P and N at their common edge. The array is 72.00 um wide and
+has its own CDL, with ports A, A_N, Y, Y_N, IREF, VBN, SWREF, VDD and VSS. A and
+A_N are the first stage's input pins, at the junction with cmlbias.
+
+Sign-off takes the array's rate bench in place of logic and arcs, since its stages
+are cmlbuf_x1, whose logic and arcs are signed off as a cell. Two rows of the
+project's own bind at tt and ss in ``signoff/central.toml``: the rate at the
+8 Gb/s floor of cmlbuf_x1, and VBN's ripple under 10 mV.
+
+Benches
+-------
+
+- cmlbias_dc sweeps the drain of one x1 tail device on VBN from 0 to 0.7 V and
+  prints tail_ua at 0.25 V and at 0.6 V, knee_mv, the drain voltage where the
+  tail reaches 95% of its current at 0.6 V, and swref_mv, VDD minus SWREF.
+- cmlbias_startup ramps VDD and IREF together from zero over 1 ns, with the tail's
+  drain at half of VDD, and prints startup_ns, the time from the start of the
+  ramps until the tail first carries 90% of its final current. No row binds it,
+  so sign-off does not run it, and ``thruvo sim cmlbias`` does.
+- cmlbuf_x1_chain_rate sends PRBS7 at 8 Gb/s from a cmos2cml_x1 through the
+  extracted array into a cmlbuf_x1 load, all four tails on the array's VBN. It
+  prints max_rate_gbps on the shared rate picks (``doc/rate.rst``) and
+  vbn_ripple_mv, the peak-to-peak of VBN over the judged bits.
+
+knee_mv is not the saturation voltage. The 0.5 um tail's output conductance is
+large, so its current keeps rising past the knee of its curve, and 95% of the
+current at 0.6 V is reached near 0.47 V. The tail rows of the CML cells hold with
+their tail nodes at 0.31 to 0.44 V.

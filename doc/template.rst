@@ -101,7 +101,7 @@ its spacing rule across the edge.
 
 Sign-off judges each cell alone (design review R5), so every junction that a
 structure uses is also drawn as an abutment array and signed off as a cell of
-its own. cmlpair_x1 is the first such array.
+its own. cmlbuf_x1_chain is the first such array, and cmlpair_x1 comes next.
 
 inv_ref on the template
 -----------------------

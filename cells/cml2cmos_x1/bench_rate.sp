@@ -111,7 +111,9 @@ xsrc ain a a_n vbn vdd 0 cmos2cml_x1
 xdut a a_n y vbn vdd 0 cml2cmos_x1
 cload y 0 10f
 
-* one tran a rate over the 139 bits, largest step 1 ps, then its time for thruvo.rate
+* one tran a rate over the 139 bits, largest step a 50th of the bit, then its time for
+* thruvo.rate; against 1 ps every verdict held, every latency within 0.1 ps and every worst
+* sample within 0.5 mV (runs V2 and V7 of doc/cmlbias.rst)
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 .control
 set num_threads=1
@@ -122,7 +124,8 @@ foreach rate 4 5 6.4 8 10
   alterparam rate = $rate
   reset
   let stop = 139n/$rate
-  tran 1p $&stop 0 1p
+  let step = 20p/$rate
+  tran $&step $&stop 0 $&step
   wrdata rate_{$rate}.txt v(a) v(a_n) v(y) v(vdd)
   rusage time
 end

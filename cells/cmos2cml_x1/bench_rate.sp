@@ -105,7 +105,9 @@ xdut a y y_n vbn vdd 0 cmos2cml_x1
 * one cmlbuf_x1 as load
 xload y y_n z z_n vbn vdd 0 cmlbuf_x1
 
-* one tran a rate over the 135 bits, largest step 1 ps, then its time for thruvo.rate
+* one tran a rate over the 135 bits, largest step a 50th of the bit, then its time for
+* thruvo.rate; against 1 ps every verdict held, every latency within 0.1 ps and every worst
+* sample within 0.5 mV (runs V2 and V7 of doc/cmlbias.rst)
 .control
 set num_threads=1
 set wr_singlescale
@@ -116,7 +118,8 @@ foreach rate 5 6.4 8 10 12.5
   alterparam rate = $rate
   reset
   let stop = 135n/$rate
-  tran 1p $&stop 0 1p
+  let step = 20p/$rate
+  tran $&step $&stop 0 $&step
   wrdata rate_{$rate}.txt v(a) v(y) v(y_n) v(vdd)
   rusage time
 end
