@@ -88,20 +88,26 @@ Benches
 
 Both benches drive the cell from a real cmos2cml_x1, itself driven through an
 inv_ref, so A and A_N have its levels and its edges. Y carries 10 fF, and VBN
-comes from the same 1:4 mirror as in ``doc/cmos2cml_x1.rst``.
+comes from cmlbias, as in ``doc/cmos2cml_x1.rst``.
 
 - cml2cmos_x1_tran prints MID as a share of VDD in each settled state,
   mid_high_ratio with A low (twice) and mid_low_ratio with A high, and delay_ps
   from the differential input crossing to Y at VDD/2 on each edge.
-- cml2cmos_x1_rate sends PRBS7 at 3, 4, 5, 6.4, 8 and 10 Gb/s and judges Y
-  within 10% of the right rail (``doc/rate.rst``). Its input comes through two
-  stages, so it carries six wrapped bits each side.
+- cml2cmos_x1_rate sends PRBS7 at 4, 5, 6.4, 8 and 10 Gb/s, from the 4 Gb/s
+  floor past the 6 Gb/s target, and judges Y within 10% of the right rail
+  (``doc/rate.rst``). The list starts at the floor, since the figure only counts
+  from there and the lowest rate is the longest run. Its input comes through two
+  stages, so it carries six wrapped bits each side. Its largest step is a 50th
+  of the bit.
 
 Results
 -------
 
-The runs were made on 2026-12-20 at commit 6704dbd, on the netlist of ``signoff
-extract``.
+The figures below are from run V2 of ``doc/cmlbias.rst``, ``thruvo sim
+cml2cmos_x1 --corner tt,ss`` at commit fa9471b on the netlist of ``signoff
+extract``, with VBN from cmlbias. The earlier runs were made on 2026-12-20 at
+commit 6704dbd, also on the extracted netlist, with VBN from the stand-in mirror
+of ``doc/cmos2cml_x1.rst``.
 
 - Run M1: ``signoff run signoff/central.toml -v`` with ``bin/`` on PATH.
 - Run M2: ``thruvo sim cml2cmos_x1 --corner tt,ss --plot``.
@@ -114,38 +120,47 @@ extract``.
      - ss
      - Limit
    * - mid_high_ratio, A low, two states
-     - 0.948, 0.946
-     - 0.916, 0.919
+     - 0.948, 0.947
+     - 0.919, 0.922
      - at least 0.65
    * - mid_low_ratio, A high
-     - 0.169
-     - 0.097
+     - 0.165
+     - 0.096
      - at most 0.35
    * - delay_ps, each edge
-     - 106.3, 94.7
-     - 121.3, 138.7
+     - 102.4, 92.5
+     - 118.7, 137.0
      - at most 60, stretch
    * - max_rate_gbps
      - 5
      - 4
      - at least 4, stretch 6
 
-Runs M1 and M2 give the same figures. Sign-off passes drc, lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt for the cell, and its gain and rate
-rows at tt and ss. The planted fault (A and A_N swapped at the pair's gates, in
-the macro and the CDL together) is caught by the logic check: in run M1 all three
-steps of cml2cmos_x1's first logic item at tt differ, with Y at 1.200 V where
-the model says 0.
+Every gain and rate figure of run V2 lies within its row. On the stand-in
+mirror, runs M1 and M2 gave the same figures as each other, and in run M1
+sign-off passed drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt
+for the cell, and its gain and rate rows at tt and ss. The planted fault (A and
+A_N swapped at the pair's gates, in the macro and the CDL together) is caught by
+the logic check: in run M1 all three steps of cml2cmos_x1's first logic item at
+tt differ, with Y at 1.200 V where the model says 0.
 
-The rate meets its floor at ss with no listed rate to spare. At 5 Gb/s and ss, 9
-of 127 bits fail, the worst at bit 13, the lone one after six zeros. That bit
-arrives with the driving cmos2cml_x1's two-step edge, and MID falls slowly
+The rate meets its floor at ss with no listed rate to spare. At 5 Gb/s and ss, 8
+of 127 bits fail, the worst at bit 25, a lone one after four zeros, at 0.960 V
+against the 0.972 V that a one needs. At tt the first rate to fail is 6.4 Gb/s,
+with 16 bits, the worst again at bit 25. In run M2, on the stand-in mirror, the
+worst bit at 5 Gb/s and ss was bit 13, the lone one after six zeros, which
+arrives with the driving cmos2cml_x1's two-step edge while MID falls slowly
 through the pair, so Y rises late. Both stretch rows are missed and stand on the
-pending list with these figures.
+pending list.
 
-The eye of Y at ss and 4 Gb/s, from run M2, is in
-``build/sim/cml2cmos_x1/cml2cmos_x1_rate/ss/eye_4.png``. Its worst centre
-sample is 1.051 V against the 0.972 V that a one needs.
+At ss and 4 Gb/s the worst centre sample of Y is 1.055 V, again at bit 25 (run
+V2). The eye of Y there, from run M2, is in
+``build/sim/cml2cmos_x1/cml2cmos_x1_rate/ss/eye_4.png``.
+
+With the largest step at a 50th of the bit, run V7 of ``doc/cmlbias.rst`` gives
+every rate the same verdict as run V2 at 1 ps, every latency within 0.1 ps and
+every worst sample within 0.5 mV. ngspice took 2.94 CPU minutes for tt and ss
+together, against 9.06 in run V2.
 
 Liberty
 -------
@@ -165,9 +180,10 @@ Second opinions
 
 - ``tests/test_cml2cmos_second_opinion.py`` runs an AC analysis from A - A_N to
   MID at the input common mode, VDD - 0.19 V at tt, and compares it with gm of
-  XM2 over gds of XM2 plus gds of XM4 from the schematic's operating point. The
-  hand gain is 1.75 and the AC gain 1.65 extracted, within the test's 15%. At
-  the common mode XM2 is close to its linear region, so the stage's small-signal
-  gain is low. It works as a switch, as the levels above show.
+  XM2 over gds of XM2 plus gds of XM4 from the schematic's operating point. At
+  commit 6704dbd, on the stand-in mirror, the hand gain was 1.75 and the AC gain
+  1.65 extracted, within the test's 15%. At the common mode XM2 is close to its
+  linear region, so the stage's small-signal gain is low. It works as a switch,
+  as the levels above show.
 - ``tests/test_cml_inputs.py`` compares the Liberty delay with the transient
   bench's delay at its slew and 10 fF, within 15%.

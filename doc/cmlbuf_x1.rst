@@ -65,23 +65,27 @@ while Y rests at VDD. The cell has no other device.
      - 1.94 kOhm at tt, for about 380 mV with a 200 uA tail
 
 A schematic operating-point probe (run B6 below) held A at VDD and A_N 0.38 V
-under it, with the bench's fixture and load. The tail node sat at 0.44 V at tt and
-0.31 V at ss, over the tail's saturation voltage of 0.18 V and 0.23 V, so the tail
-stays saturated at ss with 87 mV to spare. The 4 um pair needs a larger gate
-voltage than cmos2cml_x1's 8 um pair, so its tail node is lower.
+under it, with the bench's load and the stand-in mirror that gave VBN before
+cmlbias. The tail node sat at 0.44 V at tt and 0.31 V at ss, over the tail's
+saturation voltage of 0.18 V and 0.23 V, so the tail stayed saturated at ss with
+87 mV to spare. The 4 um pair needs a larger gate voltage than cmos2cml_x1's
+8 um pair, so its tail node is lower.
 
 The loads are longer than cmos2cml_x1's 3.3 um. With 3.3 um the schematic swung
 359 mV at tt, since a 4 um pair driven by a 380 mV input leaves a little of the
-tail on its off side. 3.5 um brings the extracted swing to 380 mV at tt, the aim of
-design review R10, and 392 mV at ss, well under 500 mV.
+tail on its off side. 3.5 um brought the extracted swing to 380 mV at tt, the aim
+of design review R10, and 392 mV at ss on the stand-in mirror (run B2). With
+cmlbias's 1.5% more tail current it is about 387 mV at tt and 398 mV at ss (run
+V2, Results below), well under 500 mV.
 
 Bias fixture and load
 ---------------------
 
-VBN comes from the same 1:4 mirror of IREF = 50 uA as in ``doc/cmos2cml_x1.rst``,
-until cmlbias is drawn. Both benches load Y and Y_N with a second cmlbuf_x1, and
-take A and A_N from a real cmos2cml_x1. cmos2cml_x1's own benches now load it with
-a real cmlbuf_x1 too, in place of the schematic copy of its input pair.
+VBN comes from cmlbias, as in ``doc/cmos2cml_x1.rst``. Until cmlbias was drawn
+it came from the stand-in 1:4 mirror of IREF = 50 uA described there. Both
+benches load Y and Y_N with a second cmlbuf_x1, and take A and A_N from a real
+cmos2cml_x1. cmos2cml_x1's own benches now load it with a real cmlbuf_x1 too, in
+place of the schematic copy of its input pair.
 
 The source cmos2cml_x1 is driven straight from the pattern's 20 ps edges, with its
 outputs crossed because the source carries the complement. Through an inv_ref, as
@@ -115,11 +119,15 @@ Benches
 Results
 -------
 
-The runs were made on 2026-12-20 on the netlist of ``signoff extract``. The cell,
-its benches and the characteriser are as at commit c30abb3. The commits after it
-change thruvo build's temporary folder, the CPU time that thruvo sim prints, tests
-and documents, and move the three CML macros onto ``layout/cml.rb`` with their GDS
-unchanged.
+The figures below are from run V2 of ``doc/cmlbias.rst``, ``thruvo sim cmlbuf_x1
+--corner tt,ss`` at commit fa9471b on the netlist of ``signoff extract``, with VBN
+from cmlbias.
+
+The earlier runs were made on 2026-12-20, also on the extracted netlist, with VBN
+from the stand-in mirror. For them the cell, its benches and the characteriser
+are as at commit c30abb3. The commits after it change thruvo build's temporary
+folder, the CPU time that thruvo sim prints, tests and documents, and move the
+three CML macros onto ``layout/cml.rb`` with their GDS unchanged.
 
 - Run B1: ``signoff run signoff/central.toml -v`` with ``bin/`` on PATH, at commit
   b5abce4.
@@ -137,47 +145,48 @@ unchanged.
      - ss
      - Limit
    * - swing_mv, Y on the rise of A
-     - 380.3
-     - 390.3
+     - 386.6
+     - 396.8
      - 300 to 500
    * - swing_mv, Y on the fall
-     - 380.4
-     - 390.4
+     - 386.7
+     - 396.9
      - 300 to 500
    * - swing_mv, Y_N on the rise
-     - 382.1
-     - 392.1
+     - 388.3
+     - 398.4
      - 300 to 500
    * - swing_mv, Y_N on the fall
-     - 382.1
-     - 392.1
+     - 388.3
+     - 398.4
      - 300 to 500
    * - tail_ua, A low
-     - 199.2
-     - 186.3
+     - 202.2
+     - 189.1
      - 180 to 220
    * - tail_ua, A high
-     - 199.3
-     - 186.5
+     - 202.3
+     - 189.1
      - 180 to 220
    * - delay_ps, rise of A
-     - 26.2
-     - 27.0
+     - 25.8
+     - 26.4
      - at most 25, stretch
    * - delay_ps, fall of A
-     - 23.9
-     - 25.9
+     - 23.6
+     - 25.7
      - at most 25, stretch
    * - max_rate_gbps
      - 16
      - 12.5
      - at least 8, stretch 12.5
 
-Runs B1 and B2 give the same figures. Sign-off passes drc, lvs, pex, lef,
-original, logic, liberty, arcs and rebuilt for the cell, and its swing, tail and
-rate rows at tt and ss. The rate's stretch row is met at both corners. The delay's
-stretch row is missed at ss on both edges and at tt on the rise, and stands on the
-pending list with these figures.
+Every swing, tail and rate figure of run V2 lies within its row. On the stand-in
+mirror, runs B1 and B2 gave the same figures as each other, and in run B1
+sign-off passed drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt
+for the cell, and its swing, tail and rate rows at tt and ss. The rate's stretch
+row is met at both corners. The delay's stretch row is missed at ss on both edges
+and at tt on the rise, and stands on the pending list.
 
 Both planted faults are caught in run B1:
 
@@ -188,22 +197,25 @@ Both planted faults are caught in run B1:
   compare resistor bodies, and Y_N swings 208.6 mV at tt, under the 300 mV of
   the swing row.
 
-At ss the rate passes 12.5 Gb/s and fails at 16 Gb/s, where 16 of 127 bits fail
-and the worst sample is +13.2 mV at bit 41 against the 150 mV a bit needs. At tt
-it passes 16 Gb/s and fails at 20 Gb/s, worst at bit 13, the lone one after six
-zeros. The source cmos2cml_x1 itself swallows bits at 25 Gb/s and ss. The eyes
-are in ``build/sim/cmlbuf_x1/cmlbuf_x1_rate/tt/eye_16.png`` and
-``ss/eye_12.5.png`` from run B2.
+In run V2 at ss the rate passes 12.5 Gb/s and fails at 16 Gb/s, where 16 of 127
+bits fail and the worst sample is +19.0 mV at bit 41, a lone one after three
+zeros, against the 150 mV a bit needs. At tt it passes 16 Gb/s and fails at
+20 Gb/s, where 24 bits fail, worst +55.8 mV at bit 41 too. The source
+cmos2cml_x1 itself swallows bits at 25 Gb/s and ss. The eyes are in
+``build/sim/cmlbuf_x1/cmlbuf_x1_rate/tt/eye_16.png`` and ``ss/eye_12.5.png``
+from run B2.
 
-The rate bench took 142.2 s of ngspice CPU time at tt and 143.2 s at ss in run B2,
-4.76 CPU minutes of the 24 that the central sign-off stage may take. thruvo sim
-prints this line for every rate bench it runs. On a slow day of the CI machine the
-whole stage then took 24.90 CPU and 12.76 wall minutes, over its row, so the deck's
-largest step went from 1 to 2 ps. Run B8, ``thruvo sim cmlbuf_x1 --bench
-cmlbuf_x1_rate`` at commit 490a5fa with the 2 ps deck, gives every rate the same
-verdict at tt and ss as run B2, every latency within 0.1 ps, every worst sample
-within 0.4 mV and the input's crossings the same up to 20 Gb/s. It took 82.8 s at
-tt and 79.8 s at ss, 2.71 CPU minutes.
+The rate bench took 142.2 s of ngspice CPU time at tt and 143.2 s at ss in run
+B2, 4.76 CPU minutes of the 24 that the central sign-off stage then had. thruvo
+sim prints this line for every rate bench it runs. On a slow day of the CI
+machine the whole stage took 24.90 CPU and 12.76 wall minutes, over its row, so
+the deck's largest step went from 1 to 2 ps. Run B8, ``thruvo sim cmlbuf_x1
+--bench cmlbuf_x1_rate`` at commit 490a5fa with the 2 ps deck, gives every rate
+the same verdict at tt and ss as run B2, every latency within 0.1 ps, every worst
+sample within 0.4 mV and the input's crossings the same up to 20 Gb/s. It took
+82.8 s at tt and 79.8 s at ss, 2.71 CPU minutes. In run V2, on cmlbias's VBN with
+the same 2 ps deck, it took 112.7 s at tt and 110.3 s at ss, 3.72 CPU minutes of
+the 20 that the stage has now.
 
 cmos2cml_x1 with a real load
 ----------------------------
@@ -269,7 +281,9 @@ Second opinions
 ---------------
 
 ``tests/test_cmlbuf_second_opinion.py`` holds the hand figures. Each runs the
-benches or a small deck of its own on the extracted netlist at tt and ss.
+benches or a small deck of its own on the extracted netlist at tt and ss. The
+figures below come from runs with VBN from the stand-in mirror, with the cell
+and the tests as at commit b5abce4. The tests now take VBN from cmlbias.
 
 - Swing. The tail current times the load resistance by hand, from the kit's rppd
   sheet resistance and the w and l of the extracted loads (1938 Ohm at tt and

@@ -64,20 +64,27 @@ n-well, and the tail is an NMOS whose gate is VBN, never a supply.
      - rppd, 0.5 um wide, 3.3 um long
      - about 1.8 kOhm at tt, for a swing near 380 mV with the tail's 206 uA
 
-The schematic sizing runs, on the CDL with VBN from the fixture below, gave a
-tail current of 206 uA at tt and 194 uA at ss, a tail node of 0.52 V and 0.40 V,
-and a tail saturation voltage of 0.18 V and 0.23 V.
+The schematic sizing runs, on the CDL with VBN from the stand-in mirror that came
+before cmlbias (below), gave a tail current of 206 uA at tt and 194 uA at ss, a
+tail node of 0.52 V and 0.40 V, and a tail saturation voltage of 0.18 V and
+0.23 V.
 
 Bias fixture
 ------------
 
-cmlbias is not drawn yet. Until it is, the benches and sign-off feed VBN from a
-1:4 mirror of IREF = 50 uA, written from kit devices with the reference device
-that cmlbias will use, a 6 um by 0.5 um NMOS in 3 fingers, a quarter of the tail.
-The fixture is the ``fixture`` key of the cell in ``signoff/central.toml``. There
-IREF has a source of its own, as the chip's reference current has, so that
-sign-off does not count its 50 uA as the cell's leakage. The benches give the
-cell a supply of its own, vdut, so they take IREF from the bench's VDD.
+The benches and sign-off feed VBN from cmlbias on IREF = 50 uA
+(``doc/cmlbias.rst``). The fixture is the ``fixture`` key of the cell in
+``signoff/central.toml``. There cmlbias and IREF have a source of their own, as
+the chip's bias has, so that sign-off counts neither the 50 uA nor the SWREF
+replica as the cell's leakage. The benches give the cell a supply of its own,
+vdut, so they take IREF and cmlbias from the bench's VDD. Every deck that feeds
+cmlbias from an ideal IREF sets a nodeset on VBN, for the reason in
+``doc/cmlbias.rst``.
+
+Until cmlbias was drawn, VBN came from a stand-in, a 1:4 mirror of IREF = 50 uA
+with a lone 6 um by 0.5 um NMOS diode in 3 fingers, a quarter of the tail.
+cmlbias gives the tails about 1.5% more current than the stand-in and holds VBN
+with a 1 pF capacitor.
 
 Load
 ----
@@ -98,8 +105,11 @@ through six Via1 and Via2 stacks, and the tail-source node has 42 contact cuts.
 Results
 -------
 
-The runs were made on 2026-12-20 at commit f91ebea, on the netlist of ``signoff
-extract``.
+The figures below are from run V2 of ``doc/cmlbias.rst``, ``thruvo sim
+cmos2cml_x1 --corner tt,ss`` at commit fa9471b on the netlist of ``signoff
+extract``, with VBN from cmlbias. The earlier runs were made on 2026-12-20 at
+commit f91ebea, also on the extracted netlist, with VBN from the stand-in
+mirror.
 
 - Run C1: ``signoff run signoff/central.toml -v``, which ends in SIGNOFF OPEN with
   only other cells' rows open.
@@ -113,52 +123,58 @@ extract``.
      - ss
      - Limit
    * - swing_mv, Y on the rise of A
-     - 377.0
-     - 392.2
+     - 382.9
+     - 398.2
      - 300 to 500
    * - swing_mv, Y on the fall
-     - 377.2
-     - 392.7
+     - 383.0
+     - 398.6
      - 300 to 500
    * - swing_mv, Y_N on the rise
-     - 377.7
-     - 392.9
+     - 383.6
+     - 399.0
      - 300 to 500
    * - swing_mv, Y_N on the fall
-     - 377.7
-     - 392.9
+     - 383.6
+     - 399.0
      - 300 to 500
    * - tail_ua, A low
-     - 205.5
-     - 193.3
+     - 208.7
+     - 196.3
      - 180 to 220
    * - tail_ua, A high
-     - 205.6
-     - 193.4
+     - 208.8
+     - 196.4
      - 180 to 220
    * - delay_ps, rise of A
-     - 66.1
-     - 83.8
+     - 66.3
+     - 84.1
      - at most 40, stretch
    * - delay_ps, fall of A
-     - 56.0
-     - 78.9
+     - 54.6
+     - 78.3
      - at most 40, stretch
    * - max_rate_gbps
      - 8
      - 5
      - at least 5, stretch 8
 
-Runs C1 and C2 give the same figures. Sign-off passes drc, lvs, pex, lef,
-original, logic, liberty (30 items), arcs (70 items) and rebuilt for the cell,
-and its swing, tail and rate rows at tt and ss. Its wiring is 22.3 fF and its
-area 212.3 um\ :sup:`2` (run C1).
+Every swing, tail and rate figure of run V2 lies within its row. On the
+stand-in mirror, runs C1 and C2 gave the same figures as each other, and in run
+C1 sign-off passed drc, lvs, pex, lef, original, logic, liberty (30 items), arcs
+(70 items) and rebuilt for the cell, and its swing, tail and rate rows at tt and
+ss. Its wiring is 22.3 fF and its area 212.3 um\ :sup:`2` (run C1).
 
 The two stretch rows are missed and stand on the pending list. Both come from
 the same cause. A switches the Y_N side of the pair at once and AN switches the Y
 side one inverter delay later, so each differential edge comes in two steps, and
 the crossing waits for the second. A lone one after six zeros (bit 13 of the
 pattern) is the bit that binds the rate at both corners (``doc/rate.rst``).
+
+The rate bench's largest step is a 50th of the bit (``doc/rate.rst``). With it,
+run V7 of ``doc/cmlbias.rst`` gives every rate the same verdict as run V2 at
+1 ps, every latency within 0.1 ps and every worst sample within 0.5 mV, and
+ngspice took 2.83 CPU minutes for tt and ss together, against 6.98 in run V2.
 
 Liberty
 -------

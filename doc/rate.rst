@@ -16,21 +16,27 @@ cmos2cml_x1_rate drives the cell as its transient bench does.
 - ``vin`` carries the complement of the pattern with 20 ps edges, and an inv_ref
   shapes it, so A carries the pattern with CMOS edges.
 - Y and Y_N drive the inputs of a cmlbuf_x1, as in the transient bench.
-- VBN comes from a 1:4 mirror of IREF = 50 uA.
+- VBN comes from cmlbias on IREF = 50 uA (``doc/cmlbias.rst``).
 
 One ngspice run covers every rate. A ``.control`` loop sets the parameter
-``rate`` with ``alterparam``, runs ``reset`` and one ``tran`` with a largest step
-of 1 ps (2 ps in cmlbuf_x1's deck, run B8 of ``doc/cmlbuf_x1.rst``), one thread, and writes ``rate_RATE.txt`` with ``wrdata``. The times of
-the source's PWL points are expressions in ``ui = 1n/rate``. We checked that
-ngspice 45 evaluates them again after ``alterparam`` and ``reset``: a two-rate
-probe moved its edges from 250 ps to 125 ps. The deck needs no data file, so it
-runs the same under ``thruvo sim`` and under ``signoff sim`` or ``signoff run``.
+``rate`` with ``alterparam``, runs ``reset`` and one ``tran`` with one thread, and
+writes ``rate_RATE.txt`` with ``wrdata``. The largest step is a 50th of the bit,
+20 ps over the rate in Gb/s, so 4 ps at 5 Gb/s and 2.5 ps at 8 Gb/s, in the decks
+of both converters (section Time below). cmlbuf_x1's deck takes 2 ps (run B8 of
+``doc/cmlbuf_x1.rst``). The times of the source's PWL points are expressions in
+``ui = 1n/rate``. We checked that ngspice 45 evaluates them again after
+``alterparam`` and ``reset``: a two-rate probe moved its edges from 250 ps to
+125 ps. The deck needs no data file, so it runs the same under ``thruvo sim``
+and under ``signoff sim`` or ``signoff run``.
 
 The rates
 ---------
 
 The specification's floor for cmos2cml_x1 is 5 Gb/s and its stretch target is
-8 Gb/s. We list six rates around both, the most that the architecture allows.
+8 Gb/s. We list five rates from the floor past the target. The list starts at
+the floor, since the figure only counts from there and the lowest rate is the
+longest run (architecture, section CI and budgets). cml2cmos_x1's list runs the
+same way from its 4 Gb/s floor, 4 to 10 Gb/s.
 
 .. list-table::
    :header-rows: 1
@@ -38,9 +44,6 @@ The specification's floor for cmos2cml_x1 is 5 Gb/s and its stretch target is
    * - Rate
      - Bit
      - Why
-   * - 4 Gb/s
-     - 250 ps
-     - under the floor, so that a failing floor shows as 0 or 4
    * - 5 Gb/s
      - 200 ps
      - the floor
@@ -117,9 +120,11 @@ Results on the schematic
 ------------------------
 
 We ran ``python3 -m thruvo sim cmos2cml_x1 --schematic --bench
-cmos2cml_x1_rate --plot`` on the CDL of cmos2cml_x1 with XMIP in two fingers.
-``signoff sim signoff/central.toml cmos2cml_x1_rate --schematic`` gave the same
-lines at tt and ss.
+cmos2cml_x1_rate --plot`` on the CDL of cmos2cml_x1 with XMIP in two fingers, at
+commit f91ebea. VBN then came from the stand-in mirror of ``doc/cmos2cml_x1.rst``,
+the list ran six rates from 4 Gb/s and the largest step was 1 ps. ``signoff sim
+signoff/central.toml cmos2cml_x1_rate --schematic`` gave the same lines at tt and
+ss.
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +163,8 @@ change.
 Results on the extracted netlist
 --------------------------------
 
-Run C2 of ``doc/cmos2cml_x1.rst`` ran the bench on the netlist of ``signoff
-extract``, and sign-off's own run C1 printed the same figures.
+Run V2 of ``doc/cmlbias.rst`` ran the bench on the netlist of ``signoff
+extract`` at commit fa9471b, with VBN from cmlbias and a largest step of 1 ps.
 
 .. list-table::
    :header-rows: 1
@@ -172,38 +177,43 @@ extract``, and sign-off's own run C1 printed the same figures.
      - Next rate
    * - tt
      - 8
-     - 60.7 ps
-     - 38.7 ps
-     - +195.8 mV, bit 13
-     - 10 Gb/s fails, 12 bits, +121.4 mV at bit 13
+     - 60.4 ps
+     - 38.6 ps
+     - +199.3 mV, bit 13
+     - 10 Gb/s fails, 16 bits, +117.4 mV at bit 13
    * - ss
      - 5
-     - 81.1 ps
-     - 59.7 ps
-     - +259.6 mV, bit 13
-     - 6.4 Gb/s fails, 16 bits, +117.7 mV at bit 13
+     - 81.2 ps
+     - 59.4 ps
+     - +274.6 mV, bit 13
+     - 6.4 Gb/s fails, 16 bits, +116.9 mV at bit 13
 
-Extraction costs one listed rate at each corner. The floor holds at ss with no
-rate to spare, and the stretch target holds at tt only. Bit 13 binds again.
+Runs C1 and C2 of ``doc/cmos2cml_x1.rst``, at commit f91ebea on the stand-in
+mirror, gave the same rates. Extraction costs one listed rate at each corner.
+The floor holds at ss with no rate to spare, and the stretch target holds at tt
+only. Bit 13 binds again.
 
 Time
 ----
 
-ngspice took 31.1 CPU seconds at tt and 34.5 at ss for the six rates, measured
-with ``/usr/bin/time`` on the decks of the run above. The post prints the time
-that ngspice reports after each ``tran``, which summed to 34.8 s at tt and
-36.0 s at ss in the run above.
-ngspice 45 as built here measures that time on the wall clock and has no CPU
-clock, which we saw when two runs shared one core and each reported twice its
-time alone. With one thread on an idle core the two agree.
+In the schematic run at commit f91ebea, ngspice took 31.1 CPU seconds at tt and
+34.5 at ss for the six rates, measured with ``/usr/bin/time`` on the run's
+decks. The post prints the time that ngspice reports after each ``tran``, which
+summed to 34.8 s at tt and 36.0 s at ss in that run. ngspice 45 as built here
+measures that time on the wall clock and has no CPU clock, which we saw when two
+runs shared one core and each reported twice its time alone. With one thread on
+an idle core the two agree. The CPU times below are those that ``thruvo sim``
+prints for each rate bench.
 
 A rate bench stays within about 2 CPU minutes a corner, and the central stage
-with its rate sweeps has 24 CPU minutes for all central cells. This bench takes
-about half a CPU minute a corner on the schematic, about 1.1 CPU minutes for
-tt and ss. In run C2 on the extracted netlist, with both corners in parallel
-beside a sign-off run on the same eight cores, ngspice reported 138 s at tt and
-134 s at ss on the wall clock, so the extracted bench takes at most about 2.3
-CPU minutes a corner.
+with its rate sweeps has 20 CPU minutes for all central cells. With a largest
+step of 1 ps, the extracted bench took 213.3 CPU seconds at tt and 205.5 at ss,
+6.98 CPU minutes (run V2), and cml2cmos_x1's took 9.06. With a 50th of the bit
+the two took 2.83 and 2.94 CPU minutes for tt and ss together (run V7 of
+``doc/cmlbias.rst``), with every verdict the same, every latency within 0.1 ps
+and every worst sample within 0.5 mV. A flat 2 ps gave the same verdicts at 3.44
+and 4.30 CPU minutes (run V6 of ``doc/cmlbias.rst``), so the decks take a 50th
+of the bit.
 
 The eye
 -------
@@ -234,12 +244,41 @@ after ``v(vdd)``.
   ``signoff/central.toml``. The post takes the rate row's minimum from there
   when the locked limits have no row on the bench.
 
-With one listed rate, a passing run also prints the note that the top listed
-rate passes and that the list must be extended. The note reads as no figure,
-and the rate row is judged on ``max_rate_gbps`` alone.
+With one listed rate, a passing run prints a note that the one listed rate
+passes and that the figure is a lower bound, with no call to extend the list.
+The note reads as no figure, and the rate row is judged on ``max_rate_gbps``
+alone.
 
-We ran the bench on the schematic at tt and ss with ``thruvo.sim.simulate``,
-since ``thruvo sim`` refuses a cell without a layout macro.
+Run V2 of ``doc/cmlbias.rst``, ``thruvo sim cmlbuf_x1_chain --corner tt,ss`` at
+commit fa9471b, ran the bench on the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - max_rate_gbps
+     - Latency
+     - Input delay
+     - Worst sample
+     - vbn_ripple_mv
+   * - tt
+     - 8
+     - 48.0 ps
+     - 45.0 ps
+     - +355.0 mV, bit 19
+     - 6.25
+   * - ss
+     - 8
+     - 49.9 ps
+     - 56.5 ps
+     - +345.8 mV, bit 19
+     - 7.18
+
+ngspice took 46.5 CPU seconds at tt and 43.2 at ss, 1.50 CPU minutes.
+
+Before the array was drawn, we ran the bench on the schematic at tt and ss with
+``thruvo.sim.simulate``, since ``thruvo sim`` refuses a cell without a layout
+macro, with the cells and the bench as at commit 6441725.
 
 .. list-table::
    :header-rows: 1
@@ -274,9 +313,9 @@ outputs stuck at each rail and polarity, pure delays of 0.7 and 1.6 bits, a
 latency past the wrapped bits, garbled and missing files, and a missing rate.
 Its second opinion runs the deck at 8 Gb/s at tt on the schematic and reads the
 eye opening from the same file with a few lines of its own, which fold by the
-bit period and centre on the mean phase of the zero crossings. Both gave a
-pass, with a worst sample of +255.5 mV in the post and an opening of 259.7 mV
-in the test.
+bit period and centre on the mean phase of the zero crossings. At commit
+f91ebea, on the stand-in mirror, both gave a pass, with a worst sample of +255.5
+mV in the post and an opening of 259.7 mV in the test.
 
 ``tests/test_cmlbias.py`` covers the ripple over the judged span with larger
 spikes outside it, ripples just under and just past the project's row, the
