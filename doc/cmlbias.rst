@@ -135,11 +135,14 @@ A hazard for every deck
 
 An ideal current source into IREF leaves IREF and VBN with no DC path at
 ngspice's first guess, since XMREF is off there and XMC and the tails are gates.
-On the extracted cell some operating points then log a singular matrix before
-gmin stepping finds the answer (design review R31), and our log check voids such
-a run. Every bench and the sign-off fixture that feed cmlbias from an ideal IREF
-therefore set ``.nodeset v(vbn)=0.45``. The hazard is the simulator's first
-guess alone, so the cell needs no change for it.
+With the cell extracted with wiring resistance, IREF's wiring piece made some
+operating points log a singular matrix before gmin stepping found the answer
+(design review R31), and our log check voids such a run. A nodeset on VBN cured
+it but left XMREF's current 0.3% off in an operating point, within ngspice's
+tolerance yet biased towards the nodeset. Sign-off extracts cmlbias with
+capacitance only, which has no such piece, and no deck carries a nodeset. A deck
+of the team's own that drives IREF from an ideal source should do the same, or
+give the source a resistance of its own, as an instrument has.
 
 Layout
 ------

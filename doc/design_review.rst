@@ -415,12 +415,16 @@ that covers it.
        to the mirror's current by hand within 5%.
    * - R31
      - An ideal current source into IREF leaves IREF and VBN with no DC path at
-       ngspice's first guess. On the extracted cmlbias, the operating point of
-       cml2cmos_x1's leakage run and of cmos2cml_x1_tran at tt logged a
-       singular matrix, which voids a run.
+       ngspice's first guess. On cmlbias extracted with wiring resistance, the
+       operating point of cml2cmos_x1's leakage run and of cmos2cml_x1_tran at
+       tt logged a singular matrix on IREF's wiring piece, which voids a run.
+       A nodeset on VBN cured it, but left XMREF's operating point 0.3% off,
+       within ngspice's tolerance yet biased towards the nodeset.
      - Blocking
-     - Every deck and fixture that feeds cmlbias from an ideal IREF sets
-       ``.nodeset v(vbn)=0.45``.
+     - cmlbias is extracted with capacitance only, for the budget (R26), which
+       leaves IREF no wiring piece, and no deck carries a nodeset.
      - Every bench run and characterisation run, whose log check fails on a
-       singular matrix (``thruvo.sim.check_log``), in run V1 and in every CI
-       run.
+       singular matrix (``thruvo.sim.check_log``), in run V1 of
+       ``doc/cmlbias.rst`` and in every CI run. The second opinion
+       ``tests/test_cmlbias_second_opinion.py`` checks that XMREF carries IREF
+       within 0.1% in its operating point.

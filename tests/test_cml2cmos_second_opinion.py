@@ -15,7 +15,6 @@ COMMON = 0.19
 FIXTURE = """vdd vdd 0 {vdd}
 iref vdd iref 50u
 xbias iref vbn swref vdd 0 cmlbias
-.nodeset v(vbn)=0.45
 """
 
 

@@ -39,7 +39,6 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 INPUT_DECK = """vdd vdd 0 {{vdd}}
 iref vdd iref 50u
 xbias iref vbn swref vdd 0 cmlbias
-.nodeset v(vbn)=0.45
 va a 0 pulse({{vdd-{swing}}} {{vdd}} 1n 20p 20p 980p 4n)
 van a_n 0 pulse({{vdd}} {{vdd-{swing}}} 1n 20p 20p 980p 4n)
 xnext a a_n z z_n vbn vdd 0 cmlbuf_x1
@@ -216,7 +215,6 @@ STATES = {"high": ("vdd", f"vdd-{INPUT_SWING}"), "low": (f"vdd-{INPUT_SWING}", "
 ADMITTANCE_DECK = """vdd vdd 0 {{vdd}}
 iref vdd iref 50u
 xbias iref vbn swref vdd 0 cmlbias
-.nodeset v(vbn)=0.45
 va a 0 {{{a}}}
 van a_n 0 {{{a_n}}}
 xdut a a_n y y_n vbn vdd 0 cmlbuf_x1

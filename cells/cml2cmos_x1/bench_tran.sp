@@ -16,8 +16,6 @@ vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
 * bias
 iref vdd iref 50u
 xbias iref vbn swref vdd 0 cmlbias
-* an ideal IREF leaves VBN no DC path at the first guess (doc/cmlbias.rst)
-.nodeset v(vbn)=0.45
 
 * input shaping
 xshape in ain vdd 0 inv_ref

@@ -12,9 +12,6 @@ vdd vdd 0 {vdd}
 iref vdd iref 50u
 xdut iref vbn swref vdd 0 cmlbias
 
-* an ideal IREF leaves VBN no DC path at the first guess (doc/cmlbias.rst)
-.nodeset v(vbn)=0.45
-
 * one x1 tail
 xtail drain vbn 0 0 sg13_lv_nmos w=24u l=0.5u ng=12 m=1
 vdrain drain 0 0.6

@@ -20,8 +20,6 @@ vdd vdd 0 {vdd}
 
 * bias
 iref vdd iref 50u
-* an ideal IREF leaves VBN no DC path at the first guess (doc/cmlbias.rst)
-.nodeset v(vbn)=0.45
 
 * pattern
 * PRBS7 source, written by python3 -m thruvo.rate --source cmlbuf_x1_chain_rate; do not edit

@@ -19,8 +19,6 @@ vdd vdd 0 {vdd}
 * bias
 iref vdd iref 50u
 xbias iref vbn swref vdd 0 cmlbias
-* an ideal IREF leaves VBN no DC path at the first guess (doc/cmlbias.rst)
-.nodeset v(vbn)=0.45
 
 * pattern
 * PRBS7 source, written by python3 -m thruvo.rate --source cmos2cml_x1_rate; do not edit
