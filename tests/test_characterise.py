@@ -368,15 +368,15 @@ class RunAll(Case):
 class Budget(Case):
     def test_either_side_of_each_limit(self):
         for wall, cpu, verdict in [
-            (300.0, 600.0, "within"),
-            (300.01, 600.0, "OVER"),
-            (300.0, 600.01, "OVER"),
-            (299.99, 599.99, "within"),
+            (420.0, 840.0, "within"),
+            (420.01, 840.0, "OVER"),
+            (420.0, 840.01, "OVER"),
+            (419.99, 839.99, "within"),
         ]:
             with self.subTest(wall=wall, cpu=cpu):
                 line = characterise.over_budget(wall, cpu)
-                self.assertIn(f"{verdict} the budget of 5 wall and 10 CPU minutes", line)
-        self.assertIn("5.00 wall minutes, 10.00 CPU minutes", characterise.over_budget(300.0, 600.0))
+                self.assertIn(f"{verdict} the budget of 7 wall and 14 CPU minutes", line)
+        self.assertIn("7.00 wall minutes, 14.00 CPU minutes", characterise.over_budget(420.0, 840.0))
 
 
 class Load(Folder):

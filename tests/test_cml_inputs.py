@@ -1,5 +1,7 @@
 import re
+import tempfile
 import unittest
+from unittest import mock
 from pathlib import Path
 
 from thruvo import characterise, liberty, sim, specify, tables, timing
@@ -308,8 +310,9 @@ class Decks(Case):
                          [extracted, ROOT / "build" / "extracted" / "cmlbias.spice"])
 
     def test_fixture_cell_without_a_netlist(self):
-        with self.assertRaisesRegex(ThruvoError, "cmlbuf_x1_chain.spice not found"):
-            characterise.included(CDL, False, "XCHAIN A A_N Y Y_N IREF VBN SWREF VDD VSS cmlbuf_x1_chain")
+        with tempfile.TemporaryDirectory() as empty, mock.patch.object(characterise, "EXTRACTED", Path(empty)):
+            with self.assertRaisesRegex(ThruvoError, "cmlbias.spice not found"):
+                characterise.included(CDL, False, "XBIAS IREF VBN SWREF VBIAS VSS cmlbias")
 
 
 class PairWave(Folder):

@@ -163,16 +163,17 @@ class CalledCells(unittest.TestCase):
 
     def test_each_cdl_once(self):
         netlists = sim.bench_netlists(self.TRAN, self.cdl(self.CELL), "schematic")
-        self.assertEqual(netlists, [self.cdl(self.CELL), self.cdl("inv_ref"), self.cdl("cmos2cml_x1")])
+        self.assertEqual(netlists, [self.cdl(self.CELL), self.cdl("cmlbias"), self.cdl("inv_ref"), self.cdl("cmos2cml_x1")])
 
     def test_extracted_run_needs_nothing_more(self):
         with mock.patch.object(sim, "EXTRACTED", self.folder):
-            for cell in (self.CELL, "inv_ref", "cmos2cml_x1"):
+            for cell in (self.CELL, "cmlbias", "inv_ref", "cmos2cml_x1"):
                 (self.folder / f"{cell}.spice").write_text(f"* {cell}\n")
             own = self.folder / f"{self.CELL}.spice"
             self.assertEqual(sim.bench_netlists(self.alone, own, "extracted"), [own])
             self.assertEqual(sim.bench_netlists(self.TRAN, own, "extracted"),
-                             [own, self.folder / "inv_ref.spice", self.folder / "cmos2cml_x1.spice"])
+                             [own, self.folder / "cmlbias.spice", self.folder / "inv_ref.spice",
+                              self.folder / "cmos2cml_x1.spice"])
 
     def test_ngspice_runs_the_cell_alone_on_its_schematic(self):
         # A high, so MID is low and Y high
@@ -260,5 +261,5 @@ class CpuTime(Folder):
         jobs.append(({"name": "cmlbuf_x1_tran"}, found["tt"], "extracted", None, self.folder / "none"))
         (line,) = sim.rate_cpu_lines("cmlbuf_x1", jobs)
         self.assertIn("cmlbuf_x1_rate: ngspice CPU 12.5 s at tt (extracted), 47.5 s at ss (extracted);", line)
-        self.assertIn("1.00 CPU minutes of the 24 that signoff central may take", line)
+        self.assertIn("1.00 CPU minutes of the 20 that signoff central may take", line)
 
