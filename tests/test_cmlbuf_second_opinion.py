@@ -449,12 +449,12 @@ class HandDelayWithDevices(unittest.TestCase):
                 self.assertGreater(abs(wrong - 1.0), TOTAL_DELAY_BAND,
                                    msg=f"{name} {edge}: {delay:.1f} ps, hand {hand:.1f} ps, ratio {ratio:.3f}")
 
-    # The hand figure is 0.54 to 0.60 of the bench's delay
+    # The hand figure is 0.57 to 0.63 of the bench's delay
     @unittest.expectedFailure
     def test_bench_delay_is_ln2_r_c_total(self):
         self.check_delays(lambda name: bench_figures()[name])
 
-    # The hand figure is 0.75 to 0.79 of the step's delay
+    # The hand figure is 0.79 to 0.82 of the step's delay, over the band on the rises
     @unittest.expectedFailure
     def test_step_delay_is_ln2_r_c_total(self):
         self.check_delays(step_figures)

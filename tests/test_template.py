@@ -38,6 +38,25 @@ def run_macro(macro, folder, **variables):
     return layout
 
 
+# Plain cell GDS, built once for every test class that reads it
+BUILT = {}
+
+
+def built_gds(cell):
+    """The cell's macro run once with no variables into a scratch folder of this module."""
+    if cell not in BUILT:
+        folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
+        run_macro(ROOT / "cells" / cell / f"{cell}.rb", folder.name)
+        BUILT[cell] = folder
+    return Path(BUILT[cell].name) / "out.gds"
+
+
+def tearDownModule():
+    for folder in BUILT.values():
+        folder.cleanup()
+    BUILT.clear()
+
+
 def layer_box(layout, cell, layer, datatype):
     index = layout.find_layer(layer, datatype)
     if index is None:
@@ -90,8 +109,13 @@ class Placement:
     @classmethod
     def setUpClass(cls):
         cls.folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        macro = ROOT / "cells" / cls.CELL / f"{cls.CELL}.rb"
-        cls.layout = run_macro(macro, cls.folder.name, **cls.variables())
+        variables = cls.variables()
+        if variables:
+            macro = ROOT / "cells" / cls.CELL / f"{cls.CELL}.rb"
+            cls.layout = run_macro(macro, cls.folder.name, **variables)
+        else:
+            cls.layout = db.Layout()
+            cls.layout.read(str(built_gds(cls.CELL)))
         cls.top = cls.layout.cell(cls.CELL)
         cls.width = layer_box(cls.layout, cls.top, 189, 4).width()
 
@@ -184,19 +208,8 @@ class CmlToCmosPlacement(Placement, unittest.TestCase):
     COUNTS = {"nmos": 3, "pmos": 2, "rppd": 0}
 
     @classmethod
-    def setUpClass(cls):
-        cls.inverter_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        run_macro(ROOT / "cells" / "inv_ref" / "inv_ref.rb", cls.inverter_folder.name)
-        super().setUpClass()
-
-    @classmethod
     def variables(cls):
-        return {"inverter_gds": Path(cls.inverter_folder.name) / "out.gds"}
-
-    @classmethod
-    def tearDownClass(cls):
-        super().tearDownClass()
-        cls.inverter_folder.cleanup()
+        return {"inverter_gds": built_gds("inv_ref")}
 
     def test_inverter_instance_at_the_right_end(self):
         placed = [
@@ -278,22 +291,8 @@ class ChainPlacement(Placement, unittest.TestCase):
     COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
 
     @classmethod
-    def setUpClass(cls):
-        cls.bias_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        cls.buffer_folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        run_macro(ROOT / "cells" / "cmlbias" / "cmlbias.rb", cls.bias_folder.name)
-        run_macro(ROOT / "cells" / "cmlbuf_x1" / "cmlbuf_x1.rb", cls.buffer_folder.name)
-        super().setUpClass()
-
-    @classmethod
     def variables(cls):
-        return {"bias_gds": Path(cls.bias_folder.name) / "out.gds", "buffer_gds": Path(cls.buffer_folder.name) / "out.gds"}
-
-    @classmethod
-    def tearDownClass(cls):
-        super().tearDownClass()
-        cls.bias_folder.cleanup()
-        cls.buffer_folder.cleanup()
+        return {"bias_gds": built_gds("cmlbias"), "buffer_gds": built_gds("cmlbuf_x1")}
 
     def test_instances_abutted(self):
         placed = sorted(
@@ -336,7 +335,7 @@ class ChainPlacement(Placement, unittest.TestCase):
                     ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
                     folder,
                     bias_gds=Path(folder) / "nothing_here.gds",
-                    buffer_gds=Path(self.buffer_folder.name) / "out.gds",
+                    buffer_gds=built_gds("cmlbuf_x1"),
                 )
             log = (Path(folder) / "klayout.log").read_text()
         self.assertIn("nothing_here.gds not found; run thruvo build cmlbias first", log)
@@ -347,8 +346,8 @@ class ChainPlacement(Placement, unittest.TestCase):
                 run_macro(
                     ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
                     folder,
-                    bias_gds=Path(self.bias_folder.name) / "out.gds",
-                    buffer_gds=Path(self.bias_folder.name) / "out.gds",
+                    bias_gds=built_gds("cmlbias"),
+                    buffer_gds=built_gds("cmlbias"),
                 )
             log = (Path(folder) / "klayout.log").read_text()
         self.assertIn("has no cell cmlbuf_x1", log)
