@@ -20,7 +20,7 @@ Ports
      - Where
    * - IREF
      - bias input
-     - 50 uA into the cell, about 0.50 V
+     - 50 uA into the cell, about 0.47 V at tt
      - Metal2, track P, left edge
    * - SWREF
      - analog output
@@ -108,11 +108,13 @@ characteriser or a bench reads a level (design review R28).
 
 - Run K1, the ripple: the chain bench's circuit on the schematic at 8 Gb/s, a
   cmos2cml_x1 source, two cmlbuf_x1 and a cmlbuf_x1 load on one VBN, with an
-  ideal capacitor in place of XMC. VBN's peak-to-peak from 3 ns to the end was
+  ideal capacitor in place of XMC, on a first schematic of the cell with XMREF at
+  6 um and XRI an ideal 1 kOhm. VBN's peak-to-peak from 3 ns to the end was
   18.1, 14.5, 10.3, 5.2 and 2.2 mV at ss for 0, 0.1, 0.3, 1 and 3 pF, and 15.5,
   12.5, 9.0, 4.6 and 1.9 mV at tt. Under 0.35 pF the ripple misses 10 mV at ss.
 - Run K2, the residual: cmos2cml_x1 alone in the characteriser's deck on the
-  schematic at ss, its input falling over 0.16 ns into 5 fF. A lone diode lets
+  same first schematic at ss, its input falling over 0.16 ns into 5 fF. A lone
+  diode lets
   VBN dip 42.8 mV. At the end of the characteriser's window, 1.4 ns after the
   edge starts, the output is 1.74 mV from its final level with no capacitor,
   2.32 mV with 0.3 pF, 0.63 mV with 1 pF and 0.17 mV with 2 pF. Every case is
@@ -192,3 +194,152 @@ knee_mv is not the saturation voltage. The 0.5 um tail's output conductance is
 large, so its current keeps rising past the knee of its curve, and 95% of the
 current at 0.6 V is reached near 0.47 V. The tail rows of the CML cells hold with
 their tail nodes at 0.31 to 0.44 V.
+
+Results
+-------
+
+The runs were made on 2026-12-20 on the netlist of ``signoff extract``, with
+cmlbias extracted with capacitance only.
+
+- Run V1: ``make signoff`` at commit d900295, which runs ``signoff run
+  signoff/central.toml`` with ``bin/`` on PATH.
+- Run V2: ``thruvo sim CELL --corner tt,ss`` for cmlbias, cmos2cml_x1,
+  cml2cmos_x1, cmlbuf_x1 and cmlbuf_x1_chain at commit fa9471b, where the
+  converters' rate decks still took a largest step of 1 ps. The benches and the
+  cells are as at d900295 otherwise.
+- Runs V3 to V5: ``python3 -m thruvo.study CELL --window`` for cmlbuf_x1,
+  cmos2cml_x1 and cml2cmos_x1 at commit d900295.
+- Runs V6 and V7: the rate benches of cmos2cml_x1 and cml2cmos_x1 through
+  ``thruvo sim`` with a largest step of 2 ps (V6) and of a 50th of the bit (V7),
+  the decks of commit f4ba13e.
+- Runs K1 to K3: the sizing probes above, whose decks are not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - tail_ua, drain at 0.25 V
+     - 183.1
+     - 182.5
+     - 180 to 220
+   * - tail_ua, drain at 0.6 V
+     - 217.9
+     - 214.3
+     - 180 to 220
+   * - knee_mv
+     - 478.0
+     - 463.2
+     - none
+   * - swref_mv
+     - 385.8
+     - 398.3
+     - none
+   * - startup_ns
+     - 9.31
+     - 11.05
+     - none
+   * - cmlbuf_x1_chain_rate.max_rate_gbps
+     - 8
+     - 8
+     - at least 8
+   * - cmlbuf_x1_chain_rate.vbn_ripple_mv
+     - 6.25
+     - 7.18
+     - at most 10
+
+Runs V1 and V2 give the same figures. In run V1 sign-off passes drc, lvs, pex,
+lef and original for cmlbias and cmlbuf_x1_chain, takes their benches in place of
+logic and arcs, and passes the mirror row and both rows of the chain at tt and ss.
+Every central row of the other cells passes on cmlbias's VBN, and the run ends
+``SIGNOFF OPEN`` with only cmlpair_x1's rate row open. Its faults check catches
+all four planted faults. The mirror cut leaves 7 nets in the layout against 6 in
+the schematic, with XMREF's gate and drain unmatched.
+
+The tail band lies 2.1 uA inside the row at its top at tt and 2.5 uA at its
+bottom at ss. Extracted with wiring resistance, the same cell gave 184.1 to
+218.9 uA at tt, about 0.5% higher, 1.1 uA under the row's top. Fingers of 1.98 um
+centred that netlist, but sign-off judges the capacitance-only netlist, so the
+reference device's size follows it.
+
+SWREF reads 385.8 mV at tt and 398.3 mV at ss, where cmlbuf_x1's swing is 386.6
+to 388.3 mV and 396.8 to 398.4 mV (run V2). The replica tracks the swing within
+0.7% at tt and 0.4% at ss. The chain passes 8 Gb/s at both corners, with VBN moving
+6.25 mV at tt and 7.18 mV at ss, 72% of the ripple row. The schematic of the
+same bench moved it 4.76 and 5.64 mV, so extraction adds about 30%.
+
+Window and settling
+~~~~~~~~~~~~~~~~~~~
+
+Every characterisation run of the stage passes the characteriser's check that
+each edge ends within 1% of the swing from its DC level, and every transient
+bench passes its check that each level moved less than 1% of VDD over the
+200 ps before it is read. The window studies double every edge's window floor
+and compare whole tables at tt and ss against the arcs check's band of 5% or
+2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Cell
+     - Largest change
+     - Where
+   * - V3
+     - cmlbuf_x1
+     - 0.016 of the band
+     - cell_rise of A_N to Y_N at ss, 0.031 ps, 0.12 ns and 5 fF
+   * - V4
+     - cmos2cml_x1
+     - 0.157 of the band
+     - cell_rise of A to Y_N at tt, 0.314 ps, 0.03 ns and 15 fF
+   * - V5
+     - cml2cmos_x1
+     - 0.018 of the band
+     - cell_fall of A_N to Y at tt, 0.137 ps, 0.32 ns and 0.5 fF
+
+On the stand-in mirror the same studies gave 0.031 for cmlbuf_x1 and 0.158 for
+cmos2cml_x1 (runs B3 and B4 of ``doc/cmlbuf_x1.rst``), so the capacitor leaves the
+0.75 ns floor as good as it was.
+
+Second opinions
+~~~~~~~~~~~~~~~
+
+``tests/test_cmlbias_second_opinion.py`` runs an operating point of the schematic
+at tt with the bench's tail at each drain voltage and compares the bench on the
+extracted netlist with hand figures.
+
+- The mirror. IREF times the ratio of the tail's W/L to XMREF's, corrected by
+  XMREF's own gds/ids for the tail's drain voltage, gives 184.6 uA at 0.25 V and
+  218.4 uA at 0.6 V. The bench's 183.1 and 217.9 uA are 0.992 and 0.998 of that,
+  within the test's 5%. The expansion about XMREF's point is poorer at 0.25 V,
+  where the tail's own output conductance has grown.
+- SWREF. XMRT's 50.31 uA through four rppd loads of 0.5 by 3.5 um by hand,
+  7754 Ohm from the kit's sheet and head resistance, gives 390.1 mV. The bench's
+  385.8 mV is 0.989 of that, within the test's 10%.
+
+Budget
+------
+
+cmlbias and the chain added the chain's rate bench, about 1.5 CPU minutes, two
+more cells to every drawn check and a fourth fault. cmlbias in every CML deck
+also made each CML run dearer: with the cell extracted with wiring resistance, the
+central sign-off stage took 28.2 CPU minutes on 8 cores against 19.4 before. Three
+cheaper runs pay for it, and no check was dropped.
+
+- The rate lists of cmos2cml_x1 and cml2cmos_x1 start at their rows' floors, 5
+  and 4 Gb/s, since the figure only counts from there. The runs at 4 and 3 Gb/s
+  were the longest of each list.
+- cmlbias is extracted with capacitance only, which saved about 13% of a CML
+  rate run (cmlbuf_x1_rate at 8 Gb/s and tt took 32.2 s with wiring resistance,
+  28.0 s without and 24.8 s on the stand-in).
+- The converters' rate decks take a largest step of a 50th of the bit in place of
+  1 ps. Against run V2, run V7 gives every rate the same verdict at tt and ss,
+  every latency within 0.1 ps and every worst sample within 0.5 mV, at 2.83 in
+  place of 6.98 CPU minutes for cmos2cml_x1_rate and 2.94 in place of 9.06 for
+  cml2cmos_x1_rate. A flat 2 ps (run V6) gave the same verdicts at 3.44 and 4.30.
+
+In run V1, on six cores, the central sign-off stage took 14.1 CPU minutes and the
+characterisation stage 7.9. The closing CI run gives both on two cores.
