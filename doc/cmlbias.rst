@@ -254,7 +254,10 @@ Runs V1 and V2 give the same figures. In run V1 sign-off passes drc, lvs, pex,
 lef and original for cmlbias and cmlbuf_x1_chain, takes their benches in place of
 logic and arcs, and passes the mirror row and both rows of the chain at tt and ss.
 Every central row of the other cells passes on cmlbias's VBN, and the run ends
-``SIGNOFF OPEN`` with only cmlpair_x1's rate row open. Its faults check catches
+``SIGNOFF OPEN`` with only cmlpair_x1's rate row open. Sign-off's logic and arcs
+checks of the three CML cells ran with the fixture that places cmlbias itself,
+with IREF and cmlbias's VDD on the fixture's own source VBIAS, so sign-off can
+take our cell's netlist there and no copy of its devices is needed. Its faults check catches
 all four planted faults. The mirror cut leaves 7 nets in the layout against 6 in
 the schematic, with XMREF's gate and drain unmatched.
 
