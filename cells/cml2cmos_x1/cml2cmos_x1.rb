@@ -1,5 +1,6 @@
 # encoding: utf-8
 require_relative "../../layout/cml"
+require_relative "../../layout/instance"
 
 T = Thruvo::Template
 C = Thruvo::Cml
@@ -30,30 +31,10 @@ A_X = 1.50
 XM1_LINE_Y = C::HIGH_CONTACT_Y
 XM2_LINE_Y = 6.20
 
-# Pin box of a labelled net in a cell, in the cell's own um
-def pin_box(cell, metal, net)
-  layout = cell.layout
-  texts = []
-  cell.shapes(T.layer(layout, "#{metal}.text")).each { |shape| texts << shape.dtext if shape.is_text? && shape.text_string == net }
-  raise "#{cell.name} has no #{metal} label #{net}" unless texts.size == 1
-  boxes = []
-  cell.shapes(T.layer(layout, "#{metal}.pin")).each { |shape| boxes << shape.dbbox if shape.dbbox.contains?(texts[0].position) }
-  raise "#{cell.name} has no #{metal}.pin shape under its label #{net}" unless boxes.size == 1
-  boxes[0]
-end
-
 # inv_ref, read from its own GDS
-#
-# Read into a layout of its own and copied, since reading into this layout
-# would merge its PCell variants with ours wherever the cell names agree.
-raise "#{INVERTER_GDS} not found; run thruvo build inv_ref first" unless File.file?(INVERTER_GDS)
-source = RBA::Layout.new
-source.read(INVERTER_GDS)
-raise "#{INVERTER_GDS} has no cell inv_ref" unless source.cell("inv_ref")
-outline = source.cell("inv_ref").dbbox_per_layer(T.layer(source, "prBoundary"))
-raise "inv_ref is #{outline.width} um wide, not #{INVERTER_WIDTH}" unless (outline.width - INVERTER_WIDTH).abs < 1e-6
-inverter_a = pin_box(source.cell("inv_ref"), "Metal2", "A")
-inverter_y = pin_box(source.cell("inv_ref"), "Metal2", "Y")
+inverter_source = Thruvo::Instance.read_cell(INVERTER_GDS, "inv_ref", INVERTER_WIDTH)
+inverter_a = Thruvo::Instance.pin_box(inverter_source, "Metal2", "A")
+inverter_y = Thruvo::Instance.pin_box(inverter_source, "Metal2", "Y")
 
 # MID reaches inv_ref's A and its Y is ours only if both pins lie on track P at its edges
 [inverter_a, inverter_y].each do |box|
@@ -65,7 +46,7 @@ raise "inv_ref's Y does not end at its right edge" unless (inverter_y.right - IN
 layout = T.new_layout
 top = layout.create_cell("cml2cmos_x1")
 inverter = layout.create_cell("inv_ref")
-inverter.copy_tree(source.cell("inv_ref"))
+inverter.copy_tree(inverter_source)
 
 # row of the gain stage, then outline, rails and bias pin over the whole width
 T.row(top, STAGE_WIDTH, vbn_pin: true)

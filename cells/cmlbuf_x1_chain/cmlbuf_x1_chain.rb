@@ -1,7 +1,8 @@
 # encoding: utf-8
-require_relative "../../layout/template"
+require_relative "../../layout/instance"
 
 T = Thruvo::Template
+I = Thruvo::Instance
 
 # cmlbias at the left end, then two cmlbuf_x1 abutted to its right
 BIAS_WIDTH = 41.28
@@ -15,38 +16,12 @@ WIDTH = BIAS_WIDTH + 2 * BUFFER_WIDTH
 BIAS_GDS = $bias_gds || File.expand_path("../../build/gds/cmlbias.gds", __dir__)
 BUFFER_GDS = $buffer_gds || File.expand_path("../../build/gds/cmlbuf_x1.gds", __dir__)
 
-# Pin box of a labelled net in a cell, in the cell's own um
-def pin_box(cell, metal, net)
-  layout = cell.layout
-  texts = []
-  cell.shapes(T.layer(layout, "#{metal}.text")).each { |shape| texts << shape.dtext if shape.is_text? && shape.text_string == net }
-  raise "#{cell.name} has no #{metal} label #{net}" unless texts.size == 1
-  boxes = []
-  cell.shapes(T.layer(layout, "#{metal}.pin")).each { |shape| boxes << shape.dbbox if shape.dbbox.contains?(texts[0].position) }
-  raise "#{cell.name} has no #{metal}.pin shape under its label #{net}" unless boxes.size == 1
-  boxes[0]
-end
-
-# A cell read from its own GDS, with its outline width checked
-#
-# Read into a layout of its own and copied, since reading into this layout
-# would merge the two cells' PCell variants wherever the cell names agree.
-def read_cell(path, name, width)
-  raise "#{path} not found; run thruvo build #{name} first" unless File.file?(path)
-  source = RBA::Layout.new
-  source.read(path)
-  raise "#{path} has no cell #{name}" unless source.cell(name)
-  outline = source.cell(name).dbbox_per_layer(T.layer(source, "prBoundary"))
-  raise "#{name} is #{outline.width} um wide, not #{width}" unless (outline.width - width).abs < 1e-6
-  source.cell(name)
-end
-
-bias_source = read_cell(BIAS_GDS, "cmlbias", BIAS_WIDTH)
-buffer_source = read_cell(BUFFER_GDS, "cmlbuf_x1", BUFFER_WIDTH)
-iref = pin_box(bias_source, "Metal2", "IREF")
-swref = pin_box(bias_source, "Metal2", "SWREF")
-inputs = { "A" => pin_box(buffer_source, "Metal2", "A"), "A_N" => pin_box(buffer_source, "Metal2", "A_N") }
-outputs = { "Y" => pin_box(buffer_source, "Metal2", "Y"), "Y_N" => pin_box(buffer_source, "Metal2", "Y_N") }
+bias_source = I.read_cell(BIAS_GDS, "cmlbias", BIAS_WIDTH)
+buffer_source = I.read_cell(BUFFER_GDS, "cmlbuf_x1", BUFFER_WIDTH)
+iref = I.pin_box(bias_source, "Metal2", "IREF")
+swref = I.pin_box(bias_source, "Metal2", "SWREF")
+inputs = { "A" => I.pin_box(buffer_source, "Metal2", "A"), "A_N" => I.pin_box(buffer_source, "Metal2", "A_N") }
+outputs = { "Y" => I.pin_box(buffer_source, "Metal2", "Y"), "Y_N" => I.pin_box(buffer_source, "Metal2", "Y_N") }
 
 # MID and MID_N join by abutment only if each output ends at cmlbuf_x1's right edge
 # on the track of the input that starts at its left edge; cmlbias keeps its Metal2

@@ -1,0 +1,35 @@
+# encoding: utf-8
+require_relative "template"
+
+module Thruvo
+  # Our cells placed as instances in a structure or an abutment array
+  module Instance
+    T = Template
+
+    # Pin box of a labelled net in a cell, in the cell's own um
+    def self.pin_box(cell, metal, net)
+      layout = cell.layout
+      texts = []
+      cell.shapes(T.layer(layout, "#{metal}.text")).each { |shape| texts << shape.dtext if shape.is_text? && shape.text_string == net }
+      raise "#{cell.name} has no #{metal} label #{net}" unless texts.size == 1
+      boxes = []
+      cell.shapes(T.layer(layout, "#{metal}.pin")).each { |shape| boxes << shape.dbbox if shape.dbbox.contains?(texts[0].position) }
+      raise "#{cell.name} has no #{metal}.pin shape under its label #{net}" unless boxes.size == 1
+      boxes[0]
+    end
+
+    # A cell read from its own GDS, with its outline width checked
+    #
+    # Read into a layout of its own and copied, since reading into the structure's
+    # layout would merge the cells' PCell variants wherever the cell names agree.
+    def self.read_cell(path, name, width)
+      raise "#{path} not found; run thruvo build #{name} first" unless File.file?(path)
+      source = RBA::Layout.new
+      source.read(path)
+      raise "#{path} has no cell #{name}" unless source.cell(name)
+      outline = source.cell(name).dbbox_per_layer(T.layer(source, "prBoundary"))
+      raise "#{name} is #{outline.width} um wide, not #{width}" unless (outline.width - width).abs < 1e-6
+      source.cell(name)
+    end
+  end
+end
