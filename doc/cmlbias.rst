@@ -345,4 +345,9 @@ cheaper runs pay for it, and no check was dropped.
   cml2cmos_x1_rate. A flat 2 ps (run V6) gave the same verdicts at 3.44 and 4.30.
 
 In run V1, on six cores, the central sign-off stage took 14.1 CPU minutes and the
-characterisation stage 7.9. The closing CI run gives both on two cores.
+characterisation stage 7.9. In ``.ci/run`` on a fresh clone at commit ee9fdec,
+under ``taskset -c 0,1`` with an empty HOME, characterisation took 4.88 wall and
+9.67 CPU minutes against its row of 7 and 14, and the central sign-off stage 7.48
+wall and 14.11 CPU minutes against its 10 and 20. The unit tests took 4.18 wall
+and 4.13 CPU minutes, over their row, which stands on the pending list (design
+review R23).

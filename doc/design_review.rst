@@ -384,11 +384,13 @@ that covers it.
      - Runs B3 to B5 and B7 of ``doc/cmlbuf_x1.rst`` (window and step
        studies) and the characterisation stage's time in every CI run.
    * - R23
-     - The unit tests take 3.2 wall and CPU minutes under ``taskset -c 0,1``,
-       over their 1 wall and 2 CPU minutes. Most of it is the simulation,
-       LVS and KLayout runs that the tests make for themselves.
+     - The unit tests take 4.2 wall and 4.1 CPU minutes under ``taskset -c
+       0,1`` (CI at ee9fdec), over their 3 wall and 4 CPU minutes. Most of it
+       is the simulation, LVS and KLayout runs that the tests make for
+       themselves.
      - Budget
-     - Not cut back yet.
+     - The placement tests build each plain cell once, which took 14 s back.
+       Not cut back further yet.
      - The unit stage's time in every CI run. The row
        ``thruvo:budget:unit_tests`` stands on the pending list.
    * - R24
