@@ -35,7 +35,7 @@ Ports
      - 1.20 V at tt, 1.08 V at ss
      - Metal1 rails
 
-Both pins sit at the left edge. The chain array abuts cmlbuf_x1 to the right
+IREF and SWREF sit at the left edge. The chain array abuts cmlbuf_x1 to the right
 edge, where that cell's inputs start on tracks P and N, so nothing of cmlbias
 comes within 0.3 um of its right edge on Metal2.
 
@@ -349,5 +349,6 @@ characterisation stage 7.9. In ``.ci/run`` on a fresh clone at commit ee9fdec,
 under ``taskset -c 0,1`` with an empty HOME, characterisation took 4.88 wall and
 9.67 CPU minutes against its row of 7 and 14, and the central sign-off stage 7.48
 wall and 14.11 CPU minutes against its 10 and 20. The unit tests took 4.18 wall
-and 4.13 CPU minutes, over their row, which stands on the pending list (design
-review R23).
+and 4.13 CPU minutes, and the design-time drc, lvs and pex stages 3.14 wall and
+5.12 CPU minutes. Both are over their rows and stand on the pending list (design
+review R23 and R32).

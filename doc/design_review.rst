@@ -344,7 +344,7 @@ srchain32 as a block added five findings after four cells had landed.
 Findings from the cells
 -----------------------
 
-Building the cells found seven more cases. Each has its fix and the test or run
+Building the cells found eight more cases. Each has its fix and the test or run
 that covers it.
 
 .. list-table::
@@ -430,3 +430,14 @@ that covers it.
        ``doc/cmlbias.rst`` and in every CI run. The second opinion
        ``tests/test_cmlbias_second_opinion.py`` checks that XMREF carries IREF
        within 0.1% in its operating point.
+   * - R32
+     - With cmlbias and the chain array, the design-time drc, lvs and pex
+       stages took 3.14 and 3.24 wall and 5.12 and 5.04 CPU minutes under
+       ``taskset -c 0,1`` in the fresh-clone CI runs at ee9fdec and e800b3e,
+       over their 3 wall and 5 CPU minutes. The kit's DRC deck runs one KLayout
+       process for each rule table and its extra rules, about 3.8 CPU minutes
+       whatever the cells.
+     - Budget
+     - Not cut back yet.
+     - The stages' times in every CI run. The row
+       ``thruvo:budget:design_checks`` stands on the pending list.
