@@ -201,7 +201,7 @@ class PrivateTemporaryFolder(unittest.TestCase):
 
 
 class CmlToCmosPlacement(Placement, unittest.TestCase):
-    """cml2cmos_x1, with inv_ref built into the same scratch folder and placed as an instance."""
+    """cml2cmos_x1, with inv_ref built once for this module and placed as an instance."""
 
     CELL = "cml2cmos_x1"
     SITES = 37
@@ -284,7 +284,7 @@ class BiasPlacement(Placement, unittest.TestCase):
 
 
 class ChainPlacement(Placement, unittest.TestCase):
-    """cmlbuf_x1_chain, with cmlbias and cmlbuf_x1 built into scratch folders and placed as instances."""
+    """cmlbuf_x1_chain, with cmlbias and cmlbuf_x1 built once for this module and placed as instances."""
 
     CELL = "cmlbuf_x1_chain"
     SITES = 150
