@@ -3,9 +3,9 @@ PYTHON ?= python3
 # bin/thruvo for the fault builds that sign-off runs in its copies of the project
 export PATH := $(CURDIR)/bin:$(PATH)
 THRUVO = $(PYTHON) -m thruvo
-CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1 cmlbias cmlbuf_x1_chain
+CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1 cmlbias cmlbuf_x1_chain cmlpair_x1
 # Cells with logic, which have Liberty arcs and a specify block
-LOGIC_CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
+LOGIC_CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1 cmlpair_x1
 SIGNOFF_CONFIG = signoff/central.toml
 TIMED = $(PYTHON) -m thruvo.timed
 

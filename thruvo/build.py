@@ -8,7 +8,11 @@ from thruvo.tools import run
 GDS = ROOT / "build" / "gds"
 
 # cells whose macros read other cells' GDS, which are built first
-READS = {"cml2cmos_x1": ["inv_ref"], "cmlbuf_x1_chain": ["cmlbias", "cmlbuf_x1"]}
+READS = {
+    "cml2cmos_x1": ["inv_ref"],
+    "cmlbuf_x1_chain": ["cmlbias", "cmlbuf_x1"],
+    "cmlpair_x1": ["cmos2cml_x1", "cml2cmos_x1"],
+}
 
 
 def build(cell):

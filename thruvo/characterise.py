@@ -26,6 +26,7 @@ FUNCTIONS = {
     "cmos2cml_x1": {"Y": "A", "Y_N": "!A"},
     "cml2cmos_x1": {"Y": "A"},
     "cmlbuf_x1": {"Y": "A", "Y_N": "!A"},
+    "cmlpair_x1": {"Y": "A"},
 }
 
 # Table grid: input transition in ns, output load in pF. The slew axis is dense at
@@ -46,6 +47,12 @@ CML_LOADS_PF = (0.005, 0.007, 0.01, 0.015, 0.02, 0.03, 0.05, 0.08)
 # inv_ref is the output stage.
 CML_INPUT_SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16, 0.32)
 CML_INPUT_LOADS_PF = (0.0005, 0.002, 0.005, 0.01, 0.02, 0.04, 0.08, 0.16)
+
+# cmlpair_x1: a CMOS input into cmos2cml_x1, whose A takes edges of up to 0.16 ns, since
+# slower edges let AN lag A and dip the CML pair (design review, the pending case
+# cmos2cml_x1_slow_input_dip); the loads are inv_ref's, its output stage
+PAIR_SLEWS_NS = (0.01, 0.02, 0.04, 0.08, 0.16)
+CELL_GRIDS = {"cmlpair_x1": (PAIR_SLEWS_NS, LOADS_PF)}
 
 # Pin capacitance is taken at this grid point, slew in ns and load in pF
 CAPACITANCE_POINT = (0.08, 0.01)
@@ -69,6 +76,11 @@ CML_STEP_MOST = 10e-12
 # device, and the supply current settles about 0.5 ns later as the fixture's mirror pulls
 # VBN back. The output settles through inv_ref, well within 20 kOhm times the load.
 CML_INPUT_SETTLE = (0.5e-9, 20e3, 5e-15)
+
+# cmlpair_x1's output settles through inv_ref, as inv_ref's does, but each edge kicks
+# VBN through both tails, and the supply current settles after the kick as
+# cml2cmos_x1's does, behind the pair's own delay of up to 0.25 ns at ss
+CELL_SETTLES = {"cmlpair_x1": (0.75e-9, SETTLE_OHMS, SETTLE_SELF)}
 
 # Largest time step: a share of the slower of ramp and output time constant
 STEP_SHARE = 1 / 50
@@ -326,6 +338,8 @@ def pair_of(cell, pin, functions, legal, where):
 
 def grid_of(setup):
     """The slew and load axes of the cell's tables."""
+    if setup.cell in CELL_GRIDS:
+        return CELL_GRIDS[setup.cell]
     if setup.cml:
         return CML_SLEWS_NS, CML_LOADS_PF
     if setup.cml_inputs:
@@ -453,14 +467,24 @@ def ramps(setup, pin, rising_first, first, second, ramp):
             f"{second:.6e} {other} {second + ramp:.6e} {start})")
 
 
+def settle_of(setup):
+    """The floor, resistance and own capacitance of each edge's window."""
+    if setup.cell in CELL_SETTLES:
+        return CELL_SETTLES[setup.cell]
+    if setup.cml:
+        return CML_SETTLE
+    if setup.cml_inputs:
+        return CML_INPUT_SETTLE
+    return SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF
+
+
 def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, window=1.0):
     """A deck body: the input rises and falls back, each output loaded by load.
 
     A CML pair's complement falls and rises back at the same times. slew and load are
     in s and F. window multiplies the floor of each edge's window, for the window study.
     """
-    floor, ohms, own = (CML_SETTLE if setup.cml else CML_INPUT_SETTLE if setup.cml_inputs
-                        else (SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF))
+    floor, ohms, own = settle_of(setup)
     most = CML_STEP_MOST if setup.cml else STEP_MOST
     first, ramp, length, step = edge_times(slew, load, step_share, (floor * window, ohms, own), most)
     second = first + length

@@ -63,6 +63,10 @@ class RateBench:
 # cmlbuf_x1: six rates from the 8 Gb/s floor to twice the 12.5 Gb/s target. Its input
 # comes through a cmos2cml_x1, so five wrapped bits hold up to three bits of input delay
 # and latency, 120 ps at 25 Gb/s.
+# cmlpair_x1: three rates from the 4 Gb/s floor past cml2cmos_x1's 6 Gb/s target, since
+# its cml2cmos_x1 binds, and 8 Gb/s failed at both corners by a swallowed pulse (run P1 of
+# doc/cmlpair_x1.rst). Its input comes through an inv_ref, so four wrapped bits hold up to
+# two bits of input delay and latency, 312 ps at 6.4 Gb/s.
 # cmlbuf_x1_chain: the 8 Gb/s floor of cmlbuf_x1 through both stages of the chain, with the
 # ripple of the VBN that the chain's own cmlbias makes. Its input comes through a
 # cmos2cml_x1 as cmlbuf_x1's does, and five wrapped bits hold three bits of input delay and
@@ -91,6 +95,14 @@ BENCHES = {
         wrapped=5,
         input=("v(a)", "v(a_n)"),
         output=("v(y)", "v(y_n)"),
+    ),
+    "cmlpair_x1_rate": RateBench(
+        cell="cmlpair_x1",
+        deck="cells/cmlpair_x1/bench_rate.sp",
+        rates=(4, 5, 6.4),
+        wrapped=4,
+        input=("v(a)",),
+        output=("v(y)",),
     ),
     "cmlbuf_x1_chain_rate": RateBench(
         cell="cmlbuf_x1_chain",
