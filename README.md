@@ -14,6 +14,17 @@ The machine provides KLayout, ngspice, Magic, Netgen, the ihp-sg13g2 kit under
 in `~/.cache/thruvo/kpex-0.3.15`, or in `$THRUVO_KPEX_VENV` when that is set,
 and installs matplotlib for the eye plots when it is missing.
 
+`tools/install` also installs the package with its `thruvo` command, editable from
+this checkout, so that `thruvo` runs the code of the checkout that last ran `make`
+and writes under that checkout's `build/`.
+
+- A second run finds the install pointing here and changes nothing.
+- The install keeps its metadata in `thruvo.egg-info/` in the checkout, which git
+  ignores. Removing it breaks the command until the next `make`.
+- CI deletes its clone after the run, so with `CI=true` a working install of another
+  checkout is kept rather than pointed at the clone.
+- `bin/thruvo` stays for sign-off's copies of the project (see Sign-off).
+
 | command | what it does |
 |---|---|
 | `make` | installs what is missing, builds every cell's GDS and LEF, extracts, characterises, writes Liberty and Verilog, and runs sign-off: the main job |
@@ -31,23 +42,26 @@ on the pending list, `signoff/pending`, which CI prints at the end of every run.
 The planted faults in `signoff/central.toml` rebuild a cell in sign-off's copy of
 the project with `thruvo build CELL`. `bin/thruvo` is that command, and the
 Makefile puts `bin/` on PATH, so run sign-off as `make signoff`, or put `bin/` on
-PATH first when you call `signoff run` yourself.
+PATH first when you call `signoff run` yourself. Without it the installed `thruvo`
+would build in the checkout it was installed from, not in sign-off's copy.
 
 ## Commands
 
 | command | what it runs |
 |---|---|
-| `python3 -m thruvo build CELL` | the cell's macro `cells/CELL/CELL.rb` in KLayout, writing `build/gds/CELL.gds` |
-| `python3 -m thruvo lef CELL` | the LEF abstract of the GDS, written to `build/lef/CELL.lef` |
-| `python3 -m thruvo sim CELL --corner tt,ss` | the cell's benches at each corner on the netlist of `signoff extract`; `--netlist schematic` (or `--schematic`) uses the CDL and `--netlist pex` the kpex RC netlist, `--against KITCELL` adds a kit cell, `--plot` draws the eye of each rate bench as a PNG in its run folder |
-| `python3 -m thruvo lvs CELL` | the kit's KLayout LVS deck on the GDS against the CDL, in `build/lvs/CELL/`; a design-time check, since sign-off's lvs is the project's |
-| `python3 -m thruvo pex CELL --mode RC` | kpex 0.3.15 with its Magic engine (modes RC, CC and C), in `build/pex/CELL/`; `--engine magic` runs Magic's own extraction instead |
-| `python3 -m thruvo drc CELL ...` | the kit's DRC deck on every cell abutted to every cell, plain and mirrored |
-| `python3 -m thruvo characterise CELL --corner tt,ss` | NLDM tables, pin capacitance and leakage on the extracted netlist, in `build/characterise/CELL/`; `--against KITCELL` characterises the kit cell on the same benches, `--schematic` the CDL of a cell not extracted yet |
-| `python3 -m thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
-| `python3 -m thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
+| `thruvo build CELL` | the cell's macro `cells/CELL/CELL.rb` in KLayout, writing `build/gds/CELL.gds` |
+| `thruvo lef CELL` | the LEF abstract of the GDS, written to `build/lef/CELL.lef` |
+| `thruvo sim CELL --corner tt,ss` | the cell's benches at each corner on the netlist of `signoff extract`; `--netlist schematic` (or `--schematic`) uses the CDL and `--netlist pex` the kpex RC netlist, `--against KITCELL` adds a kit cell, `--plot` draws the eye of each rate bench as a PNG in its run folder |
+| `thruvo lvs CELL` | the kit's KLayout LVS deck on the GDS against the CDL, in `build/lvs/CELL/`; a design-time check, since sign-off's lvs is the project's |
+| `thruvo pex CELL --mode RC` | kpex 0.3.15 with its Magic engine (modes RC, CC and C), in `build/pex/CELL/`; `--engine magic` runs Magic's own extraction instead |
+| `thruvo drc CELL ...` | the kit's DRC deck on every cell abutted to every cell, plain and mirrored |
+| `thruvo characterise CELL --corner tt,ss` | NLDM tables, pin capacitance and leakage on the extracted netlist, in `build/characterise/CELL/`; `--against KITCELL` characterises the kit cell on the same benches, `--schematic` the CDL of a cell not extracted yet |
+| `thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
+| `thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
 | `python3 -m thruvo.sidewall` | the Metal1 sidewall study of `doc/extraction.rst`: two Metal1 lines extracted by `signoff extract`, kpex's Magic and kpex's 2.5D engine against a hand calculation |
 | `python3 -m thruvo.study CELL [--step \| --window]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step, or with a longer window after each edge |
 
 `core` in place of cell names means every cell drawn so far. Every command writes
 under `build/` only and stops with a plain message on a missing tool, file, cell or corner.
+Inside a checkout, `python3 -m thruvo` and `bin/thruvo` run that checkout's code
+whatever `thruvo` is installed.
