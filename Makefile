@@ -9,7 +9,7 @@ LOGIC_CELLS = inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
 SIGNOFF_CONFIG = signoff/central.toml
 TIMED = $(PYTHON) -m thruvo.timed
 
-.PHONY: all test install build lef extract characterise views update-views sim drc lvs pex signoff unit pending clean
+.PHONY: all test install build lef extract characterise views update-views sim drc lvs pex signoff datasheet unit pending clean
 
 all: signoff pending
 
@@ -48,6 +48,11 @@ sim: extract
 signoff: views
 	@$(TIMED) signoff-central bash -o pipefail -c 'signoff run $(SIGNOFF_CONFIG) | tee build/signoff-central.txt'
 	@tail -n 1 build/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff central did not pass"; exit 1; }
+
+# The datasheet from the last sign-off run, which it does not run again, copied over the committed one
+datasheet:
+	$(THRUVO) datasheet --doc build/datasheet.rst
+	cp build/datasheet.rst doc/datasheet.rst
 
 drc: build
 	@$(TIMED) drc $(THRUVO) drc $(CELLS)

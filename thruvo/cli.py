@@ -91,8 +91,15 @@ def command_pex(args):
 
 
 def command_datasheet(args):
-    from thruvo.datasheet import figures, print_figures
+    from thruvo.datasheet import CONFIG, RUN, figures, print_figures, relative, write_doc
 
+    if args.doc:
+        if args.lib or args.cell or args.lef:
+            raise ThruvoError("--doc writes the whole datasheet and takes no LIB, CELL or --lef")
+        print(relative(write_doc(args.doc, args.config or CONFIG, args.folder or RUN)))
+        return
+    if not (args.lib and args.cell):
+        raise ThruvoError("give LIB and CELL, or --doc OUT")
     print_figures(figures(args.lib, args.cell, args.lef))
 
 
@@ -146,10 +153,15 @@ def parser():
     verilog.add_argument("cells", nargs="+", metavar="CELL")
     verilog.set_defaults(run=command_verilog)
 
-    datasheet = commands.add_parser("datasheet", help="area, input capacitance, FO4 delay, leakage and energy from a Liberty file")
-    datasheet.add_argument("lib", metavar="LIB")
-    datasheet.add_argument("cell", metavar="CELL")
+    datasheet = commands.add_parser("datasheet", help="area, input capacitance, FO4 delay, leakage and energy from a "
+                                    "Liberty file, or with --doc the datasheet from the last sign-off run")
+    datasheet.add_argument("lib", metavar="LIB", nargs="?")
+    datasheet.add_argument("cell", metavar="CELL", nargs="?")
     datasheet.add_argument("--lef", help="take the area from this LEF's SIZE, not from the Liberty file")
+    datasheet.add_argument("--doc", metavar="OUT", help="write the datasheet to OUT, e.g. build/datasheet.rst")
+    datasheet.add_argument("--run", dest="folder", metavar="FOLDER",
+                           help="the sign-off run of --doc (default build/signoff/central)")
+    datasheet.add_argument("--config", help="the sign-off configuration of --doc (default signoff/central.toml)")
     datasheet.set_defaults(run=command_datasheet)
 
     lvs = commands.add_parser("lvs", help="the kit's KLayout LVS deck on a cell against its CDL (design time)")

@@ -1,8 +1,18 @@
+import csv
+import json
+import math
 import re
+import textwrap
+import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
 from thruvo import liberty, tables
+from thruvo.characterise import KIT_LEF
 from thruvo.errors import ThruvoError
+from thruvo.kit import ROOT, Corner, kit_path
+from thruvo.sim import parse_figures
+from thruvo.tools import read_text
 
 # Prefixes of Liberty units, as shares of the SI unit
 PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
@@ -126,3 +136,621 @@ def figures(lib_path, cell, lef=None):
 def print_figures(found):
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+
+
+# The datasheet of a library, from its last sign-off run and our Liberty
+CONFIG = ROOT / "signoff" / "central.toml"
+RUN = ROOT / "build" / "signoff" / "central"
+GENERATOR = "thruvo datasheet --doc (thruvo/datasheet.py)"
+NEED_RUN = "; run make signoff first"
+
+# Sign-off's values file, as signoff help spec describes it
+HEADER = ["row", "where", "value", "unit", "netlist"]
+EXTRACTED = "layout"
+
+# Decimal places of each unit for reading; rates stay as the rate benches list them
+PLACES = {"mV": 1, "ps": 1, "uA": 1, "V/V": 1, "of VDD": 3, "um2": 2, "Gb/s": None}
+
+# Row keys that change what a value means, which the datasheet does not read yet
+UNREAD_KEYS = ("at", "corners", "samples", "statistic")
+
+PARASITICS = {"rc": "wiring resistance and capacitance (RC)", "c": "wiring capacitance alone (C)"}
+PROCESSES = {"tt": "typical", "ss": "slow", "ff": "fast"}
+WIDTH = 88
+
+# Figures whose least and greatest over corners, edges and outputs the datasheet picks
+RATE = "max_rate_gbps"
+SWING = "swing_mv"
+PICKED = {RATE: "maximum rate", SWING: "swing"}
+
+# Two outputs, each on two edges, as measure.SWINGS_PER_CORNER
+SWINGS = 4
+
+# Delay arcs read from our Liberty, by cell, at a point of the CMOS grid
+# (characterise.SLEWS_NS and LOADS_PF), so that the figure is a simulated one
+DELAY_ARCS = {"cmlpair_x1": ("A", "Y")}
+DELAY_SLEW_NS = 0.08
+DELAY_LOAD_PF = 0.01
+
+# inv_ref beside the kit's inverter, area from the kit's LEF and FO4 from its Liberty
+REFERENCE = "inv_ref"
+KIT_INVERTER = "sg13g2_inv_1"
+KIT_LIBRARY = "sg13g2_stdcell"
+
+# cmlbias's replica drop, VDD - SWREF, which no row judges
+SWREF_CELL = "cmlbias"
+SWREF_BENCH = "cmlbias_dc"
+SWREF_FIGURE = "swref_mv"
+
+
+@dataclass(frozen=True)
+class Row:
+    name: str
+    figure: str
+    cell: str
+    unit: str
+    about: str
+    minimum: float | None
+    maximum: float | None
+    stretch: bool
+
+    @property
+    def bench(self):
+        return self.figure.split(".", 1)[0]
+
+    @property
+    def measured(self):
+        return self.figure.split(".", 1)[1]
+
+
+@dataclass
+class Library:
+    name: str
+    cells: list
+    rows: dict
+    corners: list
+    libs: dict
+    parasitics: dict
+
+
+def relative(path):
+    """A path as the project names it, from its root when it lies inside."""
+    path = Path(path).resolve()
+    try:
+        return path.relative_to(ROOT).as_posix()
+    except ValueError:
+        return path.as_posix()
+
+
+def read_toml(path):
+    try:
+        return tomllib.loads(read_text(path))
+    except tomllib.TOMLDecodeError as error:
+        raise ThruvoError(f"{path} does not parse: {error}") from None
+
+
+def finite(value, what):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ThruvoError(f"{what} is {value!r}, not a finite number")
+    return float(value)
+
+
+def read_row(entry, where):
+    name = entry.get("name")
+    if not name:
+        raise ThruvoError(f"{where} has a [[spec]] row without a name")
+    for key in ("figure", "cell"):
+        if not isinstance(entry.get(key), str) or not entry[key]:
+            raise ThruvoError(f"row {name} in {where} names no {key}")
+    if "." not in entry["figure"]:
+        raise ThruvoError(f"row {name} in {where} has figure {entry['figure']!r}, not BENCH.FIGURE")
+    unread = [key for key in UNREAD_KEYS if key in entry]
+    if unread:
+        raise ThruvoError(f"row {name} in {where} has {', '.join(unread)}, which the datasheet does not read")
+    limits = {}
+    for key in ("min", "max"):
+        limits[key] = finite(entry[key], f"row {name} {key}") if key in entry else None
+    if limits["min"] is None and limits["max"] is None:
+        raise ThruvoError(f"row {name} in {where} has neither min nor max")
+    return Row(name=name, figure=entry["figure"], cell=entry["cell"], unit=entry.get("unit", ""),
+               about=entry.get("about", ""), minimum=limits["min"], maximum=limits["max"],
+               stretch=bool(entry.get("stretch", False)))
+
+
+def read_library(config=CONFIG):
+    """Cells, rows, corners, Liberty files and parasitics of a sign-off configuration and its includes."""
+    config = Path(config)
+    data = read_toml(config)
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    parts = [(config, data)] + [(ROOT / path, read_toml(ROOT / path)) for path in included]
+
+    # rows of every file, names unique
+    rows = {}
+    for where, part in parts:
+        for entry in part.get("spec", []):
+            row = read_row(entry, relative(where))
+            if row.name in rows:
+                raise ThruvoError(f"row {row.name} stands twice in {relative(config)} and its includes")
+            rows[row.name] = row
+
+    # corners: conditions from the locked limits, Liberty from the configuration
+    conditions, libs = {}, {}
+    for where, part in parts:
+        for entry in part.get("corner", []):
+            name = entry.get("name")
+            if "process" in entry:
+                conditions[name] = Corner(name=name, process=entry["process"], vdd=float(entry["vdd"]),
+                                          temp=float(entry["temp"]), res=entry.get("res", "typ"),
+                                          cap=entry.get("cap", "typ"))
+            if "lib" in entry:
+                libs[name] = [ROOT / path for path in entry["lib"]]
+    if not conditions:
+        raise ThruvoError(f"{relative(config)} and its includes hold no corner conditions")
+    unknown = [name for name in libs if name not in conditions]
+    if unknown:
+        raise ThruvoError(f"{relative(config)} names Liberty for corner {', '.join(unknown)}, which the limits lack")
+
+    # cells, each with its parasitics
+    library = data.get("library", {})
+    cells = library.get("cells")
+    if not cells:
+        raise ThruvoError(f"{relative(config)} has no [library] cells")
+    parasitics = {cell: library.get("parasitics", "rc") for cell in cells}
+    for entry in data.get("cell", []):
+        if entry.get("name") in parasitics and "parasitics" in entry:
+            parasitics[entry["name"]] = entry["parasitics"]
+    for cell, word in parasitics.items():
+        if word not in PARASITICS:
+            raise ThruvoError(f"{cell} has parasitics {word!r}, which the datasheet cannot name")
+
+    return Library(name=data.get("name", config.stem), cells=list(cells), rows=rows,
+                   corners=list(conditions.values()), libs=libs, parasitics=parasitics)
+
+
+def read_values(path, rows, corners):
+    """{row: [(corner, value)]} of sign-off's values file, each line checked against its row."""
+    path = Path(path)
+    text = read_text(path, NEED_RUN)
+    lines = list(csv.reader(text.splitlines()))
+    if not lines or lines[0] != HEADER:
+        seen = ",".join(lines[0]) if lines else "nothing"
+        raise ThruvoError(f"{path} starts with {seen!r}, not {','.join(HEADER)}")
+    names = [corner.name for corner in corners]
+    found = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        where = f"{path} line {number}"
+        if len(fields) != len(HEADER):
+            raise ThruvoError(f"{where} has {len(fields)} fields, not {len(HEADER)}")
+        name, corner, word, unit, netlist = fields
+        if name not in rows:
+            raise ThruvoError(f"{where}: row {name!r} stands in no limits file")
+        if corner not in names:
+            raise ThruvoError(f"{where}: corner {corner!r} is not one of {', '.join(names)}")
+        try:
+            value = float(word)
+        except ValueError:
+            raise ThruvoError(f"{where}: value {word!r} is not a number") from None
+        if not math.isfinite(value):
+            raise ThruvoError(f"{where}: value {word!r} is not finite")
+        if unit != rows[name].unit:
+            raise ThruvoError(f"{where}: unit {unit!r}, but row {name} is in {rows[name].unit!r}")
+        if netlist != EXTRACTED:
+            raise ThruvoError(f"{where}: netlist {netlist!r}, not the extracted one ({EXTRACTED})")
+        found.setdefault(name, []).append((corner, value))
+    return found
+
+
+def read_report(run):
+    path = Path(run) / "report.json"
+    try:
+        report = json.loads(read_text(path, NEED_RUN))
+    except json.JSONDecodeError as error:
+        raise ThruvoError(f"{path} does not parse: {error}") from None
+    for key in ("name", "verdict", "figures"):
+        if key not in report:
+            raise ThruvoError(f"{path} has no {key}")
+    return report
+
+
+def area(report, cell, run):
+    name = f"{cell}.area_um2"
+    if name not in report["figures"]:
+        raise ThruvoError(f"{Path(run) / 'report.json'} has no figure {name}")
+    return finite(report["figures"][name], f"figure {name}")
+
+
+def post_figures(run, bench, corner, figure, count=None):
+    """Values of figure in a bench's post.log at a corner, count of them when given."""
+    path = Path(run) / "spec" / bench / corner / "post.log"
+    values = [value for name, value in parse_figures(read_text(path, NEED_RUN), str(path)) if name == figure]
+    if not values:
+        raise ThruvoError(f"{path} has no {figure}")
+    if count is not None and len(values) != count:
+        raise ThruvoError(f"{path} has {len(values)} {figure} values, not {count}")
+    return values
+
+
+# Picks over corners, edges and outputs
+
+def least(values):
+    """The (corner, value) of the least value; the first of equal values stands."""
+    if not values:
+        raise ThruvoError("no values to pick from")
+    return min(values, key=lambda item: item[1])
+
+
+def greatest(values):
+    """The (corner, value) of the greatest value; the first of equal values stands."""
+    if not values:
+        raise ThruvoError("no values to pick from")
+    return max(values, key=lambda item: item[1])
+
+
+def corner_values(values, corners, figure, count=None):
+    """(corner, value) pairs checked: known corners, finite values, every corner given, count at each when given."""
+    names = [corner.name if isinstance(corner, Corner) else corner for corner in corners]
+    if not names:
+        raise ThruvoError("no corners to pick over")
+    checked = []
+    for item in values:
+        if not isinstance(item, tuple) or len(item) != 2:
+            raise ThruvoError(f"{figure} value {item!r} is not a (corner, value) pair")
+        corner, value = item
+        if corner not in names:
+            raise ThruvoError(f"{figure} of corner {corner!r}, which is not one of {', '.join(names)}")
+        checked.append((corner, finite(value, f"{figure} at {corner}")))
+    for name in names:
+        given = sum(1 for corner, _ in checked if corner == name)
+        if given == 0:
+            raise ThruvoError(f"no {figure} at {name}")
+        if count is not None and given != count:
+            raise ThruvoError(f"{given} {figure} values at {name}, not {count}")
+    return checked
+
+
+def least_rate(values, corners):
+    """The least max_rate_gbps over corners, one a corner: the rate that every corner reaches."""
+    return least(corner_values(values, corners, RATE, count=1))
+
+
+def greatest_rate(values, corners):
+    """The greatest max_rate_gbps over corners, one a corner."""
+    return greatest(corner_values(values, corners, RATE, count=1))
+
+
+def least_swing(values, corners):
+    """The least swing_mv over corners, edges and outputs, the worst against the band's floor."""
+    return least(corner_values(values, corners, SWING, count=SWINGS))
+
+
+def greatest_swing(values, corners):
+    """The greatest swing_mv over corners, edges and outputs, the worst against the band's ceiling."""
+    return greatest(corner_values(values, corners, SWING, count=SWINGS))
+
+
+PICKS = {RATE: (least_rate, greatest_rate), SWING: (least_swing, greatest_swing)}
+
+
+def picks(measured, values, corners):
+    """Least and greatest (corner, value) of a figure, by its own picks where it has them."""
+    if measured in PICKS:
+        pick_least, pick_greatest = PICKS[measured]
+        return pick_least(values, corners), pick_greatest(values, corners)
+    checked = corner_values(values, corners, measured)
+    return least(checked), greatest(checked)
+
+
+def met(row, low, high):
+    """Whether the least value meets the row's floor and the greatest its ceiling."""
+    return (row.minimum is None or low >= row.minimum) and (row.maximum is None or high <= row.maximum)
+
+
+# Text
+
+def rounded(value, unit):
+    if unit not in PLACES:
+        raise ThruvoError(f"unit {unit!r} has no rounding for the datasheet")
+    places = PLACES[unit]
+    return f"{value:g}" if places is None else f"{value:.{places}f}"
+
+
+def span(values, unit):
+    """One value, or the least and the greatest where they differ as read."""
+    low, high = rounded(min(values), unit), rounded(max(values), unit)
+    return low if low == high else f"{low} to {high}"
+
+
+def limit_text(row):
+    if row.minimum is not None and row.maximum is not None:
+        return f"{row.minimum:g} to {row.maximum:g}"
+    if row.minimum is not None:
+        return f"at least {row.minimum:g}"
+    return f"at most {row.maximum:g}"
+
+
+def judged(rows, low, high):
+    """Each row's limit with whether the worst value meets it."""
+    parts = []
+    for row in rows:
+        status = "met" if met(row, low, high) else "missed"
+        parts.append(f"{limit_text(row)} ({'stretch, ' if row.stretch else ''}{status})")
+    return ", ".join(parts)
+
+
+def paragraph(text):
+    return textwrap.fill(text, width=WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
+
+
+def heading(text, mark):
+    return [text, mark * len(text), ""]
+
+
+def table(header, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [header] + lines:
+        for index, cell in enumerate(cells):
+            text.append(f"   {'* -' if index == 0 else '  -'} {cell}")
+    return text + [""]
+
+
+def at_corner(corner, value):
+    return f"{value} at {corner}"
+
+
+# Liberty
+
+class Libraries:
+    """Liberty files read once each, checked against their corner's conditions."""
+
+    def __init__(self):
+        self.read = {}
+
+    def library(self, path, corner):
+        if path not in self.read:
+            if not path.is_file():
+                raise ThruvoError(f"Liberty {relative(path)} of corner {corner.name} not found")
+            library = liberty.read(path)
+            voltage = library.number("nom_voltage")
+            temperature = library.number("nom_temperature")
+            if abs(voltage - corner.vdd) > 1e-6 or abs(temperature - corner.temp) > 1e-6:
+                raise ThruvoError(f"Liberty {relative(path)} is at {voltage:g} V and {temperature:g} C, "
+                                  f"not at {corner.name}'s {corner.vdd:g} V and {corner.temp:g} C")
+            self.read[path] = library
+        return self.read[path]
+
+    def cell(self, paths, corner, cell):
+        """(path, library, cell group) of the one Liberty file of the corner that holds the cell."""
+        if not paths:
+            raise ThruvoError(f"the configuration names no Liberty for corner {corner.name}")
+        found = []
+        for path in paths:
+            library = self.library(path, corner)
+            found += [(path, library, group) for group in library.find("cell", cell)]
+        if len(found) != 1:
+            names = ", ".join(relative(path) for path in paths)
+            raise ThruvoError(f"{len(found)} cells named {cell} in the Liberty of {corner.name} ({names}), not 1")
+        return found[0]
+
+
+def on_axis(value, axis, what):
+    if not any(abs(value - point) <= 1e-9 * max(abs(point), 1e-30) for point in axis):
+        raise ThruvoError(f"{what} is not a grid point of the table")
+
+
+def arc_delays(libraries, paths, corner, cell, pin, output):
+    """Rise and fall delay in ps of the arc pin to output at DELAY_SLEW_NS and DELAY_LOAD_PF."""
+    _, library, group = libraries.cell(paths, corner, cell)
+    scale = units(library)
+    slew = DELAY_SLEW_NS * 1e-9 / scale["time"]
+    load = DELAY_LOAD_PF * 1e-12 / scale["capacitance"]
+    delays = tables.arc_tables(library, group, output, pin)
+    found = {}
+    for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+        on_axis(slew, delays[kind].index_1, f"{cell} {pin} to {output} {kind} slew {DELAY_SLEW_NS:g} ns")
+        on_axis(load, delays[kind].index_2, f"{cell} {pin} to {output} {kind} load {DELAY_LOAD_PF:g} pF")
+        found[edge] = delays[kind].at(slew, load) * scale["time"] / 1e-12
+    return found
+
+
+def kit_liberty(corner):
+    return kit_path("libs.ref", KIT_LIBRARY, "lib", f"{liberty.library_name(corner, KIT_LIBRARY)}.lib")
+
+
+def kit_figures(corner):
+    """The kit inverter's figures at a corner, its area from the kit's LEF."""
+    return figures(kit_liberty(corner), KIT_INVERTER, kit_path(*KIT_LEF))
+
+
+# The document
+
+class Sheet:
+    def __init__(self, config, run):
+        self.run = Path(run)
+        if not self.run.is_dir():
+            raise ThruvoError(f"{relative(self.run)} not found{NEED_RUN}")
+        self.library = read_library(config)
+        self.corners = self.library.corners
+        self.report = read_report(self.run)
+        if self.report["name"] != self.library.name:
+            raise ThruvoError(f"{relative(self.run / 'report.json')} is a run of {self.report['name']}, "
+                              f"not of {self.library.name}")
+        self.values = read_values(self.run / "spec" / "values.csv", self.library.rows, self.corners)
+        self.libraries = Libraries()
+        self.signoff = f"signoff {self.report['name']}"
+
+    def figure_groups(self, cell):
+        """[(figure, rows)] of a cell, in the order of the rows, every corner given."""
+        groups = {}
+        for row in self.library.rows.values():
+            if row.cell == cell:
+                groups.setdefault(row.figure, []).append(row)
+        for figure, rows in groups.items():
+            for row in rows:
+                given = {corner for corner, _ in self.values.get(row.name, [])}
+                missing = [corner.name for corner in self.corners if corner.name not in given]
+                if missing:
+                    raise ThruvoError(f"row {row.name} of {cell} has no value at {', '.join(missing)} in "
+                                      f"{relative(self.run / 'spec' / 'values.csv')}")
+                if sorted(self.values[row.name]) != sorted(self.values[rows[0].name]):
+                    raise ThruvoError(f"rows {rows[0].name} and {row.name} of figure {figure} hold different values")
+        return list(groups.items())
+
+    def at(self, row, corner):
+        return [value for where, value in self.values[row.name] if where == corner.name]
+
+    def liberty_paths(self, corner):
+        return self.library.libs.get(corner.name, [])
+
+    def text(self):
+        lines = [f".. Generated by {GENERATOR} from {relative(self.run)} and {self.liberty_folders()}; do not edit.",
+                 ""]
+        lines += heading(f"{self.report['name'].capitalize()} cells datasheet", "=")
+        lines += self.introduction()
+        lines += self.corner_table()
+        lines += self.cell_table()
+        lines += self.pick_table()
+        for cell in self.library.cells:
+            lines += self.cell_section(cell)
+        return "\n".join(lines).rstrip("\n") + "\n"
+
+    def liberty_folders(self):
+        folders = sorted({relative(path.parent) + "/" for paths in self.library.libs.values() for path in paths})
+        if not folders:
+            raise ThruvoError("the configuration names no Liberty files")
+        return " and ".join(folders)
+
+    def introduction(self):
+        cells = self.library.cells
+        counts = {}
+        for word in self.library.parasitics.values():
+            counts[word] = counts.get(word, 0) + 1
+        usual = max(counts, key=counts.get)
+        others = [cell for cell in cells if self.library.parasitics[cell] != usual]
+        wiring = f"with {PARASITICS[usual]}"
+        if others:
+            wiring += ", except " + " and ".join(f"{cell}, with {PARASITICS[self.library.parasitics[cell]]}"
+                                                for cell in others)
+        names = " and ".join(corner.name for corner in self.corners)
+        return paragraph(
+            f"This datasheet gives the figures of the {self.report['name']} cells from the last sign-off run, "
+            f"whose verdict was SIGNOFF {self.report['verdict']}, and from our characterisation. Every bench of "
+            f"sign-off ran on the extracted netlists {wiring}. Our Liberty comes from ngspice runs on the "
+            "netlists of signoff extract (thruvo characterise)."
+        ) + paragraph(
+            f"Each cell's table gives each figure at {names}. A figure that a bench prints several times at a "
+            "corner, on each output and edge or in each state, shows its least and greatest value. Each limit "
+            "says whether the worst value over the corners meets it, and a stretch limit gates nothing. The last "
+            "column names the run that made the figure."
+        )
+
+    def corner_table(self):
+        lines = []
+        for corner in self.corners:
+            process = PROCESSES.get(corner.process, corner.process)
+            libs = ", ".join(relative(path) for path in self.liberty_paths(corner)) or "none"
+            lines.append([corner.name, f"{process} ({corner.process})", f"{corner.vdd:g} V", f"{corner.temp:g} C",
+                          f"res {corner.res}, cap {corner.cap}", libs])
+        header = ["Corner", "Devices", "VDD", "Temperature", "Resistors and capacitors", "Liberty"]
+        return heading("Corners", "-") + paragraph("The corners are those of the locked limits.") + table(header, lines)
+
+    def cell_table(self):
+        lines = []
+        for cell in self.library.cells:
+            lines.append([cell, rounded(area(self.report, cell, self.run), "um2"),
+                          f"{self.signoff}, figure {cell}.area_um2"])
+        return heading("Cells", "-") + table(["Cell", "Area (um2)", "Run"], lines)
+
+    def pick_table(self):
+        lines = []
+        for cell in self.library.cells:
+            for figure, rows in self.figure_groups(cell):
+                measured = rows[0].measured
+                if measured not in PICKED:
+                    continue
+                low, high = picks(measured, self.values[rows[0].name], self.corners)
+                unit = rows[0].unit
+                lines.append([cell, PICKED[measured], unit, at_corner(low[0], rounded(low[1], unit)),
+                              at_corner(high[0], rounded(high[1], unit)), judged(rows, low[1], high[1])])
+        if not lines:
+            return []
+        return heading("Rates and swings", "-") + paragraph(
+            "For each rate row we pick the least and the greatest maximum rate over the corners, and for each "
+            "swing row the least and the greatest swing over the corners, both outputs and both edges, which "
+            "are the worst on each side of its band."
+        ) + table(["Cell", "Figure", "Unit", "Least", "Greatest", "Limit"], lines)
+
+    def cell_section(self, cell):
+        lines = []
+        for figure, rows in self.figure_groups(cell):
+            first = rows[0]
+            low, high = picks(first.measured, self.values[first.name], self.corners)
+            about = next((row.about for row in rows if row.about), figure)
+            lines.append([about, first.unit] + [span(self.at(first, corner), first.unit) for corner in self.corners]
+                         + [judged(rows, low[1], high[1]), f"{self.signoff}, bench {first.bench}"])
+        if cell in DELAY_ARCS:
+            pin, output = DELAY_ARCS[cell]
+            delays = {corner.name: arc_delays(self.libraries, self.liberty_paths(corner), corner, cell, pin, output)
+                      for corner in self.corners}
+            for edge in ("rise", "fall"):
+                lines.append([f"delay {pin} to {output}, output {edge}, {DELAY_SLEW_NS:g} ns input slew, "
+                              f"{DELAY_LOAD_PF * 1e3:g} fF load", "ps"]
+                             + [rounded(delays[corner.name][edge], "ps") for corner in self.corners]
+                             + ["no limit", f"thruvo characterise, Liberty {pin} to {output}"])
+        header = ["Figure", "Unit"] + [corner.name for corner in self.corners] + ["Limit", "Run"]
+        text = heading(cell, "-") + table(header, lines)
+        if cell == REFERENCE:
+            text += self.kit_table()
+        if cell == SWREF_CELL:
+            text += self.swref_table()
+        return text
+
+    def kit_table(self):
+        ours = {}
+        for corner in self.corners:
+            path, _, _ = self.libraries.cell(self.liberty_paths(corner), corner, REFERENCE)
+            ours[corner.name] = figures(path, REFERENCE)
+        kit = {corner.name: kit_figures(corner) for corner in self.corners}
+        first = self.corners[0].name
+        lines = [["area", "um2", "all", rounded(area(self.report, REFERENCE, self.run), "um2"),
+                  rounded(kit[first]["area_um2"], "um2"),
+                  f"{self.signoff}, figure {REFERENCE}.area_um2, and the kit's LEF"]]
+        for corner in self.corners:
+            lines.append(["FO4 delay, mean of rise and fall", "ps", corner.name,
+                          rounded(ours[corner.name]["fo4_delay_ps"], "ps"),
+                          rounded(kit[corner.name]["fo4_delay_ps"], "ps"),
+                          f"thruvo characterise, Liberty A to Y, and the kit's "
+                          f"{liberty.library_name(corner, KIT_LIBRARY)}"])
+        return paragraph(
+            f"{REFERENCE} beside the kit's {KIT_INVERTER}. The FO4 delay is that of a chain of equal stages, "
+            "each loaded by four of its own inputs, from each cell's Liberty at the corner."
+        ) + table(["Figure", "Unit", "Corner", REFERENCE, KIT_INVERTER, "Run"], lines)
+
+    def swref_table(self):
+        swings = [rows for cell in self.library.cells for _, rows in self.figure_groups(cell)
+                  if rows[0].measured == SWING]
+        lines = []
+        for corner in self.corners:
+            drop = post_figures(self.run, SWREF_BENCH, corner.name, SWREF_FIGURE, count=1)[0]
+            lines.append([corner.name, rounded(drop, "mV")] + [span(self.at(rows[0], corner), "mV") for rows in swings])
+        header = ["Corner", "VDD - SWREF (mV)"] + [f"{rows[0].cell} swing (mV)" for rows in swings]
+        names = " and ".join(rows[0].name for rows in swings)
+        return paragraph(
+            "On silicon we read the swing at SWREF, which sits below VDD by the drop across the replica load, "
+            f"the swing of a cmlbuf_x1 output by design. The drop is the figure {SWREF_FIGURE} that bench "
+            f"{SWREF_BENCH} prints beside its row, which no row judges. The table sets it beside the swing "
+            f"{'rows' if len(swings) > 1 else 'row'} {names} at the same corner, all from {self.signoff}."
+        ) + table(header, lines)
+
+
+def generate(config=CONFIG, run=RUN):
+    """The datasheet's text from a sign-off configuration, its last run and its Liberty."""
+    return Sheet(config, run).text()
+
+
+def write_doc(out, config=CONFIG, run=RUN):
+    text = generate(config, run)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out

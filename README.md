@@ -46,6 +46,7 @@ PATH first when you call `signoff run` yourself.
 | `python3 -m thruvo characterise CELL --corner tt,ss` | NLDM tables, pin capacitance and leakage on the extracted netlist, in `build/characterise/CELL/`; `--against KITCELL` characterises the kit cell on the same benches, `--schematic` the CDL of a cell not extracted yet |
 | `python3 -m thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
 | `python3 -m thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
+| `python3 -m thruvo datasheet --doc OUT` | the datasheet of the cells of `signoff/central.toml` from the last sign-off run in `build/signoff/central/` and the Liberty in `lib/`, without running sign-off again; `make datasheet` writes `build/datasheet.rst` and copies it over `doc/datasheet.rst` |
 | `python3 -m thruvo.sidewall` | the Metal1 sidewall study of `doc/extraction.rst`: two Metal1 lines extracted by `signoff extract`, kpex's Magic and kpex's 2.5D engine against a hand calculation |
 | `python3 -m thruvo.study CELL [--step \| --window]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step, or with a longer window after each edge |
 
