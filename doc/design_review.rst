@@ -338,13 +338,14 @@ srchain32 as a block added five findings after four cells had landed.
      - Silent
      - Y drives the flip-flop's input plus a capacitor that brings the load to
        10 fF.
-     - Not built yet. cmlpair_x1 is pending, and the row
-       ``thruvo:case:cmlpair_rate_load`` stands on the pending list.
+     - The bench cmlpair_x1_rate, whose Y drives the D input of one
+       sg13g2_dfrbp_1 and 8.45 fF, in ``signoff run signoff/central.toml``
+       (run P2 of ``doc/cmlpair_x1.rst``).
 
 Findings from the cells
 -----------------------
 
-Building the cells found eight more cases. Each has its fix and the test or run
+Building the cells found nine more cases. Each has its fix and the test or run
 that covers it.
 
 .. list-table::
@@ -441,3 +442,18 @@ that covers it.
      - Not cut back yet.
      - The stages' times in every CI run. The row
        ``thruvo:budget:design_checks`` stands on the pending list.
+   * - R33
+     - cmlpair_x1 characterised on inv_ref's window, 60 kOhm times the load
+       after each edge, with the largest step a 50th of the ramp and at most
+       2 ps, took 10.93 CPU minutes (run P3 of ``doc/cmlpair_x1.rst``), which
+       would take the characterisation stage from about 5.5 to about 11 wall
+       minutes on 2 cores, over its 7.
+     - Budget
+     - The pair's window is cml2cmos_x1's, 20 kOhm times the load, since the
+       same inv_ref drives Y, with a floor of 0.75 ns for the VBN kick of both
+       tails. Its largest step is a 10th of the ramp or the load's time
+       constant and at most 10 ps, and its slew axis stops at 0.16 ns, as
+       cmos2cml_x1's does.
+     - Run P3 of ``doc/cmlpair_x1.rst``, which compares the tables with the
+       60 kOhm, 50th-of-the-ramp characterisation, and the characterisation
+       stage's time in every CI run.

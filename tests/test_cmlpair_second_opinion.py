@@ -10,6 +10,11 @@ FOLDER = ROOT / "build" / "sim" / "second_opinion" / CELL
 # The pair's delay and the sum of its cells' delays must agree within this share
 BAND = 0.15
 
+# The pair is the same two cells, and only its junction's wiring differs, so each edge
+# must agree within this much tighter share. At ss the rise and fall differ by 5%, which
+# the 15% band would not tell apart if the edges were swapped.
+EDGE_BAND = 0.02
+
 # Y's load in F, the rate row's 10 fF, as a plain capacitor on both chains
 LOAD = 10e-15
 
@@ -146,12 +151,25 @@ class PairAgainstCells(unittest.TestCase):
                 for wrong in (2 * pair, pair / 2):
                     self.assertGreater(abs(wrong / total - 1), BAND)
 
-    def test_swapped_edges_are_told_apart(self):
-        # the pair's rise and fall differ by more than the band's share of their sum, or
-        # the comparison could not tell a swapped edge
+    def test_each_edge_within_the_junction_band(self):
         for corner in self.found:
-            rise, fall = self.sums(corner)
-            self.assertNotEqual(round(rise, 1), round(fall, 1))
+            for edge, (pair, total) in enumerate(zip(self.found[corner]["pair"], self.sums(corner))):
+                with self.subTest(corner=corner, edge=("rise", "fall")[edge]):
+                    self.assertLess(abs(pair / total - 1), EDGE_BAND)
+
+    def test_junction_band_catches_swapped_edges(self):
+        for corner in self.found:
+            (rise, fall), (rise_sum, fall_sum) = self.found[corner]["pair"], self.sums(corner)
+            with self.subTest(corner=corner):
+                self.assertGreater(abs(rise / fall_sum - 1), EDGE_BAND)
+                self.assertGreater(abs(fall / rise_sum - 1), EDGE_BAND)
+
+    def test_liberty_edges_in_the_order_of_the_sum(self):
+        for corner in self.found:
+            rise, fall = liberty_delays(corner, self.found[corner]["slews"])
+            rise_sum, fall_sum = self.sums(corner)
+            with self.subTest(corner=corner):
+                self.assertEqual(rise > fall, rise_sum > fall_sum)
 
 
 if __name__ == "__main__":

@@ -26,6 +26,7 @@ IMPLANT_SPACE = 0.18
 RIGHT_METAL2_INSET = 0.3
 BIAS_WIDTH = 41.28
 BUFFER_WIDTH = 15.36
+TRANSMIT_WIDTH = 18.72
 
 
 def run_macro(macro, folder, **variables):
@@ -351,6 +352,74 @@ class ChainPlacement(Placement, unittest.TestCase):
                 )
             log = (Path(folder) / "klayout.log").read_text()
         self.assertIn("has no cell cmlbuf_x1", log)
+
+
+
+class PairPlacement(Placement, unittest.TestCase):
+    """cmlpair_x1, with cmos2cml_x1 and cml2cmos_x1 built once for this module and placed as instances."""
+
+    CELL = "cmlpair_x1"
+    SITES = 76
+    COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
+
+    @classmethod
+    def variables(cls):
+        return {"transmit_gds": built_gds("cmos2cml_x1"), "receive_gds": built_gds("cml2cmos_x1")}
+
+    def test_instances_abutted(self):
+        placed = sorted(
+            (instance.dcplx_trans.disp.x, self.layout.cell(instance.cell_index).name, instance.dcplx_trans)
+            for instance in self.top.each_inst()
+        )
+        self.assertEqual([name for _, name, _ in placed], ["cmos2cml_x1", "cml2cmos_x1"])
+        for (x, _, transform), expected in zip(placed, (0.0, TRANSMIT_WIDTH)):
+            self.assertAlmostEqual(x, expected, places=6)
+            self.assertAlmostEqual(transform.disp.y, 0.0, places=6)
+            self.assertEqual(transform.rot(), 0)
+            self.assertFalse(transform.is_mirror())
+
+    def test_port_pins_in_the_top_cell(self):
+        for net, left, right in (("A", 0.0, None), ("Y", None, self.width)):
+            boxes = pin_boxes(self.layout, self.top, 10, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].center().y, TRACK_P, places=6, msg=net)
+            if left is not None:
+                self.assertAlmostEqual(boxes[0].left, left, places=6, msg=net)
+            if right is not None:
+                self.assertAlmostEqual(boxes[0].right, right, places=6, msg=net)
+        for layer, net in ((30, "VBN"), (8, "VDD"), (8, "VSS")):
+            boxes = pin_boxes(self.layout, self.top, layer, net)
+            self.assertEqual(len(boxes), 1, net)
+            self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
+
+    def test_no_pin_on_the_cml_pair(self):
+        # Y and Y_N of cmos2cml_x1 are the pair's inner nets, labelled only inside it
+        for net in ("Y_N", "A_N"):
+            self.assertEqual(pin_boxes(self.layout, self.top, 10, net), [], net)
+
+    def test_missing_transmit_gds_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    transmit_gds=Path(folder) / "nothing_here.gds",
+                    receive_gds=built_gds("cml2cmos_x1"),
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("nothing_here.gds not found; run thruvo build cmos2cml_x1 first", log)
+
+    def test_receive_gds_without_its_cell_fails(self):
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            with self.assertRaises(ThruvoError):
+                run_macro(
+                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
+                    folder,
+                    transmit_gds=built_gds("cmos2cml_x1"),
+                    receive_gds=built_gds("cmos2cml_x1"),
+                )
+            log = (Path(folder) / "klayout.log").read_text()
+        self.assertIn("has no cell cml2cmos_x1", log)
 
 
 if __name__ == "__main__":

@@ -77,10 +77,10 @@ CML_STEP_MOST = 10e-12
 # VBN back. The output settles through inv_ref, well within 20 kOhm times the load.
 CML_INPUT_SETTLE = (0.5e-9, 20e3, 5e-15)
 
-# cmlpair_x1's output settles through inv_ref, as inv_ref's does, but each edge kicks
-# VBN through both tails, and the supply current settles after the kick as
-# cml2cmos_x1's does, behind the pair's own delay of up to 0.25 ns at ss
-CELL_SETTLES = {"cmlpair_x1": (0.75e-9, SETTLE_OHMS, SETTLE_SELF)}
+# cmlpair_x1's output is inv_ref, settling within 20 kOhm times the load as cml2cmos_x1's
+# does, but each edge kicks VBN through both tails behind the pair's own delay of up to
+# 0.25 ns at ss, so the floor is the CML outputs' 0.75 ns
+CELL_SETTLES = {"cmlpair_x1": (0.75e-9, 20e3, SETTLE_SELF)}
 
 # Largest time step: a share of the slower of ramp and output time constant
 STEP_SHARE = 1 / 50
@@ -90,7 +90,12 @@ STEP_OHMS = 3e3
 # Cells whose tables hold at a coarser share: cmlbuf_x1's moved by 0.046 of the arcs band
 # from 1/50 to 1/25, which saves a third of its runs' time (doc/cmlbuf_x1.rst). At 1/25
 # cmos2cml_x1's moved by 0.44 of the band, at the shelf of its two-step edge.
-CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25}
+CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25, "cml2cmos_x1": 1 / 10, "cmlpair_x1": 1 / 10}
+
+# Cells whose output stage is inv_ref behind a gain stage, which sharpens the edge: the
+# share of STEP_OHMS times the load alone sets the largest step, whatever the input
+# ramp, up to the time given here (run P3 of doc/cmlpair_x1.rst)
+OUTPUT_STEP_MOST = {"cml2cmos_x1": 5e-12, "cmlpair_x1": 5e-12}
 
 # Budget of the characterisation stage, architecture CI and budgets table
 BUDGET_CPU_MINUTES = 14
@@ -487,6 +492,8 @@ def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, wi
     floor, ohms, own = settle_of(setup)
     most = CML_STEP_MOST if setup.cml else STEP_MOST
     first, ramp, length, step = edge_times(slew, load, step_share, (floor * window, ohms, own), most)
+    if setup.cell in OUTPUT_STEP_MOST:
+        step = min(OUTPUT_STEP_MOST[setup.cell], step_share * STEP_OHMS * (load + SETTLE_SELF))
     second = first + length
     stop = second + length
 

@@ -22,6 +22,13 @@ REFERENCE = "inv_ref"
 CML_DRIVER = "cmos2cml_x1"
 CML_DRIVER_OUTPUTS = ("Y", "Y_N")
 
+# The converter pair's input is cmos2cml_x1's, about four times inv_ref's, and at its own
+# fanout of four, 75 fF, its output edges lie beyond its slew axis, so the fixed point of
+# a fanout of four lies off its tables. Its A takes inv_ref's own edges at fanout of four,
+# and Y drives 20 fF, the least grid load at which its typical delays also lie within the
+# slow library's tables, as the liberty check asks of each specify delay.
+POINT_LOADS_PF = {"cmlpair_x1": 0.02}
+
 BLOCK = re.compile(r"\n[ \t]*specify\n.*?\n[ \t]*endspecify\n", re.S)
 
 
@@ -88,7 +95,11 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
     of libraries.
     """
     library, cell = cell_group(typical, cell_name)
+    at_point = cell_name in POINT_LOADS_PF
     parts = ["delays at fanout of four"]
+    if at_point:
+        parts = [f"delays at {POINT_LOADS_PF[cell_name] * 1e3:g} fF, driven by the edges of {REFERENCE} at "
+                 "fanout of four"]
     if cml:
         parts.append(f"of cmlbuf_x1 inputs for {' and '.join(cml)}")
     if cml_inputs:
@@ -98,7 +109,7 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
     for related, pin, sense in arcs(cell):
         found = tables.arc_tables(library, cell, pin, related)
         positive = sense == "positive_unate"
-        if related in cml_inputs or pin in cml:
+        if related in cml_inputs or pin in cml or at_point:
             if related in cml_inputs:
                 into_rise, into_fall = (("rise", "fall") if positive else ("fall", "rise"))
                 into_rise, into_fall = edges[related][into_rise], edges[related][into_fall]
@@ -107,6 +118,8 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
                 into_rise, into_fall = (rising, falling) if positive else (falling, rising)
             if pin in cml:
                 load = cml_load(library)
+            elif at_point:
+                load = POINT_LOADS_PF[cell_name]
             else:
                 reference = library.one("cell", REFERENCE)
                 load = tables.FO4_FANOUT * reference.one("pin", "A").number("capacitance")
