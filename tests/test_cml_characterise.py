@@ -531,7 +531,11 @@ class CommandLine(Case):
 
     def test_step_share_of_each_cell(self):
         self.assertEqual(characterise.step_share_of("cmlbuf_x1"), 1 / 25)
-        for cell in ("inv_ref", "cmos2cml_x1", "cml2cmos_x1"):
+        for cell in ("cml2cmos_x1", "cmlpair_x1"):
+            with self.subTest(cell=cell):
+                self.assertEqual(characterise.step_share_of(cell), 1 / 10)
+                self.assertIn(cell, characterise.OUTPUT_STEP_MOST)
+        for cell in ("inv_ref", "cmos2cml_x1"):
             with self.subTest(cell=cell):
                 self.assertEqual(characterise.step_share_of(cell), characterise.STEP_SHARE)
 

@@ -170,7 +170,6 @@ SIGNOFF_RUN = ROOT / "build" / "signoff" / "central"
 DOC = ROOT / "doc" / "datasheet.rst"
 
 # Our typical Liberty, which holds no cmlpair_x1 yet
-TYPICAL_LIBRARY = ROOT / "lib" / "thruvo_typ_1p20V_25C.lib"
 
 # Rows and corners of the project's configuration and its locked limits
 LIBRARY = read_library()
@@ -429,8 +428,8 @@ class PairDelays(Folder):
             arc_delays(Libraries(), [self.folder / "nothing_here.lib"], TT, "cmlpair_x1", "A", "Y")
 
     def test_liberty_without_the_cell(self):
-        with self.assertRaisesRegex(ThruvoError, "0 cells named cmlpair_x1 in the Liberty of tt"):
-            arc_delays(Libraries(), [TYPICAL_LIBRARY], TT, "cmlpair_x1", "A", "Y")
+        with self.assertRaisesRegex(ThruvoError, "0 cells named cmlbuf_x1_chain in the Liberty of tt"):
+            arc_delays(Libraries(), [self.TYPICAL], TT, "cmlbuf_x1_chain", "A", "Y")
 
     def test_liberty_of_another_corner(self):
         with self.assertRaisesRegex(ThruvoError, "is at 1.08 V and 125 C, not at tt's 1.2 V and 25 C"):
