@@ -175,6 +175,14 @@ the pin's own 0.38 V swing); A is larger because the mirror's Miller charge sits
 on XM2's side. The table axes are input slews of 10 to 320 ps and inv_ref's loads
 of 0.5 to 160 fF.
 
+Each edge's largest step is a 10th of 3 kOhm times the load, at most 5 ps, and does
+not follow the input ramp, since the gain stage sharpens the edge that reaches
+inv_ref whatever A does. Against the step of a 50th of the slower of ramp and load
+time constant, at most 2 ps, the tables moved by at most 0.078 of the arcs band.
+The cell took 1.48 CPU minutes, where it took 3.50 in the fresh-clone CI run at
+44fb0f8 (run P3 of ``doc/cmlpair_x1.rst``, design review R33). cmlpair_x1 takes the
+same step.
+
 Second opinions
 ---------------
 

@@ -252,7 +252,8 @@ for VBN to settle and a largest step of 2 ps. The floor is now 0.75 ns and the
 largest step of a CML output run 10 ps. With those, three CI runs took the stage
 8.0 to 9.9 CPU minutes and 4.2 to 5.0 wall minutes, at the edge of its 5. So
 cmlbuf_x1's runs also bound their step by a 25th of the slower of ramp and time
-constant, where every other cell takes a 50th. That saves about a third of its
+constant, where inv_ref and cmos2cml_x1 take a 50th (cml2cmos_x1 and cmlpair_x1
+take a 10th of their output's time constant, ``doc/cmlpair_x1.rst``). That saves about a third of its
 runs' time. In probes, a floor of 0.5 ns failed the characteriser's settling
 check on five of cmos2cml_x1's slow-edge runs at ss, and a 25th moved
 cmos2cml_x1's tables by 0.44 of the band, so neither is taken.

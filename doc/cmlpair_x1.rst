@@ -149,7 +149,7 @@ constant, at most 2 ps (design review R33).
      - 1.72
      - 0.985, in the transitions at 0.5 fF and 0.08 ns
    * - cmlpair_x1
-     - 20 kOhm, a 10th of the load's time constant alone, at most 5 ps
+     - 20 kOhm, a 10th of the load's time constant alone, at most 5 ps (taken)
      - 2.03
      - 0.121, in the fall transition at tt, 0.08 ns and 10 fF
    * - cml2cmos_x1
@@ -165,7 +165,7 @@ constant, at most 2 ps (design review R33).
      - 1.36
      - 0.644, in the transitions at 0.5 fF and 0.16 ns
    * - cml2cmos_x1
-     - its own window, a 10th of the load's time constant alone, at most 5 ps
+     - its own window, a 10th of the load's time constant alone, at most 5 ps (taken)
      - 1.48
      - 0.078, in the fall transition at tt, 0.01 ns and 10 fF
 
@@ -179,7 +179,10 @@ Second opinion
 
 ``tests/test_cmlpair_second_opinion.py`` runs the extracted pair beside its two cells,
 each extracted alone, in one deck on the same VBN, each chain driven from an inv_ref
-of its own and loaded with 10 fF. The sum of cmos2cml_x1's delay to the CML pair's
+of its own and loaded with 10 fF, with a largest step of 2 ps. A step of 1 ps moved no
+delay below by more than 0.1 ps and took 32 in place of 22 CPU seconds. The figures
+below are run P4, ``python3 -m unittest tests.test_cmlpair_second_opinion`` on the
+extracted cells of this note. The sum of cmos2cml_x1's delay to the CML pair's
 crossing and cml2cmos_x1's delay from it is the second opinion on the pair's delay.
 
 .. list-table::
@@ -192,18 +195,18 @@ crossing and cml2cmos_x1's delay from it is the second opinion on the pair's del
    * - tt, rise
      - 170.7 ps
      - 67.2 + 102.9 = 170.1 ps
-     - 76.4 ps
+     - 76.3 ps
    * - tt, fall
      - 148.6 ps
-     - 55.6 + 93.1 = 148.6 ps
+     - 55.6 + 93.0 = 148.6 ps
      - 40.3 ps
    * - ss, rise
      - 205.4 ps
-     - 85.7 + 118.9 = 204.7 ps
+     - 85.7 + 119.0 = 204.7 ps
      - 112.9 ps
    * - ss, fall
      - 216.4 ps
-     - 78.9 + 137.6 = 216.5 ps
+     - 78.9 + 137.6 = 216.6 ps
      - 65.1 ps
 
 The test holds the pair and the Liberty's delay at A's transition and 10 fF to the

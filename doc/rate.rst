@@ -23,7 +23,8 @@ One ngspice run covers every rate. A ``.control`` loop sets the parameter
 writes ``rate_RATE.txt`` with ``wrdata``. The largest step is a 50th of the bit,
 20 ps over the rate in Gb/s, so 4 ps at 5 Gb/s and 2.5 ps at 8 Gb/s, in the decks
 of both converters (section Time below). cmlbuf_x1's deck takes 2 ps (run B8 of
-``doc/cmlbuf_x1.rst``). The times of the source's PWL points are expressions in
+``doc/cmlbuf_x1.rst``), and cmlpair_x1's a 25th of the bit (run P1 of
+``doc/cmlpair_x1.rst``). The times of the source's PWL points are expressions in
 ``ui = 1n/rate``. We checked that ngspice 45 evaluates them again after
 ``alterparam`` and ``reset``: a two-rate probe moved its edges from 250 ps to
 125 ps. The deck needs no data file, so it runs the same under ``thruvo sim``

@@ -18,6 +18,14 @@ module Thruvo
       boxes[0]
     end
 
+    # Outline, rails and VBN strip of an abutment array over its whole width
+    def self.frame(top, width)
+      T.box(top, "prBoundary", 0.0, 0.0, width, T::HEIGHT)
+      T.pin(top, "Metal1", "VSS", 0.0, 0.0, width, T::RAIL_WIDTH)
+      T.pin(top, "Metal1", "VDD", 0.0, T::HEIGHT - T::RAIL_WIDTH, width, T::HEIGHT)
+      T.pin(top, "Metal3", "VBN", 0.0, T::VBN_Y - T::VBN_WIDTH / 2.0, width, T::VBN_Y + T::VBN_WIDTH / 2.0)
+    end
+
     # A cell read from its own GDS, with its outline width checked
     #
     # Read into a layout of its own and copied, since reading into the structure's

@@ -38,7 +38,7 @@ xtransmit a_cells cml cml_n vbn vdd 0 cmos2cml_x1
 xreceive cml cml_n y_cells vbn vdd 0 cml2cmos_x1
 cload_cells y_cells 0 {load:.6e}
 
-.tran 1p 4.6n 0 1p
+.tran 2p 4.6n 0 2p
 
 .control
 set num_threads=1

@@ -201,6 +201,33 @@ class PrivateTemporaryFolder(unittest.TestCase):
         self.assertFalse(first.exists() or second.exists())
 
 
+class BuildOrder(unittest.TestCase):
+    """thruvo build makes the cells that a macro reads first, once a command."""
+
+    def built(self, cells, shared):
+        made = []
+
+        def record(command, cwd, log, timeout, env=None):
+            made.append(Path(command[-1]).stem)
+            Path(command[command.index("-rd") + 1].split("=", 1)[1]).write_bytes(b"")
+
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as gds, mock.patch.object(build, "run", record), \
+                mock.patch.object(build, "GDS", Path(gds)):
+            done = set() if shared else None
+            for cell in cells:
+                build.build(cell, done)
+        return made
+
+    def test_each_cell_once_in_one_command(self):
+        made = self.built(["inv_ref", "cmos2cml_x1", "cml2cmos_x1", "cmlpair_x1"], shared=True)
+        self.assertEqual(made, ["inv_ref", "cmos2cml_x1", "cml2cmos_x1", "cmlpair_x1"])
+
+    def test_readers_first_without_a_command(self):
+        self.assertEqual(self.built(["cmlpair_x1"], shared=False),
+                         ["cmos2cml_x1", "inv_ref", "cml2cmos_x1", "cmlpair_x1"])
+        self.assertEqual(self.built(["cmlbuf_x1_chain"], shared=False), ["cmlbias", "cmlbuf_x1", "cmlbuf_x1_chain"])
+
+
 class CmlToCmosPlacement(Placement, unittest.TestCase):
     """cml2cmos_x1, with inv_ref built once for this module and placed as an instance."""
 
@@ -284,38 +311,40 @@ class BiasPlacement(Placement, unittest.TestCase):
         self.assertAlmostEqual(boxes[0].center().y, VBN_Y, places=6)
 
 
-class ChainPlacement(Placement, unittest.TestCase):
-    """cmlbuf_x1_chain, with cmlbias and cmlbuf_x1 built once for this module and placed as instances."""
+class ArrayPlacement(Placement):
+    """An abutment array: its cells built once for this module and placed as instances.
 
-    CELL = "cmlbuf_x1_chain"
-    SITES = 150
-    COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
+    SOURCES maps each macro variable to the cell whose GDS it names, and PLACED gives
+    each instance's cell and x in um, from the left.
+    """
+
+    SOURCES = None
+    PLACED = None
 
     @classmethod
     def variables(cls):
-        return {"bias_gds": built_gds("cmlbias"), "buffer_gds": built_gds("cmlbuf_x1")}
+        return {variable: built_gds(cell) for variable, cell in cls.SOURCES.items()}
+
+    def run_with(self, folder, **changed):
+        variables = dict(self.variables(), **changed)
+        with self.assertRaises(ThruvoError):
+            run_macro(ROOT / "cells" / self.CELL / f"{self.CELL}.rb", folder, **variables)
+        return (Path(folder) / "klayout.log").read_text()
 
     def test_instances_abutted(self):
         placed = sorted(
             (instance.dcplx_trans.disp.x, self.layout.cell(instance.cell_index).name, instance.dcplx_trans)
             for instance in self.top.each_inst()
         )
-        self.assertEqual([name for _, name, _ in placed], ["cmlbias", "cmlbuf_x1", "cmlbuf_x1"])
-        for (x, _, transform), expected in zip(placed, (0.0, BIAS_WIDTH, BIAS_WIDTH + BUFFER_WIDTH)):
+        self.assertEqual([name for _, name, _ in placed], [name for name, _ in self.PLACED])
+        for (x, _, transform), (_, expected) in zip(placed, self.PLACED):
             self.assertAlmostEqual(x, expected, places=6)
             self.assertAlmostEqual(transform.disp.y, 0.0, places=6)
             self.assertEqual(transform.rot(), 0)
             self.assertFalse(transform.is_mirror())
 
-    def test_port_pins_in_the_top_cell(self):
-        signals = {
-            "IREF": (TRACK_P, 0.0, None),
-            "SWREF": (TRACK_N, 0.0, None),
-            "A": (TRACK_P, BIAS_WIDTH, None),
-            "A_N": (TRACK_N, BIAS_WIDTH, None),
-            "Y": (TRACK_P, None, self.width),
-            "Y_N": (TRACK_N, None, self.width),
-        }
+    def check_pins(self, signals):
+        """signals maps a net to its track and its pin's left or right edge (None where free)."""
         for net, (track, left, right) in signals.items():
             boxes = pin_boxes(self.layout, self.top, 10, net)
             self.assertEqual(len(boxes), 1, net)
@@ -329,97 +358,55 @@ class ChainPlacement(Placement, unittest.TestCase):
             self.assertEqual(len(boxes), 1, net)
             self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
 
-    def test_missing_bias_gds_fails(self):
+    def test_missing_gds_fails(self):
+        variable, cell = next(iter(self.SOURCES.items()))
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            with self.assertRaises(ThruvoError):
-                run_macro(
-                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
-                    folder,
-                    bias_gds=Path(folder) / "nothing_here.gds",
-                    buffer_gds=built_gds("cmlbuf_x1"),
-                )
-            log = (Path(folder) / "klayout.log").read_text()
-        self.assertIn("nothing_here.gds not found; run thruvo build cmlbias first", log)
+            log = self.run_with(folder, **{variable: Path(folder) / "nothing_here.gds"})
+        self.assertIn(f"nothing_here.gds not found; run thruvo build {cell} first", log)
 
-    def test_buffer_gds_without_its_cell_fails(self):
+    def test_gds_without_its_cell_fails(self):
+        (first, _), (last, cell) = list(self.SOURCES.items())[0], list(self.SOURCES.items())[-1]
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            with self.assertRaises(ThruvoError):
-                run_macro(
-                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
-                    folder,
-                    bias_gds=built_gds("cmlbias"),
-                    buffer_gds=built_gds("cmlbias"),
-                )
-            log = (Path(folder) / "klayout.log").read_text()
-        self.assertIn("has no cell cmlbuf_x1", log)
+            log = self.run_with(folder, **{last: self.variables()[first]})
+        self.assertIn(f"has no cell {cell}", log)
 
 
+class ChainPlacement(ArrayPlacement, unittest.TestCase):
+    """cmlbuf_x1_chain: cmlbias, then two cmlbuf_x1."""
 
-class PairPlacement(Placement, unittest.TestCase):
-    """cmlpair_x1, with cmos2cml_x1 and cml2cmos_x1 built once for this module and placed as instances."""
+    CELL = "cmlbuf_x1_chain"
+    SITES = 150
+    COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
+    SOURCES = {"bias_gds": "cmlbias", "buffer_gds": "cmlbuf_x1"}
+    PLACED = [("cmlbias", 0.0), ("cmlbuf_x1", BIAS_WIDTH), ("cmlbuf_x1", BIAS_WIDTH + BUFFER_WIDTH)]
+
+    def test_port_pins_in_the_top_cell(self):
+        self.check_pins({
+            "IREF": (TRACK_P, 0.0, None),
+            "SWREF": (TRACK_N, 0.0, None),
+            "A": (TRACK_P, BIAS_WIDTH, None),
+            "A_N": (TRACK_N, BIAS_WIDTH, None),
+            "Y": (TRACK_P, None, self.width),
+            "Y_N": (TRACK_N, None, self.width),
+        })
+
+
+class PairPlacement(ArrayPlacement, unittest.TestCase):
+    """cmlpair_x1: cmos2cml_x1, then cml2cmos_x1."""
 
     CELL = "cmlpair_x1"
     SITES = 76
     COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
-
-    @classmethod
-    def variables(cls):
-        return {"transmit_gds": built_gds("cmos2cml_x1"), "receive_gds": built_gds("cml2cmos_x1")}
-
-    def test_instances_abutted(self):
-        placed = sorted(
-            (instance.dcplx_trans.disp.x, self.layout.cell(instance.cell_index).name, instance.dcplx_trans)
-            for instance in self.top.each_inst()
-        )
-        self.assertEqual([name for _, name, _ in placed], ["cmos2cml_x1", "cml2cmos_x1"])
-        for (x, _, transform), expected in zip(placed, (0.0, TRANSMIT_WIDTH)):
-            self.assertAlmostEqual(x, expected, places=6)
-            self.assertAlmostEqual(transform.disp.y, 0.0, places=6)
-            self.assertEqual(transform.rot(), 0)
-            self.assertFalse(transform.is_mirror())
+    SOURCES = {"transmit_gds": "cmos2cml_x1", "receive_gds": "cml2cmos_x1"}
+    PLACED = [("cmos2cml_x1", 0.0), ("cml2cmos_x1", TRANSMIT_WIDTH)]
 
     def test_port_pins_in_the_top_cell(self):
-        for net, left, right in (("A", 0.0, None), ("Y", None, self.width)):
-            boxes = pin_boxes(self.layout, self.top, 10, net)
-            self.assertEqual(len(boxes), 1, net)
-            self.assertAlmostEqual(boxes[0].center().y, TRACK_P, places=6, msg=net)
-            if left is not None:
-                self.assertAlmostEqual(boxes[0].left, left, places=6, msg=net)
-            if right is not None:
-                self.assertAlmostEqual(boxes[0].right, right, places=6, msg=net)
-        for layer, net in ((30, "VBN"), (8, "VDD"), (8, "VSS")):
-            boxes = pin_boxes(self.layout, self.top, layer, net)
-            self.assertEqual(len(boxes), 1, net)
-            self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
+        self.check_pins({"A": (TRACK_P, 0.0, None), "Y": (TRACK_P, None, self.width)})
 
     def test_no_pin_on_the_cml_pair(self):
         # Y and Y_N of cmos2cml_x1 are the pair's inner nets, labelled only inside it
         for net in ("Y_N", "A_N"):
             self.assertEqual(pin_boxes(self.layout, self.top, 10, net), [], net)
-
-    def test_missing_transmit_gds_fails(self):
-        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            with self.assertRaises(ThruvoError):
-                run_macro(
-                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
-                    folder,
-                    transmit_gds=Path(folder) / "nothing_here.gds",
-                    receive_gds=built_gds("cml2cmos_x1"),
-                )
-            log = (Path(folder) / "klayout.log").read_text()
-        self.assertIn("nothing_here.gds not found; run thruvo build cmos2cml_x1 first", log)
-
-    def test_receive_gds_without_its_cell_fails(self):
-        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            with self.assertRaises(ThruvoError):
-                run_macro(
-                    ROOT / "cells" / self.CELL / f"{self.CELL}.rb",
-                    folder,
-                    transmit_gds=built_gds("cmos2cml_x1"),
-                    receive_gds=built_gds("cmos2cml_x1"),
-                )
-            log = (Path(folder) / "klayout.log").read_text()
-        self.assertIn("has no cell cml2cmos_x1", log)
 
 
 if __name__ == "__main__":

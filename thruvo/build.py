@@ -15,14 +15,16 @@ READS = {
 }
 
 
-def build(cell):
+def build(cell, built=None):
     """Run the cell's Ruby macro in KLayout and return the GDS it wrote.
 
-    The cells that its macro reads are built first, so that it never reads a stale GDS.
+    The cells that its macro reads are built first, so that it never reads a stale GDS,
+    unless built, the set of cells that this command has already built, holds them.
     """
     folder = check_cell(cell)
     for needed in READS.get(cell, []):
-        build(needed)
+        if built is None or needed not in built:
+            build(needed, built)
     GDS.mkdir(parents=True, exist_ok=True)
     target = GDS / f"{cell}.gds"
     target.unlink(missing_ok=True)
@@ -47,4 +49,6 @@ def build(cell):
     text = log.read_text(errors="replace")
     if "ERROR" in text or not target.is_file():
         raise ThruvoError(f"klayout did not write {target.relative_to(ROOT)}; see {log.relative_to(ROOT)}")
+    if built is not None:
+        built.add(cell)
     return target

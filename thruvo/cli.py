@@ -9,9 +9,10 @@ def command_build(args):
     from thruvo.build import build
     from thruvo.cells import expand
 
+    built = set()
     for cell in expand(args.cells):
         start = time.monotonic()
-        gds = build(cell)
+        gds = build(cell, built)
         print(f"{cell}: {gds.relative_to(gds.parents[2])} in {time.monotonic() - start:.1f} s")
 
 

@@ -47,10 +47,7 @@ T.place(top, buffer, FIRST_X, 0.0)
 T.place(top, buffer, SECOND_X, 0.0)
 
 # outline, rails and bias pin over the whole width
-T.box(top, "prBoundary", 0.0, 0.0, WIDTH, T::HEIGHT)
-T.pin(top, "Metal1", "VSS", 0.0, 0.0, WIDTH, T::RAIL_WIDTH)
-T.pin(top, "Metal1", "VDD", 0.0, T::HEIGHT - T::RAIL_WIDTH, WIDTH, T::HEIGHT)
-T.pin(top, "Metal3", "VBN", 0.0, T::VBN_Y - T::VBN_WIDTH / 2.0, WIDTH, T::VBN_Y + T::VBN_WIDTH / 2.0)
+I.frame(top, WIDTH)
 
 # IREF and SWREF on cmlbias's pins
 T.pin(top, "Metal2", "IREF", iref.left, iref.bottom, iref.right, iref.top)

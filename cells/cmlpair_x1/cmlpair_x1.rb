@@ -44,10 +44,7 @@ T.place(top, transmit, 0.0, 0.0)
 T.place(top, receive, RECEIVE_X, 0.0)
 
 # outline, rails and bias pin over the whole width
-T.box(top, "prBoundary", 0.0, 0.0, WIDTH, T::HEIGHT)
-T.pin(top, "Metal1", "VSS", 0.0, 0.0, WIDTH, T::RAIL_WIDTH)
-T.pin(top, "Metal1", "VDD", 0.0, T::HEIGHT - T::RAIL_WIDTH, WIDTH, T::HEIGHT)
-T.pin(top, "Metal3", "VBN", 0.0, T::VBN_Y - T::VBN_WIDTH / 2.0, WIDTH, T::VBN_Y + T::VBN_WIDTH / 2.0)
+I.frame(top, WIDTH)
 
 # A on cmos2cml_x1's input, Y on cml2cmos_x1's output
 T.pin(top, "Metal2", "A", input.left, input.bottom, input.right, input.top)
