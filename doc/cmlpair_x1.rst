@@ -174,6 +174,26 @@ The band is sign-off's arcs band, 5% or 2 ps. The runs of P3 are
 by ``thruvo.study.largest_change``, at tt and ss, on 4 workers for cmlpair_x1 and 2
 for cml2cmos_x1.
 
+Run P5 ran the project's three grid studies on the taken settings at commit
+c18f921, ``python3 -m thruvo.study cmlpair_x1`` with no flag, ``--step`` and
+``--window``, at tt and ss on 6 workers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Study
+     - Worst, of the arcs band
+     - Where
+   * - Midpoints between grid points against the tables
+     - 0.24
+     - tt, rise transition, 0.16 ns and 15 fF
+   * - Largest step divided by 4
+     - 0.126
+     - tt, fall transition, 0.08 ns and 10 fF
+   * - Window floor doubled to 1.5 ns
+     - 0.049
+     - ss, fall transition, 0.01 ns and 2 fF
+
 Second opinion
 --------------
 

@@ -101,7 +101,7 @@ its spacing rule across the edge.
 
 Sign-off judges each cell alone (design review R5), so every junction that a
 structure uses is also drawn as an abutment array and signed off as a cell of
-its own. cmlbuf_x1_chain is the first such array, and cmlpair_x1 comes next.
+its own. cmlbuf_x1_chain is the first such array, and cmlpair_x1 the second.
 
 inv_ref on the template
 -----------------------
@@ -484,3 +484,41 @@ with a plain message when either is missing. It also checks both widths, that
 cmlbuf_x1's A and A_N start at its left edge on the tracks where its Y and Y_N
 end at its right edge, and that cmlbias keeps its Metal2 at least 0.3 um inside
 its right edge.
+
+cmlpair_x1 on the template
+--------------------------
+
+cmlpair_x1 is 36.48 um wide (76 sites): cmos2cml_x1 at x 0 and cml2cmos_x1 at
+x 18.72, both instances of our cells read from their GDS, as in
+cmlbuf_x1_chain. cmos2cml_x1's Y and Y_N end on the tracks where cml2cmos_x1's A
+and A_N start, which makes the inner CML pair CML and CML_N. The top cell draws
+the same frame as the chain's, the outline, both rails and the VBN pin over the
+whole width (``Thruvo::Instance.frame``), and a pin and label for A and Y on the
+instances' pin boxes. The inner pair has no pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Pin
+   * - A
+     - Metal2
+     - cmos2cml_x1's, track P, x 0 to 1.70
+   * - Y
+     - Metal2
+     - cml2cmos_x1's, track P, x 35.315 to 36.48
+   * - VBN
+     - Metal3
+     - the bias strip, full width
+   * - VDD, VSS
+     - Metal1
+     - the rails, full width
+
+``thruvo build cmlpair_x1`` builds cmos2cml_x1 and cml2cmos_x1 first, each once a
+command, and the macro fails with a plain message when either GDS is missing or
+lacks its cell. It also checks both widths, that A starts at cmos2cml_x1's left
+edge and Y ends at cml2cmos_x1's right edge, and that each output of cmos2cml_x1
+ends at its right edge on the track where the matching input of cml2cmos_x1 starts
+at its left edge. ``thruvo drc`` abuts it to every cell, and the 147 junctions of
+the seven cells were clean at commit e298b0c.

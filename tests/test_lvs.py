@@ -273,21 +273,35 @@ class RealRuns(unittest.TestCase):
                 judge("inv_ref", CASES / "deck_fail.txt", self.kept / "mismatch.lvsdb")
 
 
-class CallingCellRun(unittest.TestCase):
-    """The deck on cml2cmos_x1, whose CDL calls inv_ref and whose layout places it as an instance."""
+class CallingCellRuns(unittest.TestCase):
+    """The deck's verdicts on cml2cmos_x1 and cmlpair_x1, whose CDLs call our other cells and
+    whose layouts place them as instances, from the design-time lvs stage.
 
-    def test_cml2cmos_x1_matches(self):
-        if not BUILT.is_file():
-            raise AssertionError("no build/gds/inv_ref.gds; run make build first")
-        macro = ROOT / "cells" / "cml2cmos_x1" / "cml2cmos_x1.rb"
-        with tempfile.TemporaryDirectory(dir=ROOT / "build") as scratch:
-            gds = Path(scratch) / "cml2cmos_x1.gds"
-            run(["klayout", "-zz", "-rd", f"output={gds}", "-r", str(macro)], cwd=ROOT, log=Path(scratch) / "klayout.log", timeout=300)
-            done = thruvo("cml2cmos_x1", "--gds", str(gds))
-        self.assertEqual(done.returncode, 0, done.stdout + done.stderr)
-        copy = (FOLDER / "cml2cmos_x1" / "cml2cmos_x1.cdl").read_text().splitlines()
-        self.assertIn("and cells/inv_ref/inv_ref.cdl", copy[0])
-        self.assertIn("cml2cmos_x1: LVS PASS", done.stdout)
+    make test runs thruvo lvs on every cell ahead of the unit tests, so these read its run
+    folders in place of running the deck on the two cells again.
+    """
+
+    CALLED = {
+        "cml2cmos_x1": ["cells/inv_ref/inv_ref.cdl"],
+        "cmlpair_x1": ["cells/cmos2cml_x1/cmos2cml_x1.cdl", "cells/cml2cmos_x1/cml2cmos_x1.cdl",
+                       "cells/inv_ref/inv_ref.cdl"],
+    }
+
+    def test_calling_cells_match(self):
+        for cell, called in self.CALLED.items():
+            with self.subTest(cell=cell):
+                folder, gds = FOLDER / cell, ROOT / "build" / "gds" / f"{cell}.gds"
+                lvsdb, console = folder / f"{cell}.lvsdb", folder / "run_lvs.txt"
+                for path in (gds, lvsdb, console):
+                    if not path.is_file():
+                        raise AssertionError(f"{path.relative_to(ROOT)} not found; run make lvs first")
+                if lvsdb.stat().st_mtime < gds.stat().st_mtime:
+                    raise AssertionError(f"{lvsdb.relative_to(ROOT)} is older than its GDS; run make lvs again")
+                with redirect_stdout(io.StringIO()):
+                    self.assertEqual(judge(cell, console, lvsdb), "PASS")
+                copy = (folder / f"{cell}.cdl").read_text().splitlines()
+                for path in called:
+                    self.assertIn(f"and {path}", copy[0])
 
 
 if __name__ == "__main__":

@@ -39,15 +39,27 @@ def run_macro(macro, folder, **variables):
     return layout
 
 
-# Plain cell GDS, built once for every test class that reads it
+# Cell GDS, built once for every test class that reads it
 BUILT = {}
+
+# Macro variables of the cells that place others, and the cells they name
+SOURCES = {
+    "cml2cmos_x1": {"inverter_gds": "inv_ref"},
+    "cmlbuf_x1_chain": {"bias_gds": "cmlbias", "buffer_gds": "cmlbuf_x1"},
+    "cmlpair_x1": {"transmit_gds": "cmos2cml_x1", "receive_gds": "cml2cmos_x1"},
+}
+
+
+def sources_of(cell):
+    """The macro variables of a cell that places others, each naming a GDS built here."""
+    return {variable: built_gds(source) for variable, source in SOURCES.get(cell, {}).items()}
 
 
 def built_gds(cell):
-    """The cell's macro run once with no variables into a scratch folder of this module."""
+    """The cell's macro run once into a scratch folder of this module, on cells built here."""
     if cell not in BUILT:
         folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        run_macro(ROOT / "cells" / cell / f"{cell}.rb", folder.name)
+        run_macro(ROOT / "cells" / cell / f"{cell}.rb", folder.name, **sources_of(cell))
         BUILT[cell] = folder
     return Path(BUILT[cell].name) / "out.gds"
 
@@ -104,25 +116,11 @@ class Placement:
     COUNTS = None
 
     @classmethod
-    def variables(cls):
-        return {}
-
-    @classmethod
     def setUpClass(cls):
-        cls.folder = tempfile.TemporaryDirectory(dir=ROOT / "build")
-        variables = cls.variables()
-        if variables:
-            macro = ROOT / "cells" / cls.CELL / f"{cls.CELL}.rb"
-            cls.layout = run_macro(macro, cls.folder.name, **variables)
-        else:
-            cls.layout = db.Layout()
-            cls.layout.read(str(built_gds(cls.CELL)))
+        cls.layout = db.Layout()
+        cls.layout.read(str(built_gds(cls.CELL)))
         cls.top = cls.layout.cell(cls.CELL)
         cls.width = layer_box(cls.layout, cls.top, 189, 4).width()
-
-    @classmethod
-    def tearDownClass(cls):
-        cls.folder.cleanup()
 
     def devices(self, kind):
         """Active (or resistor body) boxes of every instance of a kit PCell, in um."""
@@ -235,10 +233,6 @@ class CmlToCmosPlacement(Placement, unittest.TestCase):
     SITES = 37
     COUNTS = {"nmos": 3, "pmos": 2, "rppd": 0}
 
-    @classmethod
-    def variables(cls):
-        return {"inverter_gds": built_gds("inv_ref")}
-
     def test_inverter_instance_at_the_right_end(self):
         placed = [
             instance.dcplx_trans
@@ -314,19 +308,13 @@ class BiasPlacement(Placement, unittest.TestCase):
 class ArrayPlacement(Placement):
     """An abutment array: its cells built once for this module and placed as instances.
 
-    SOURCES maps each macro variable to the cell whose GDS it names, and PLACED gives
-    each instance's cell and x in um, from the left.
+    PLACED gives each instance's cell and x in um, from the left.
     """
 
-    SOURCES = None
     PLACED = None
 
-    @classmethod
-    def variables(cls):
-        return {variable: built_gds(cell) for variable, cell in cls.SOURCES.items()}
-
     def run_with(self, folder, **changed):
-        variables = dict(self.variables(), **changed)
+        variables = dict(sources_of(self.CELL), **changed)
         with self.assertRaises(ThruvoError):
             run_macro(ROOT / "cells" / self.CELL / f"{self.CELL}.rb", folder, **variables)
         return (Path(folder) / "klayout.log").read_text()
@@ -359,15 +347,15 @@ class ArrayPlacement(Placement):
             self.assertAlmostEqual(boxes[0].width(), self.width, places=6, msg=net)
 
     def test_missing_gds_fails(self):
-        variable, cell = next(iter(self.SOURCES.items()))
+        variable, cell = next(iter(SOURCES[self.CELL].items()))
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
             log = self.run_with(folder, **{variable: Path(folder) / "nothing_here.gds"})
         self.assertIn(f"nothing_here.gds not found; run thruvo build {cell} first", log)
 
     def test_gds_without_its_cell_fails(self):
-        (first, _), (last, cell) = list(self.SOURCES.items())[0], list(self.SOURCES.items())[-1]
+        (first, _), (last, cell) = list(SOURCES[self.CELL].items())[0], list(SOURCES[self.CELL].items())[-1]
         with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
-            log = self.run_with(folder, **{last: self.variables()[first]})
+            log = self.run_with(folder, **{last: sources_of(self.CELL)[first]})
         self.assertIn(f"has no cell {cell}", log)
 
 
@@ -377,7 +365,6 @@ class ChainPlacement(ArrayPlacement, unittest.TestCase):
     CELL = "cmlbuf_x1_chain"
     SITES = 150
     COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
-    SOURCES = {"bias_gds": "cmlbias", "buffer_gds": "cmlbuf_x1"}
     PLACED = [("cmlbias", 0.0), ("cmlbuf_x1", BIAS_WIDTH), ("cmlbuf_x1", BIAS_WIDTH + BUFFER_WIDTH)]
 
     def test_port_pins_in_the_top_cell(self):
@@ -397,7 +384,6 @@ class PairPlacement(ArrayPlacement, unittest.TestCase):
     CELL = "cmlpair_x1"
     SITES = 76
     COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
-    SOURCES = {"transmit_gds": "cmos2cml_x1", "receive_gds": "cml2cmos_x1"}
     PLACED = [("cmos2cml_x1", 0.0), ("cml2cmos_x1", TRANSMIT_WIDTH)]
 
     def test_port_pins_in_the_top_cell(self):
