@@ -391,7 +391,13 @@ that covers it.
        themselves.
      - Budget
      - The placement tests build each plain cell once, which took 14 s back.
-       Not cut back further yet.
+       cmlpair_x1's tests added about a minute (its second opinion, its
+       placement and the datasheet's). cmlbuf_x1's second opinion reads
+       sign-off's bench figures in place of running the bench again (23 s),
+       the calling-cell LVS test reads the lvs stage's runs (15 s), the
+       placement tests build each cell once on cells built in the module, and
+       the pair's second opinion takes a 2 ps step (10 s). Not cut back
+       further yet.
      - The unit stage's time in every CI run. The row
        ``thruvo:budget:unit_tests`` stands on the pending list.
    * - R24

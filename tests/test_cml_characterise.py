@@ -421,6 +421,59 @@ class CmlLiberty(Folder):
         self.assertEqual((found.index_1, found.index_2), (list(SLEWS), [0.005, 0.08]))
 
 
+class PairSteps(unittest.TestCase):
+    """The largest step of cmlpair_x1's and cml2cmos_x1's runs follows the load, not the ramp."""
+
+    @staticmethod
+    def step(cell, slew, load):
+        setup = characterise.cell_setup(cell)
+        netlist = ROOT / "cells" / cell / f"{cell}.cdl"
+        body, _ = characterise.timing_body(setup, netlist, slew, load, characterise.step_share_of(cell))
+        (found,) = re.findall(r"(?m)^tran (\S+) ", body)
+        return float(found)
+
+    def test_output_bound_step(self):
+        for cell in ("cmlpair_x1", "cml2cmos_x1"):
+            for slew in (10e-12, 160e-12):
+                with self.subTest(cell=cell, slew=slew):
+                    self.assertAlmostEqual(self.step(cell, slew, 0.5e-15), 3e3 * 5.5e-15 / 10, delta=1e-16)
+                    self.assertAlmostEqual(self.step(cell, slew, 0.16e-12), 5e-12, delta=1e-16)
+
+    def test_other_cells_follow_the_ramp(self):
+        fast, slow = self.step("cmos2cml_x1", 10e-12, 5e-15), self.step("cmos2cml_x1", 160e-12, 5e-15)
+        self.assertLess(fast, slow)
+
+
+class PairSpecify(unittest.TestCase):
+    """cmlpair_x1's specify block at 20 fF, on the committed Liberty of both corners."""
+
+    TYPICAL = ROOT / "lib" / "thruvo_typ_1p20V_25C.lib"
+    SLOW = ROOT / "lib" / "thruvo_slow_1p08V_125C.lib"
+
+    def setUp(self):
+        self.library = liberty.read(self.TYPICAL)
+        self.tables = tables.arc_tables(self.library, self.library.one("cell", "cmlpair_x1"), "Y", "A")
+        self.rising, self.falling = specify.reference_slews(self.library)
+
+    def test_line_at_the_point(self):
+        lines = specify.specify_lines(self.TYPICAL, [self.TYPICAL, self.SLOW], "cmlpair_x1")
+        self.assertIn("delays at 20 fF, driven by the edges of inv_ref at fanout of four", lines[1])
+        rise = self.tables["cell_rise"].at(self.rising, 0.02)
+        fall = self.tables["cell_fall"].at(self.falling, 0.02)
+        self.assertEqual(lines[2], f"    (A => Y) = ({rise:.3f}, {fall:.3f});")
+        self.assertNotEqual(lines[2], f"    (A => Y) = ({self.tables['cell_rise'].at(self.falling, 0.02):.3f}, "
+                                      f"{self.tables['cell_fall'].at(self.rising, 0.02):.3f});")
+
+    def test_four_inverter_inputs_lie_under_the_slow_tables(self):
+        # why the point is 20 fF: at four inv_ref inputs the typical fall is faster than
+        # any entry of the slow library, which the range check refuses
+        slow = liberty.read(self.SLOW)
+        least = tables.arc_tables(slow, slow.one("cell", "cmlpair_x1"), "Y", "A")["cell_fall"].least()
+        inputs = 4 * self.library.one("cell", "inv_ref").one("pin", "A").number("capacitance")
+        self.assertLess(round(self.tables["cell_fall"].at(self.falling, inputs), 3), least)
+        self.assertGreater(round(self.tables["cell_fall"].at(self.falling, 0.02), 3), least)
+
+
 class CmlSpecify(Folder):
     def library(self, *cells):
         inverter = characterise.load(CASES / "inv_tt.json")
