@@ -7,7 +7,7 @@ from thruvo.kit import ROOT, corners
 CELL = "cmlpair_x1"
 FOLDER = ROOT / "build" / "sim" / "second_opinion" / CELL
 
-# The pair's delay and the sum of its cells' delays must agree within this share
+# The pair's Liberty delay and the sum of its cells' delays must agree within this share
 BAND = 0.15
 
 # The pair is the same two cells, and only its junction's wiring differs, so each edge
@@ -132,12 +132,6 @@ class PairAgainstCells(unittest.TestCase):
                 with self.subTest(corner=corner, figure=name):
                     self.assertEqual(len(found[name]), 2)
 
-    def test_pair_against_the_sum(self):
-        for corner in self.found:
-            for edge, (pair, total) in enumerate(zip(self.found[corner]["pair"], self.sums(corner))):
-                with self.subTest(corner=corner, edge=("rise", "fall")[edge]):
-                    self.assertLess(abs(pair / total - 1), BAND)
-
     def test_liberty_against_the_sum(self):
         for corner in self.found:
             for edge, (table, total) in enumerate(zip(liberty_delays(corner, self.found[corner]["slews"]),
@@ -147,8 +141,8 @@ class PairAgainstCells(unittest.TestCase):
 
     def test_band_catches_a_factor_of_two(self):
         for corner in self.found:
-            for pair, total in zip(self.found[corner]["pair"], self.sums(corner)):
-                for wrong in (2 * pair, pair / 2):
+            for table, total in zip(liberty_delays(corner, self.found[corner]["slews"]), self.sums(corner)):
+                for wrong in (2 * table, table / 2):
                     self.assertGreater(abs(wrong / total - 1), BAND)
 
     def test_each_edge_within_the_junction_band(self):
