@@ -230,7 +230,8 @@ crossing and cml2cmos_x1's delay from it is the second opinion on the pair's del
      - 65.1 ps
 
 The Liberty's delay at A's transition and 10 fF reads 162.3 and 142.5 ps at tt and
-198.3 and 208.6 ps at ss, 3.1% to 4.6% under the sum, as its straight input ramp is
-faster than inv_ref's edge of the same 20% to 80% time. The test holds it to the sum
+198.3 and 208.6 ps at ss, 3.1% to 4.6% under the sum. The tables were made with a
+straight input ramp and the chains take inv_ref's edge of the same 20% to 80% time. We
+take that to be the difference but have not checked it further. The test holds it to the sum
 within 15% on each edge, and the simulated pair to the sum within 2% on each edge, which
 catches swapped edges: at ss the rise and fall differ by only 5%.
