@@ -18,6 +18,25 @@ module Thruvo
       boxes[0]
     end
 
+    # A cell of ours copied into the structure's layout under its own name
+    def self.copy(layout, source)
+      cell = layout.create_cell(source.name)
+      cell.copy_tree(source)
+      cell
+    end
+
+    # Nets join by abutment only if each output of the left cell ends at its right edge on
+    # the track of the right cell's input that starts at its left edge
+    def self.check_junction(left, left_width, right, joins)
+      joins.each do |output, input|
+        from = pin_box(left, "Metal2", output)
+        to = pin_box(right, "Metal2", input)
+        raise "#{left.name}'s #{output} does not end at its right edge" unless (from.right - left_width).abs < 1e-6
+        raise "#{right.name}'s #{input} does not start at its left edge" unless to.left.abs < 1e-6
+        raise "#{left.name}'s #{output} and #{right.name}'s #{input} lie on different tracks" unless (from.center.y - to.center.y).abs < 1e-6
+      end
+    end
+
     # Outline, rails and VBN strip of an abutment array over its whole width
     def self.frame(top, width)
       T.box(top, "prBoundary", 0.0, 0.0, width, T::HEIGHT)

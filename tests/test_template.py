@@ -27,6 +27,7 @@ RIGHT_METAL2_INSET = 0.3
 BIAS_WIDTH = 41.28
 BUFFER_WIDTH = 15.36
 TRANSMIT_WIDTH = 18.72
+RECEIVE_WIDTH = 17.76
 
 
 def run_macro(macro, folder, **variables):
@@ -388,6 +389,23 @@ class PairPlacement(ArrayPlacement, unittest.TestCase):
 
     def test_port_pins_in_the_top_cell(self):
         self.check_pins({"A": (TRACK_P, 0.0, None), "Y": (TRACK_P, None, self.width)})
+
+    def test_swapped_input_tracks_fail(self):
+        # a stand-in cml2cmos_x1 of the right width with A on track N and A_N on track P
+        with tempfile.TemporaryDirectory(dir=ROOT / "build") as folder:
+            layout = db.Layout()
+            layout.dbu = 0.001
+            cell = layout.create_cell("cml2cmos_x1")
+            cell.shapes(layout.layer(189, 4)).insert(db.DBox(0, 0, RECEIVE_WIDTH, 11.34))
+            pins, texts = layout.layer(10, 2), layout.layer(10, 25)
+            for net, track, left, right in (("A", TRACK_N, 0.0, 1.0), ("A_N", TRACK_P, 0.0, 1.0),
+                                            ("Y", TRACK_P, RECEIVE_WIDTH - 1.0, RECEIVE_WIDTH)):
+                cell.shapes(pins).insert(db.DBox(left, track - 0.15, right, track + 0.15))
+                cell.shapes(texts).insert(db.DText(net, db.DTrans(db.DVector((left + right) / 2, track))))
+            gds = Path(folder) / "swapped.gds"
+            layout.write(str(gds))
+            log = self.run_with(folder, receive_gds=gds)
+        self.assertIn("cmos2cml_x1's Y and cml2cmos_x1's A lie on different tracks", log)
 
     def test_no_pin_on_the_cml_pair(self):
         # Y and Y_N of cmos2cml_x1 are the pair's inner nets, labelled only inside it

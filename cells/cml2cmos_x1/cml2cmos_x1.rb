@@ -45,8 +45,7 @@ raise "inv_ref's Y does not end at its right edge" unless (inverter_y.right - IN
 
 layout = T.new_layout
 top = layout.create_cell("cml2cmos_x1")
-inverter = layout.create_cell("inv_ref")
-inverter.copy_tree(inverter_source)
+inverter = Thruvo::Instance.copy(layout, inverter_source)
 
 # row of the gain stage, then outline, rails and bias pin over the whole width
 T.row(top, STAGE_WIDTH, vbn_pin: true)

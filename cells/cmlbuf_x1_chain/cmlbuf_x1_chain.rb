@@ -23,23 +23,16 @@ swref = I.pin_box(bias_source, "Metal2", "SWREF")
 inputs = { "A" => I.pin_box(buffer_source, "Metal2", "A"), "A_N" => I.pin_box(buffer_source, "Metal2", "A_N") }
 outputs = { "Y" => I.pin_box(buffer_source, "Metal2", "Y"), "Y_N" => I.pin_box(buffer_source, "Metal2", "Y_N") }
 
-# MID and MID_N join by abutment only if each output ends at cmlbuf_x1's right edge
-# on the track of the input that starts at its left edge; cmlbias keeps its Metal2
-# off its right edge, where stage 1's inputs start
-{ "A" => "Y", "A_N" => "Y_N" }.each do |input, output|
-  raise "cmlbuf_x1's #{input} does not start at its left edge" unless inputs[input].left.abs < 1e-6
-  raise "cmlbuf_x1's #{output} does not end at its right edge" unless (outputs[output].right - BUFFER_WIDTH).abs < 1e-6
-  raise "cmlbuf_x1's #{input} and #{output} lie on different tracks" unless (inputs[input].center.y - outputs[output].center.y).abs < 1e-6
-end
+# MID and MID_N join by abutment; cmlbias keeps its Metal2 off its right edge, where
+# stage 1's inputs start
+I.check_junction(buffer_source, BUFFER_WIDTH, buffer_source, { "Y" => "A", "Y_N" => "A_N" })
 bias_metal2 = bias_source.dbbox_per_layer(T.layer(bias_source.layout, "Metal2"))
 raise "cmlbias has Metal2 within 0.3 um of its right edge" if bias_metal2.right > BIAS_WIDTH - 0.3 + 1e-6
 
 layout = T.new_layout
 top = layout.create_cell("cmlbuf_x1_chain")
-bias = layout.create_cell("cmlbias")
-bias.copy_tree(bias_source)
-buffer = layout.create_cell("cmlbuf_x1")
-buffer.copy_tree(buffer_source)
+bias = I.copy(layout, bias_source)
+buffer = I.copy(layout, buffer_source)
 
 # instances
 T.place(top, bias, 0.0, 0.0)

@@ -20,24 +20,15 @@ receive_source = I.read_cell(RECEIVE_GDS, "cml2cmos_x1", RECEIVE_WIDTH)
 input = I.pin_box(transmit_source, "Metal2", "A")
 output = I.pin_box(receive_source, "Metal2", "Y")
 
-# The CML pair joins by abutment only if each cmos2cml_x1 output ends at its right
-# edge on the track of the cml2cmos_x1 input that starts at its left edge
-{ "Y" => "A", "Y_N" => "A_N" }.each do |sent, taken|
-  from = I.pin_box(transmit_source, "Metal2", sent)
-  to = I.pin_box(receive_source, "Metal2", taken)
-  raise "cmos2cml_x1's #{sent} does not end at its right edge" unless (from.right - TRANSMIT_WIDTH).abs < 1e-6
-  raise "cml2cmos_x1's #{taken} does not start at its left edge" unless to.left.abs < 1e-6
-  raise "cmos2cml_x1's #{sent} and cml2cmos_x1's #{taken} lie on different tracks" unless (from.center.y - to.center.y).abs < 1e-6
-end
+# the CML pair joins by abutment
+I.check_junction(transmit_source, TRANSMIT_WIDTH, receive_source, { "Y" => "A", "Y_N" => "A_N" })
 raise "cmos2cml_x1's A does not start at its left edge" unless input.left.abs < 1e-6
 raise "cml2cmos_x1's Y does not end at its right edge" unless (output.right - RECEIVE_WIDTH).abs < 1e-6
 
 layout = T.new_layout
 top = layout.create_cell("cmlpair_x1")
-transmit = layout.create_cell("cmos2cml_x1")
-transmit.copy_tree(transmit_source)
-receive = layout.create_cell("cml2cmos_x1")
-receive.copy_tree(receive_source)
+transmit = I.copy(layout, transmit_source)
+receive = I.copy(layout, receive_source)
 
 # instances
 T.place(top, transmit, 0.0, 0.0)
