@@ -403,19 +403,20 @@ def cmlbuf_tran_bench(folder):
 MID_STATES = ("mid_high_ratio", "mid_low_ratio", "mid_high_ratio")
 
 
-def mid_level_figures(time, vin, mid, vdd):
+def mid_level_figures(time, vin, mid, vdd, settled=CML_SETTLED):
     """MID as a share of VDD in each settled state, in time order.
 
     vin is the differential input A - A_N. A state's figure is named by what MID must be
-    there, so a MID that does not invert is judged as it is.
+    there, so a MID that does not invert is judged as it is. settled is as in
+    cml_settle_times.
     """
-    _, times = cml_settle_times(time, vin, vdd, 0.0)
+    _, times = cml_settle_times(time, vin, vdd, 0.0, settled)
     return [(name, steady(time, mid, when, vdd, "MID") / vdd) for name, when in zip(MID_STATES, times)]
 
 
-def check_cmos_follows(time, vin, vout, vdd):
+def check_cmos_follows(time, vin, vout, vdd, settled=CML_SETTLED):
     """The CMOS output within LEVEL of the rail that the input calls for, in each settled state."""
-    _, times = cml_settle_times(time, vin, vdd, 0.0)
+    _, times = cml_settle_times(time, vin, vdd, 0.0, settled)
     for high, when in zip((False, True, False), times):
         value = steady(time, vout, when, vdd, "Y")
         if state(value, vdd) != ("high" if high else "low"):

@@ -104,6 +104,14 @@ BENCHES = {
         input=("v(a)",),
         output=("v(y)",),
     ),
+    "cml2cmos_x2_rate": RateBench(
+        cell="cml2cmos_x2",
+        deck="cells/cml2cmos_x2/bench_rate.sp",
+        rates=(4, 5, 6.4, 8, 10),
+        wrapped=6,
+        input=("v(a)", "v(a_n)"),
+        output=("v(y)",),
+    ),
     "cmlbuf_x1_chain_rate": RateBench(
         cell="cmlbuf_x1_chain",
         deck="cells/cmlbuf_x1_chain/bench_rate.sp",
