@@ -9,11 +9,12 @@ from pathlib import Path
 
 from thruvo import kit, liberty, specify, timing
 from thruvo.cells import CELLS, expand, is_built
+from thruvo.configs import config_of
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, kit_path
 from thruvo.logic import arcs_of, evaluate, inputs_of, names as names_in, parse
 from thruvo.measure import read_wrdata, supply
-from thruvo.sim import CONFIG, EXTRACTED, cells_used, parse_figures, relative, run_deck, subckt_ports
+from thruvo.sim import EXTRACTED, cells_used, parse_figures, relative, run_deck, subckt_ports
 from thruvo.tools import read_text, workers
 
 CHARACTERISED = ROOT / "build" / "characterise"
@@ -215,8 +216,12 @@ def volts(text, vdd, what):
         raise ThruvoError(f"{what} is {text!r}, not a voltage; give a number or arithmetic on vdd") from None
 
 
-def read_entry(cell, config=CONFIG):
-    """The cell's [[cell]] entry of the sign-off configuration, checked; {} where it has none."""
+def read_entry(cell, config=None):
+    """The cell's [[cell]] entry of the sign-off configuration, checked; {} where it has none.
+
+    The configuration is the one whose library holds the cell, unless config names one.
+    """
+    config = config or config_of(cell)
     where = relative(config)
     try:
         data = tomllib.loads(Path(config).read_text())
@@ -268,7 +273,7 @@ def read_entry(cell, config=CONFIG):
             "legal": legal}
 
 
-def cell_setup(cell, config=CONFIG):
+def cell_setup(cell, config=None):
     """The cell's function, arcs and entry, with the checks that need no simulation."""
     if cell not in FUNCTIONS:
         raise ThruvoError(f"no function for {cell}; characterised cells: {', '.join(FUNCTIONS)}")
@@ -277,6 +282,7 @@ def cell_setup(cell, config=CONFIG):
     if len(inputs) != 1:
         raise ThruvoError(f"{cell}: the characteriser takes one input so far")
     pin = inputs[0]
+    config = config or config_of(cell)
     entry = read_entry(cell, config)
     where = relative(config)
     partner = pair_of(cell, pin, functions, entry.get("legal", ""), where)

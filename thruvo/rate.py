@@ -7,6 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from thruvo.configs import config_of, limits_of
 from thruvo.errors import ThruvoError
 from thruvo.kit import LIMITS, ROOT
 from thruvo.measure import LEVEL, crossings, read_wrdata, supply
@@ -17,9 +18,6 @@ PRBS7_START = 0b1111111
 JUDGED = 127
 
 SUPPLY = "v(vdd)"
-
-# The project's own rows, beside the locked ones that it includes
-CONFIG = ROOT / "signoff" / "central.toml"
 
 # ngspice prints this after every tran with `rusage time`. This build times analyses on the
 # wall clock (two runs sharing one core each read twice their time alone), not in CPU time.
@@ -373,11 +371,18 @@ def cml_level(limits=LIMITS):
     return min(swings) / 2 / 1000
 
 
-def least_rate(name, limits=LIMITS, config=CONFIG):
+def bench_files(name, limits=None, config=None):
+    """The configuration that holds the bench's cell and the limits file it includes, unless given."""
+    config = config or config_of(bench_of(name).cell)
+    return limits or limits_of(config), config
+
+
+def least_rate(name, limits=None, config=None):
     """The binding minimum of the bench's max_rate_gbps row, in Gb/s.
 
     The row is a locked one or one of the project's own in config, as the chain's is.
     """
+    limits, config = bench_files(name, limits, config)
     rows = [
         row
         for row in limit_rows(limits) + limit_rows(config)
@@ -416,9 +421,10 @@ def analysis_seconds(folder, count):
     raise ThruvoError(f"no ngspice log (run.log or ngspice.log) in {folder}")
 
 
-def judge_run(name, folder, limits=LIMITS):
+def judge_run(name, folder, limits=None):
     """Every listed rate of a run: (verdicts in rate order, cml level)."""
     bench = bench_of(name)
+    limits, _ = bench_files(name, limits)
     missing = [file_name(rate) for rate in bench.rates if not (Path(folder) / file_name(rate)).is_file()]
     if missing:
         raise ThruvoError(f"{folder} lacks {', '.join(missing)}; every listed rate must run")
@@ -470,7 +476,7 @@ def report(verdicts, minimum, seconds=None):
 
 
 # Eye
-def eye(name, folder, rate=None, limits=LIMITS):
+def eye(name, folder, rate=None, limits=None):
     """Draw the eye at rate (default the figure's rate, else the lowest) into folder/eye_RATE.png."""
     try:
         import matplotlib

@@ -6,14 +6,13 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from thruvo.configs import config_of, read_config
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, child_env, kit_path, need_tool
 from thruvo.pex import kpex_paths, read_netlist
 from thruvo.rate import BENCHES as RATE_BENCHES
 from thruvo.rate import eye
 from thruvo.tools import read_text, run, workers
-
-CONFIG = ROOT / "signoff" / "central.toml"
 
 SIM = ROOT / "build" / "sim"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -25,9 +24,9 @@ KIT_CELLS = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 TIMEOUT = 600
 
 # Each run's ngspice CPU seconds, and the budget of the sign-off stage that runs the
-# same benches (architecture, CI and budgets table)
+# same benches, by configuration (architecture, CI and budgets table)
 CPU_FILE = "ngspice.cpu"
-SIGNOFF_CPU_MINUTES = 20
+SIGNOFF_CPU_MINUTES = {"central": 20, "core": 26}
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
 
@@ -45,19 +44,14 @@ def relative(path):
     return path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
 
 
-def load_benches(cell, names=None):
-    """The [[bench]] entries for cell, in file order."""
+def load_benches(cell, names=None, config=None):
+    """The [[bench]] entries for cell, in file order, from the configuration whose library holds it."""
+    config = Path(config) if config else config_of(cell)
     entries = {}
-    try:
-        data = tomllib.loads(CONFIG.read_text())
-    except FileNotFoundError:
-        raise ThruvoError(f"{relative(CONFIG)} not found") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ThruvoError(f"{relative(CONFIG)} does not parse: {error}") from None
-    for entry in data.get("bench", []):
+    for entry in read_config(config).get("bench", []):
         if "name" not in entry or "deck" not in entry:
-            raise ThruvoError(f"{relative(CONFIG)}: a [[bench]] lacks name or deck")
-        entries[entry["name"]] = dict(entry, source=relative(CONFIG))
+            raise ThruvoError(f"{relative(config)}: a [[bench]] lacks name or deck")
+        entries[entry["name"]] = dict(entry, source=relative(config))
 
     found = [entry for entry in entries.values() if entry.get("cell") == cell]
     if names:
@@ -67,7 +61,7 @@ def load_benches(cell, names=None):
             raise ThruvoError(f"cell {cell} has no bench {', '.join(unknown)}; benches: {', '.join(sorted(known))}")
         found = [entry for entry in found if entry["name"] in names]
     if not found:
-        raise ThruvoError(f"cell {cell} has no [[bench]] in {relative(CONFIG)}")
+        raise ThruvoError(f"cell {cell} has no [[bench]] in {relative(config)}")
     return found
 
 
@@ -329,6 +323,7 @@ def cpu_seconds(folder):
 
 def rate_cpu_lines(cell, jobs):
     """One line for each rate bench: its ngspice CPU time at each corner against the stage's budget."""
+    stage = config_of(cell).stem
     lines = []
     for name in dict.fromkeys(entry["name"] for entry, *_ in jobs if entry["name"] in RATE_BENCHES):
         found = [(corner.name, label, cpu_seconds(folder)) for entry, corner, label, _, folder in jobs
@@ -336,7 +331,7 @@ def rate_cpu_lines(cell, jobs):
         total = sum(seconds for _, _, seconds in found)
         parts = ", ".join(f"{seconds:.1f} s at {corner} ({label})" for corner, label, seconds in found)
         lines.append(f"{name}: ngspice CPU {parts}; {total / 60:.2f} CPU minutes of the "
-                     f"{SIGNOFF_CPU_MINUTES} that signoff central may take")
+                     f"{SIGNOFF_CPU_MINUTES[stage]} that signoff {stage} may take")
     return lines
 
 

@@ -1,0 +1,2 @@
+[library]
+cells = ["cmos2cml_x2"]

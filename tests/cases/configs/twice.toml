@@ -1,0 +1,4 @@
+include = "signoff/core.limits.toml"
+
+[library]
+cells = ["cmos2cml_x1"]
