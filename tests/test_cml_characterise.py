@@ -504,6 +504,22 @@ class CmlSpecify(Folder):
         self.assertEqual(self.expected(4 * OLD_CML_INPUT), ["    (A => Y) = (0.083, 0.090);",
                                                             "    (A => Y_N) = (0.051, 0.092);"])
 
+    def test_reference_cells_from_another_library(self):
+        # a core cell's library holds the cell alone, central's the reference cells
+        own = liberty.write(TYPICAL, [dict(cml_data(), slews_ns=list(SLEWS))], AREAS, folder=self.folder / "own")
+        reference = self.library()
+        lines = specify.specify_lines(own, [own], "cmos2cml_x1", cml=("Y", "Y_N"), reference=reference)
+        self.assertEqual(lines[2:4], self.expected(cml_load()))
+
+    def test_reference_cells_missing_from_both_libraries(self):
+        own = liberty.write(TYPICAL, [dict(cml_data(), slews_ns=list(SLEWS))], AREAS, folder=self.folder / "own")
+        with self.assertRaisesRegex(ThruvoError, "0 cell \\(inv_ref\\) groups"):
+            specify.specify_lines(own, [own], "cmos2cml_x1", cml=("Y", "Y_N"))
+        reference = liberty.write(TYPICAL, [dict(cml_data(), slews_ns=list(SLEWS)), characterise.load(CMLBUF)], AREAS,
+                                  folder=self.folder / "reference")
+        with self.assertRaisesRegex(ThruvoError, "0 cell \\(inv_ref\\) groups"):
+            specify.specify_lines(own, [own], "cmos2cml_x1", cml=("Y", "Y_N"), reference=reference)
+
     def test_swapped_reference_edges_give_other_delays(self):
         path = self.library()
         swapped = CML_LINEAR[("Y", "cell_rise")](FO4_FALL_TRANSITION, cml_load())
@@ -563,7 +579,7 @@ class ExtractedOnly(Folder):
         data["netlist"] = "cells/inv_ref/inv_ref.cdl"
         (top / "inv_ref" / "tt.json").write_text(json.dumps(data))
         with mock.patch.object(characterise, "CHARACTERISED", top), \
-                mock.patch.object(characterise, "library_cells", lambda: ["inv_ref"]), \
+                mock.patch.object(characterise, "library_cells", lambda config: ["inv_ref"]), \
                 mock.patch.object(liberty, "area", lambda lef, cell: 27.216), \
                 self.assertRaisesRegex(ThruvoError, "characterised on cells/inv_ref/inv_ref.cdl, not on "
                                                     "build/extracted/inv_ref.spice"):

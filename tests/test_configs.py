@@ -48,6 +48,14 @@ class LimitsOf(unittest.TestCase):
             configs.limits_of(CASES / "no_include.toml")
 
 
+class LibraryPrefix(unittest.TestCase):
+    def test_central_keeps_the_library_name(self):
+        self.assertEqual(configs.library_prefix(FIRST.with_name("central.toml")), "thruvo")
+
+    def test_other_configurations_add_their_name(self):
+        self.assertEqual(configs.library_prefix(ROOT / "signoff" / "core.toml"), "thruvo_core")
+
+
 class ProjectConfigurations(unittest.TestCase):
     """The project's own files: every x1 cell in central, the x2 converters in core."""
 

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from thruvo import kit, liberty, specify, timing
+from thruvo import configs, kit, liberty, specify, timing
 from thruvo.cells import CELLS, expand, is_built
 from thruvo.configs import config_of
 from thruvo.errors import ThruvoError
@@ -852,22 +852,35 @@ def over_budget(wall, cpu):
             f"{verdict} the budget of {BUDGET_WALL_MINUTES} wall and {BUDGET_CPU_MINUTES} CPU minutes")
 
 
-def library_cells():
-    return [cell for cell in FUNCTIONS if is_built(cell)]
+def library_cells(config=None):
+    """Drawn cells with logic, of one configuration's library where config is given."""
+    listed = configs.library_cells(config) if config else None
+    return [cell for cell in FUNCTIONS if is_built(cell) and (listed is None or cell in listed)]
+
+
+def library_file(corner, config):
+    """The built Liberty file of a configuration at a corner."""
+    return liberty.BUILT / f"{liberty.library_name(corner, configs.library_prefix(config))}.lib"
 
 
 def write_libraries(corners):
-    """build/lib: one Liberty file a corner from the characterisation of every drawn cell."""
-    areas = {cell: liberty.area(ROOT / "build" / "lef" / f"{cell}.lef", cell) for cell in library_cells()}
+    """build/lib: one Liberty file a configuration and corner from the characterisation of
+    every drawn cell of its library."""
     written = []
-    for corner in corners:
-        data = [load(CHARACTERISED / cell / f"{corner.name}.json") for cell in library_cells()]
-        for found in data:
-            wanted = relative(EXTRACTED / f"{found['cell']}.spice")
-            if found.get("netlist") != str(wanted):
-                raise ThruvoError(f"{found['cell']} at {corner.name} was characterised on {found.get('netlist')}, "
-                                  f"not on {wanted}; build/lib takes extracted netlists only")
-        written.append(liberty.write(corner, data, areas, grid=(SLEWS_NS, LOADS_PF)))
+    for config in configs.CONFIGS:
+        cells = library_cells(config)
+        if not cells:
+            continue
+        areas = {cell: liberty.area(ROOT / "build" / "lef" / f"{cell}.lef", cell) for cell in cells}
+        for corner in corners:
+            data = [load(CHARACTERISED / cell / f"{corner.name}.json") for cell in cells]
+            for found in data:
+                wanted = relative(EXTRACTED / f"{found['cell']}.spice")
+                if found.get("netlist") != str(wanted):
+                    raise ThruvoError(f"{found['cell']} at {corner.name} was characterised on {found.get('netlist')}, "
+                                      f"not on {wanted}; build/lib takes extracted netlists only")
+            written.append(liberty.write(corner, data, areas, grid=(SLEWS_NS, LOADS_PF),
+                                         prefix=configs.library_prefix(config)))
     return written
 
 
@@ -884,19 +897,23 @@ def write_against(kit_cell, corners):
 
 
 def write_models(cells):
-    """build/verilog: each cell's model with the specify block from the built typical library."""
+    """build/verilog: each cell's model with the specify block from its configuration's built
+    typical library, and central's for the reference cells that a core cell's lacks."""
     everything = kit.corners()
     typical = [corner for corner in everything.values() if corner.process == "tt"]
     if len(typical) != 1:
         raise ThruvoError(f"{len(typical)} typical corners in the locked limits, not 1")
-    libraries = [liberty.BUILT / f"{liberty.library_name(corner)}.lib" for corner in everything.values()]
-    for path in libraries:
-        if not path.is_file():
-            raise ThruvoError(f"{relative(path)} not found; `thruvo liberty` writes it")
-    typical_library = liberty.BUILT / f"{liberty.library_name(typical[0])}.lib"
+    central = configs.CONFIGS[0]
     written = []
     for cell in cells:
+        config = configs.config_of(cell)
+        libraries = [library_file(corner, config) for corner in everything.values()]
+        reference = library_file(typical[0], central)
+        for path in libraries + [reference]:
+            if not path.is_file():
+                raise ThruvoError(f"{relative(path)} not found; `thruvo liberty` writes it")
         setup = cell_setup(cell)
-        written.append(specify.write(cell, typical_library, libraries, cml=setup.cml,
-                                     cml_inputs=setup.inputs if setup.cml_inputs else ()))
+        written.append(specify.write(cell, library_file(typical[0], config), libraries, cml=setup.cml,
+                                     cml_inputs=setup.inputs if setup.cml_inputs else (),
+                                     reference=None if config == central else reference))
     return written

@@ -48,3 +48,9 @@ def limits_of(config):
     if not isinstance(include, str) or not include:
         raise ThruvoError(f"{shown(config)} includes no limits file")
     return ROOT / include
+
+
+def library_prefix(config):
+    """The Liberty library's name before its corner: thruvo for central, thruvo_core for core."""
+    stem = Path(config).stem
+    return "thruvo" if stem == "central" else f"thruvo_{stem}"

@@ -84,7 +84,7 @@ def driver_edges(library):
     return found
 
 
-def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
+def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=(), reference=None):
     """The specify block: each arc's FO4 delays from the typical library, in ns to 1 ps.
 
     An arc into a CML output, one of cml, is read at four cmlbuf_x1 inputs, and an arc into a
@@ -92,9 +92,11 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
     input edges of the reference inverter at fanout of four, and an arc from a CML input
     pair, cml_inputs (the input, then its complement), the edges of the CML driver's
     outputs at its own point. Every delay must lie within the range of its table in each
-    of libraries.
+    of libraries. With reference, another typical library, the reference inverter, cmlbuf_x1
+    and the CML driver are read from it, as a core cell's own library lacks them.
     """
     library, cell = cell_group(typical, cell_name)
+    others = liberty.read(reference) if reference else library
     at_point = cell_name in POINT_LOADS_PF
     parts = ["delays at fanout of four"]
     if at_point:
@@ -104,7 +106,7 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
         parts.append(f"of cmlbuf_x1 inputs for {' and '.join(cml)}")
     if cml_inputs:
         parts.append(f"with {' and '.join(cml_inputs)} driven by the edges of {CML_DRIVER} at four cmlbuf_x1 inputs")
-        edges = dict(zip(cml_inputs, (driver_edges(library)[output] for output in CML_DRIVER_OUTPUTS)))
+        edges = dict(zip(cml_inputs, (driver_edges(others)[output] for output in CML_DRIVER_OUTPUTS)))
     lines = ["  specify", f"{FIRST}{Path(typical).name}, {', '.join(parts)}; do not edit."]
     for related, pin, sense in arcs(cell):
         found = tables.arc_tables(library, cell, pin, related)
@@ -114,15 +116,15 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
                 into_rise, into_fall = (("rise", "fall") if positive else ("fall", "rise"))
                 into_rise, into_fall = edges[related][into_rise], edges[related][into_fall]
             else:
-                rising, falling = reference_slews(library)
+                rising, falling = reference_slews(others)
                 into_rise, into_fall = (rising, falling) if positive else (falling, rising)
             if pin in cml:
-                load = cml_load(library)
+                load = cml_load(others)
             elif at_point:
                 load = POINT_LOADS_PF[cell_name]
             else:
-                reference = library.one("cell", REFERENCE)
-                load = tables.FO4_FANOUT * reference.one("pin", "A").number("capacitance")
+                inverter = others.one("cell", REFERENCE)
+                load = tables.FO4_FANOUT * inverter.one("pin", "A").number("capacitance")
             rise = round(found["cell_rise"].at(into_rise, load), 3)
             fall = round(found["cell_fall"].at(into_fall, load), 3)
         else:
@@ -145,11 +147,11 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=()):
     return lines
 
 
-def write(cell, typical, libraries, source=None, folder=BUILT, cml=(), cml_inputs=()):
+def write(cell, typical, libraries, source=None, folder=BUILT, cml=(), cml_inputs=(), reference=None):
     """The cell's Verilog model with its specify block written anew, in folder."""
     source = Path(source or ROOT / "cells" / cell / f"{cell}.v")
     text = read_text(source)
-    block = "\n" + "\n".join(specify_lines(typical, libraries, cell, cml, cml_inputs)) + "\n"
+    block = "\n" + "\n".join(specify_lines(typical, libraries, cell, cml, cml_inputs, reference)) + "\n"
     found = BLOCK.findall(text)
     if len(found) > 1:
         raise ThruvoError(f"{source} has {len(found)} specify blocks, not 1")
