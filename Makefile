@@ -49,7 +49,8 @@ signoff: views
 	@$(TIMED) signoff-central bash -o pipefail -c 'signoff run $(SIGNOFF_CONFIG) | tee build/signoff-central.txt'
 	@tail -n 1 build/signoff-central.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "signoff central did not pass"; exit 1; }
 
-# The datasheet from the last sign-off run, which it does not run again, copied over the committed one
+# The datasheet from the last runs of signoff central and signoff core in build/signoff, which it
+# does not run again, copied over the committed one
 datasheet:
 	$(THRUVO) datasheet --doc build/datasheet.rst
 	cp build/datasheet.rst doc/datasheet.rst

@@ -92,13 +92,17 @@ def command_pex(args):
 
 
 def command_datasheet(args):
-    from thruvo.datasheet import CONFIG, RUN, figures, print_figures, relative, write_doc
+    from thruvo.configs import CONFIGS
+    from thruvo.datasheet import RUNS, default_parts, figures, print_figures, relative, write_doc
 
     if args.doc:
         if args.lib or args.cell or args.lef:
             raise ThruvoError("--doc writes the whole datasheet and takes no LIB, CELL or --lef")
-        print(relative(write_doc(args.doc, args.config or CONFIG, args.folder or RUN)))
+        parts = default_parts(args.config or CONFIGS, args.runs or RUNS)
+        print(relative(write_doc(args.doc, parts)))
         return
+    if args.config or args.runs:
+        raise ThruvoError("--config and --runs go with --doc")
     if not (args.lib and args.cell):
         raise ThruvoError("give LIB and CELL, or --doc OUT")
     print_figures(figures(args.lib, args.cell, args.lef))
@@ -160,9 +164,12 @@ def parser():
     datasheet.add_argument("cell", metavar="CELL", nargs="?")
     datasheet.add_argument("--lef", help="take the area from this LEF's SIZE, not from the Liberty file")
     datasheet.add_argument("--doc", metavar="OUT", help="write the datasheet to OUT, e.g. build/datasheet.rst")
-    datasheet.add_argument("--run", dest="folder", metavar="FOLDER",
-                           help="the sign-off run of --doc (default build/signoff/central)")
-    datasheet.add_argument("--config", help="the sign-off configuration of --doc (default signoff/central.toml)")
+    datasheet.add_argument("--runs", metavar="FOLDER",
+                           help="the folder of each configuration's last sign-off run, NAME under it, for --doc "
+                                "(default build/signoff)")
+    datasheet.add_argument("--config", action="append",
+                           help="a sign-off configuration of --doc, a part each in the order given "
+                                "(default signoff/central.toml and signoff/core.toml)")
     datasheet.set_defaults(run=command_datasheet)
 
     lvs = commands.add_parser("lvs", help="the kit's KLayout LVS deck on a cell against its CDL (design time)")

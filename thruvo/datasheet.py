@@ -7,7 +7,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from thruvo import liberty, tables
+from thruvo import configs, liberty, specify, tables
 from thruvo.characterise import KIT_LEF
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, Corner, kit_path
@@ -138,18 +138,27 @@ def print_figures(found):
         print(f"{name} = {value:.6g}")
 
 
-# The datasheet of a library, from its last sign-off run and our Liberty
-CONFIG = ROOT / "signoff" / "central.toml"
-RUN = ROOT / "build" / "signoff" / "central"
+# The datasheet of the library: a part for each sign-off configuration, from its last run and our Liberty
+CONFIG = configs.CONFIGS[0]
+RUNS = ROOT / "build" / "signoff"
+RUN = RUNS / "central"
 GENERATOR = "thruvo datasheet --doc (thruvo/datasheet.py)"
+TITLE = "Library datasheet"
 NEED_RUN = "; run make signoff first"
+
+# make signoff runs central alone; CI runs the other configurations with signoff run
+NEED_RUNS = {"central": NEED_RUN}
+
+# Sign-off's verdicts that a datasheet reads: OPEN has every failed item on the pending list
+VERDICTS = ("PASS", "OPEN")
+SPEC_CHECK = "spec"
 
 # Sign-off's values file, as signoff help spec describes it
 HEADER = ["row", "where", "value", "unit", "netlist"]
 EXTRACTED = "layout"
 
 # Decimal places of each unit for reading; rates stay as the rate benches list them
-PLACES = {"mV": 1, "ps": 1, "uA": 1, "V/V": 1, "of VDD": 3, "um2": 2, "Gb/s": None}
+PLACES = {"mV": 1, "ps": 1, "fF": 1, "uA": 1, "V/V": 1, "of VDD": 3, "um2": 2, "Gb/s": None}
 
 # Row keys that change what a value means, which the datasheet does not read yet
 UNREAD_KEYS = ("at", "corners", "samples", "statistic")
@@ -163,6 +172,14 @@ RATE = "max_rate_gbps"
 SWING = "swing_mv"
 PICKED = {RATE: "maximum rate", SWING: "swing"}
 
+# Words for the core rows whose locked about gives only the load, or nothing
+ABOUT = {
+    "cmos2cml_x2_rate": "highest listed PRBS7 rate passing with every lower one, two cmlbuf_x1 as load",
+    "cml2cmos_x2_gain_low": "low level at MID, the input of the CMOS output stage",
+    "cml2cmos_x2_gain_high": "high level at MID, the input of the CMOS output stage",
+    "cml2cmos_x2_rate": "highest listed PRBS7 rate passing with every lower one, 20 fF load",
+}
+
 # Two outputs, each on two edges, as measure.SWINGS_PER_CORNER
 SWINGS = 4
 
@@ -171,6 +188,17 @@ SWINGS = 4
 DELAY_ARCS = {"cmlpair_x1": ("A", "Y")}
 DELAY_SLEW_NS = 0.08
 DELAY_LOAD_PF = 0.01
+
+# The core converters' delays are read off the grid, where their benches use them.
+# cmos2cml_x2's A takes inv_ref's edges at fanout of four and each output drives two
+# cmlbuf_x1 inputs. cml2cmos_x2's pair takes the edges of cmos2cml_x1's outputs at the
+# point of its Verilog specify block and Y drives 20 fF. The reference cells come from
+# the first part's Liberty at the same corner, as a core library lacks them.
+REFERENCE_EDGE_CELLS = {"cmos2cml_x2": 2}
+DRIVER_EDGE_CELLS = {"cml2cmos_x2": 0.02}
+
+# The pair's inputs and the CML driver's outputs that drive them
+CML_PAIR = {"A": specify.CML_DRIVER_OUTPUTS[0], "A_N": specify.CML_DRIVER_OUTPUTS[1]}
 
 # inv_ref beside the kit's inverter, area from the kit's LEF and FO4 from its Liberty
 REFERENCE = "inv_ref"
@@ -308,10 +336,10 @@ def read_library(config=CONFIG):
                    corners=list(conditions.values()), libs=libs, parasitics=parasitics)
 
 
-def read_values(path, rows, corners):
+def read_values(path, rows, corners, hint=NEED_RUN):
     """{row: [(corner, value)]} of sign-off's values file, each line checked against its row."""
     path = Path(path)
-    text = read_text(path, NEED_RUN)
+    text = read_text(path, hint)
     lines = list(csv.reader(text.splitlines()))
     if not lines or lines[0] != HEADER:
         seen = ",".join(lines[0]) if lines else "nothing"
@@ -341,16 +369,51 @@ def read_values(path, rows, corners):
     return found
 
 
-def read_report(run):
+def read_report(run, hint=NEED_RUN):
     path = Path(run) / "report.json"
     try:
-        report = json.loads(read_text(path, NEED_RUN))
+        report = json.loads(read_text(path, hint))
     except json.JSONDecodeError as error:
         raise ThruvoError(f"{path} does not parse: {error}") from None
-    for key in ("name", "verdict", "figures"):
+    if not isinstance(report, dict):
+        raise ThruvoError(f"{path} holds no report")
+    for key in ("name", "verdict", "figures", "checks"):
         if key not in report:
             raise ThruvoError(f"{path} has no {key}")
+    if report["verdict"] not in VERDICTS:
+        raise ThruvoError(f"{path} is of a SIGNOFF {report['verdict']} run; the datasheet reads "
+                          f"{' and '.join(f'SIGNOFF {verdict}' for verdict in VERDICTS)} runs only")
     return report
+
+
+def open_items(report, run):
+    """[(check, item, reason)] of the items that failed and stand on the pending list,
+    checked against the report's verdict."""
+    path = Path(run) / "report.json"
+    if not isinstance(report["checks"], dict):
+        raise ThruvoError(f"{path}: checks is not a table of checks")
+    found = []
+    for check, result in report["checks"].items():
+        items = result.get("items") if isinstance(result, dict) else None
+        if not isinstance(items, list):
+            raise ThruvoError(f"{path}: check {check} has no list of items")
+        for item in items:
+            if not isinstance(item, dict) or not isinstance(item.get("name"), str):
+                raise ThruvoError(f"{path}: check {check} holds an item without a name")
+            name = item["name"]
+            if "pending" not in item:
+                if item.get("status") != "pass":
+                    raise ThruvoError(f"{path}: item {check} {name} is {item.get('status')!r}, neither passed "
+                                      f"nor open, in a SIGNOFF {report['verdict']} run")
+                continue
+            if item.get("status") == "pass" or not isinstance(item["pending"], str) or not item["pending"]:
+                raise ThruvoError(f"{path}: item {check} {name} stands open without failing or without a reason")
+            found.append((check, name, item["pending"]))
+    if report["verdict"] == "OPEN" and not found:
+        raise ThruvoError(f"{path} is of a SIGNOFF OPEN run, but holds no open item")
+    if report["verdict"] == "PASS" and found:
+        raise ThruvoError(f"{path} is of a SIGNOFF PASS run, but holds {len(found)} open items")
+    return found
 
 
 def area(report, cell, run):
@@ -360,10 +423,10 @@ def area(report, cell, run):
     return finite(report["figures"][name], f"figure {name}")
 
 
-def post_figures(run, bench, corner, figure, count=None):
+def post_figures(run, bench, corner, figure, count=None, hint=NEED_RUN):
     """Values of figure in a bench's post.log at a corner, count of them when given."""
     path = Path(run) / "spec" / bench / corner / "post.log"
-    values = [value for name, value in parse_figures(read_text(path, NEED_RUN), str(path)) if name == figure]
+    values = [value for name, value in parse_figures(read_text(path, hint), str(path)) if name == figure]
     if not values:
         raise ThruvoError(f"{path} has no {figure}")
     if count is not None and len(values) != count:
@@ -469,11 +532,13 @@ def limit_text(row):
     return f"at most {row.maximum:g}"
 
 
-def judged(rows, low, high):
-    """Each row's limit with whether the worst value meets it."""
+def judged(rows, low, high, held_open=()):
+    """Each row's limit with whether the worst value meets it, and whether the run holds it open."""
     parts = []
     for row in rows:
         status = "met" if met(row, low, high) else "missed"
+        if row.name in held_open:
+            status += ", open"
         parts.append(f"{limit_text(row)} ({'stretch, ' if row.stretch else ''}{status})")
     return ", ".join(parts)
 
@@ -553,6 +618,49 @@ def arc_delays(libraries, paths, corner, cell, pin, output):
     return found
 
 
+def point_delays(libraries, paths, reference_paths, corner, cell):
+    """Rise and fall delay in ps of each arc of a core converter at its point, with the point:
+    {"arcs": [(pin, output, {edge: ps})], "edges": {pin: {edge: ps}}, "load_ff": fF}."""
+    _, library, group = libraries.cell(paths, corner, cell)
+    _, reference, _ = libraries.cell(reference_paths, corner, specify.REFERENCE)
+    scale, reference_scale = units(library), units(reference)
+    arcs = specify.arcs(group)
+    for pin, output, sense in arcs:
+        if sense not in SENSES:
+            raise ThruvoError(f"{cell} {pin} to {output} is {sense}, neither inverting nor non-inverting")
+
+    # input edges and load, in s and F
+    if cell in REFERENCE_EDGE_CELLS:
+        rising, falling = specify.reference_slews(reference)
+        edges = {pin: {"rise": rising, "fall": falling} for pin, _, _ in arcs}
+        load_cell = reference.one("cell", specify.CML_LOAD_CELL)
+        load = REFERENCE_EDGE_CELLS[cell] * load_cell.one("pin", specify.CML_LOAD_PIN).number("capacitance")
+        load *= reference_scale["capacitance"]
+    elif cell in DRIVER_EDGE_CELLS:
+        driven = specify.driver_edges(reference)
+        unknown = sorted({pin for pin, _, _ in arcs} - set(CML_PAIR))
+        if unknown:
+            raise ThruvoError(f"{cell} has arcs from {', '.join(unknown)}, not from the pair {' and '.join(CML_PAIR)}")
+        edges = {pin: driven[CML_PAIR[pin]] for pin in CML_PAIR}
+        load = DRIVER_EDGE_CELLS[cell] * 1e-12
+    else:
+        raise ThruvoError(f"{cell} has no delay point in the datasheet")
+    edges = {pin: {edge: value * reference_scale["time"] for edge, value in both.items()}
+             for pin, both in edges.items()}
+
+    # each arc's delays, an inverting arc's output rise from its input's fall
+    found = []
+    for pin, output, sense in arcs:
+        delays = tables.arc_tables(library, group, output, pin)
+        flip = {"rise": "fall", "fall": "rise"} if SENSES[sense] else {"rise": "rise", "fall": "fall"}
+        found.append((pin, output, {}))
+        for edge in ("rise", "fall"):
+            slew = edges[pin][flip[edge]] / scale["time"]
+            found[-1][2][edge] = delays[f"cell_{edge}"].at(slew, load / scale["capacitance"]) * scale["time"] / 1e-12
+    return {"arcs": found, "load_ff": load / 1e-15,
+            "edges": {pin: {edge: value / 1e-12 for edge, value in both.items()} for pin, both in edges.items()}}
+
+
 def kit_liberty(corner):
     return kit_path("libs.ref", KIT_LIBRARY, "lib", f"{liberty.library_name(corner, KIT_LIBRARY)}.lib")
 
@@ -564,20 +672,32 @@ def kit_figures(corner):
 
 # The document
 
+def need_run(name):
+    return NEED_RUNS.get(name, f"; run signoff run signoff/{name}.toml first")
+
+
 class Sheet:
-    def __init__(self, config, run):
+    """One configuration's part; reference is the library whose Liberty holds the reference cells."""
+
+    def __init__(self, config, run, reference=None):
+        self.config = Path(config)
         self.run = Path(run)
-        if not self.run.is_dir():
-            raise ThruvoError(f"{relative(self.run)} not found{NEED_RUN}")
         self.library = read_library(config)
+        self.reference = reference or self.library
+        hint = need_run(self.library.name)
+        if not self.run.is_dir():
+            raise ThruvoError(f"{relative(self.run)} not found{hint}")
         self.corners = self.library.corners
-        self.report = read_report(self.run)
+        self.report = read_report(self.run, hint)
         if self.report["name"] != self.library.name:
             raise ThruvoError(f"{relative(self.run / 'report.json')} is a run of {self.report['name']}, "
                               f"not of {self.library.name}")
-        self.values = read_values(self.run / "spec" / "values.csv", self.library.rows, self.corners)
+        self.open = open_items(self.report, self.run)
+        self.held_open = {item for check, item, _ in self.open if check == SPEC_CHECK}
+        self.values = read_values(self.run / "spec" / "values.csv", self.library.rows, self.corners, hint)
         self.libraries = Libraries()
         self.signoff = f"signoff {self.report['name']}"
+        self.title = f"{self.library.name.capitalize()} cells"
 
     def figure_groups(self, cell):
         """[(figure, rows)] of a cell, in the order of the rows, every corner given."""
@@ -599,26 +719,42 @@ class Sheet:
     def at(self, row, corner):
         return [value for where, value in self.values[row.name] if where == corner.name]
 
+    def judged(self, rows, low, high):
+        """The rows' limits, each missed row that gates held open by the run and each open row missed."""
+        for row in rows:
+            missed = not met(row, low, high)
+            if missed and not row.stretch and row.name not in self.held_open:
+                raise ThruvoError(f"row {row.name} misses its limit in {relative(self.run / 'spec' / 'values.csv')}, "
+                                  f"but {relative(self.run / 'report.json')} does not hold it open")
+            if not missed and row.name in self.held_open:
+                raise ThruvoError(f"row {row.name} stands open in {relative(self.run / 'report.json')}, but its "
+                                  f"values in {relative(self.run / 'spec' / 'values.csv')} meet its limit")
+        return judged(rows, low, high, self.held_open)
+
     def liberty_paths(self, corner):
         return self.library.libs.get(corner.name, [])
 
-    def text(self):
-        lines = [f".. Generated by {GENERATOR} from {relative(self.run)} and {self.liberty_folders()}; do not edit.",
-                 ""]
-        lines += heading(f"{self.report['name'].capitalize()} cells datasheet", "=")
+    def part(self):
+        lines = heading(self.title, "=")
         lines += self.introduction()
+        lines += self.open_table()
         lines += self.corner_table()
         lines += self.cell_table()
         lines += self.pick_table()
         for cell in self.library.cells:
             lines += self.cell_section(cell)
-        return "\n".join(lines).rstrip("\n") + "\n"
+        return lines
 
     def liberty_folders(self):
-        folders = sorted({relative(path.parent) + "/" for paths in self.library.libs.values() for path in paths})
+        folders = {relative(path.parent) + "/" for paths in self.library.libs.values() for path in paths}
         if not folders:
-            raise ThruvoError("the configuration names no Liberty files")
-        return " and ".join(folders)
+            raise ThruvoError(f"{relative(self.config)} names no Liberty files")
+        return folders
+
+    def verdict(self):
+        if not self.open:
+            return f"SIGNOFF {self.report['verdict']}"
+        return f"SIGNOFF {self.report['verdict']} with {count(len(self.open), 'item')} open"
 
     def introduction(self):
         cells = self.library.cells
@@ -632,9 +768,10 @@ class Sheet:
             wiring += ", except " + " and ".join(f"{cell}, with {PARASITICS[self.library.parasitics[cell]]}"
                                                 for cell in others)
         names = " and ".join(corner.name for corner in self.corners)
+        verdict = self.verdict() + (f" (see {self.open_title()})" if self.open else "")
         return paragraph(
             f"This datasheet gives the figures of the {self.report['name']} cells from the last sign-off run, "
-            f"whose verdict was SIGNOFF {self.report['verdict']}, and from our characterisation. Every bench of "
+            f"whose verdict was {verdict}, and from our characterisation. Every bench of "
             f"sign-off ran on the extracted netlists {wiring}. Our Liberty comes from ngspice runs on the "
             "netlists of signoff extract (thruvo characterise)."
         ) + paragraph(
@@ -643,6 +780,19 @@ class Sheet:
             "says whether the worst value over the corners meets it, and a stretch limit gates nothing. The last "
             "column names the run that made the figure."
         )
+
+    def open_title(self):
+        return f"Open items of {self.signoff}"
+
+    def open_table(self):
+        if not self.open:
+            return []
+        lines = [[check, item, reason] for check, item, reason in self.open]
+        return heading(self.open_title(), "-") + paragraph(
+            f"These items failed in {self.signoff} and stand on the pending list, each with the reason that the "
+            "run read from it. A row of this part's cells that stands open shows its measured values with its "
+            "limit marked missed and open."
+        ) + table(["Check", "Item", "Reason on the pending list"], lines)
 
     def corner_table(self):
         lines = []
@@ -671,7 +821,7 @@ class Sheet:
                 low, high = picks(measured, self.values[rows[0].name], self.corners)
                 unit = rows[0].unit
                 lines.append([cell, PICKED[measured], unit, at_corner(low[0], rounded(low[1], unit)),
-                              at_corner(high[0], rounded(high[1], unit)), judged(rows, low[1], high[1])])
+                              at_corner(high[0], rounded(high[1], unit)), self.judged(rows, low[1], high[1])])
         if not lines:
             return []
         return heading("Rates and swings", "-") + paragraph(
@@ -685,9 +835,9 @@ class Sheet:
         for figure, rows in self.figure_groups(cell):
             first = rows[0]
             low, high = picks(first.measured, self.values[first.name], self.corners)
-            about = next((row.about for row in rows if row.about), figure)
+            about = next((ABOUT.get(row.name, row.about) for row in rows if row.name in ABOUT or row.about), figure)
             lines.append([about, first.unit] + [span(self.at(first, corner), first.unit) for corner in self.corners]
-                         + [judged(rows, low[1], high[1]), f"{self.signoff}, bench {first.bench}"])
+                         + [self.judged(rows, low[1], high[1]), f"{self.signoff}, bench {first.bench}"])
         if cell in DELAY_ARCS:
             pin, output = DELAY_ARCS[cell]
             delays = {corner.name: arc_delays(self.libraries, self.liberty_paths(corner), corner, cell, pin, output)
@@ -697,13 +847,56 @@ class Sheet:
                               f"{DELAY_LOAD_PF * 1e3:g} fF load", "ps"]
                              + [rounded(delays[corner.name][edge], "ps") for corner in self.corners]
                              + ["no limit", f"thruvo characterise, Liberty {pin} to {output}"])
+        points = {}
+        if cell in REFERENCE_EDGE_CELLS or cell in DRIVER_EDGE_CELLS:
+            points = {corner.name: point_delays(self.libraries, self.liberty_paths(corner),
+                                                self.reference.libs.get(corner.name, []), corner, cell)
+                      for corner in self.corners}
+            first = [(pin, output) for pin, output, _ in points[self.corners[0].name]["arcs"]]
+            for corner in self.corners:
+                if [(pin, output) for pin, output, _ in points[corner.name]["arcs"]] != first:
+                    raise ThruvoError(f"{cell} has other arcs at {corner.name} than at {self.corners[0].name}")
+            for index, (pin, output) in enumerate(first):
+                for edge in ("rise", "fall"):
+                    lines.append([f"delay {pin} to {output}, output {edge}, at the point below", "ps"]
+                                 + [rounded(points[corner.name]["arcs"][index][2][edge], "ps")
+                                    for corner in self.corners]
+                                 + ["no limit", f"thruvo characterise, Liberty {pin} to {output}"])
         header = ["Figure", "Unit"] + [corner.name for corner in self.corners] + ["Limit", "Run"]
         text = heading(cell, "-") + table(header, lines)
+        if points:
+            text += self.point_table(cell, points)
         if cell == REFERENCE:
             text += self.kit_table()
         if cell == SWREF_CELL:
             text += self.swref_table()
         return text
+
+    def point_table(self, cell, points):
+        """The input edges and load at which a core converter's delays are read, at each corner."""
+        source = f"{self.reference.name}'s Liberty at the same corner"
+        if cell in REFERENCE_EDGE_CELLS:
+            text = (f"We read {cell}'s delays with its input driven by the edges of {specify.REFERENCE} at "
+                    f"fanout of four and each output loaded by {count(REFERENCE_EDGE_CELLS[cell], 'input')} of "
+                    f"{specify.CML_LOAD_CELL} at the capacitance of its pin {specify.CML_LOAD_PIN}, the load of "
+                    f"its benches, all from {source}.")
+        else:
+            driver, outputs = specify.CML_DRIVER, " and ".join(CML_PAIR.values())
+            text = (f"We read {cell}'s delays into {DRIVER_EDGE_CELLS[cell] * 1e3:g} fF with "
+                    f"{' and '.join(CML_PAIR)} driven by {driver}'s {outputs}, as in the cell's Verilog specify "
+                    f"block. {driver} takes the edges of {specify.REFERENCE} at fanout of four and drives four "
+                    f"{specify.CML_LOAD_CELL} inputs, all from {source}.")
+        text += (" The point lies between the grid points of our tables, so the delays are interpolated. The "
+                 "table gives each input's rise and fall transition and the load at each corner.")
+        pins = list(points[self.corners[0].name]["edges"])
+        lines = []
+        for corner in self.corners:
+            point = points[corner.name]
+            lines.append([corner.name] + [rounded(point["edges"][pin][edge], "ps") for pin in pins
+                                          for edge in ("rise", "fall")] + [rounded(point["load_ff"], "fF")])
+        header = (["Corner"] + [f"{pin} {edge} edge (ps)" for pin in pins for edge in ("rise", "fall")]
+                  + ["Load (fF)"])
+        return paragraph(text) + table(header, lines)
 
     def kit_table(self):
         ours = {}
@@ -743,13 +936,50 @@ class Sheet:
         ) + table(header, lines)
 
 
-def generate(config=CONFIG, run=RUN):
-    """The datasheet's text from a sign-off configuration, its last run and its Liberty."""
-    return Sheet(config, run).text()
+def count(number, word):
+    names = {1: "one", 2: "two", 3: "three", 4: "four"}
+    return f"{names.get(number, number)} {word}{'' if number == 1 else 's'}"
 
 
-def write_doc(out, config=CONFIG, run=RUN):
-    text = generate(config, run)
+def run_folder(config, runs=RUNS):
+    """Sign-off's run folder of a configuration, named as the configuration."""
+    return Path(runs) / read_toml(config).get("name", Path(config).stem)
+
+
+def default_parts(config_paths=configs.CONFIGS, runs=RUNS):
+    return [(config, run_folder(config, runs)) for config in config_paths]
+
+
+def document(sheets):
+    """The datasheet: the runs it reads, then a part for each configuration."""
+    folders = sorted({folder for sheet in sheets for folder in sheet.liberty_folders()})
+    sources = ", ".join(relative(sheet.run) for sheet in sheets)
+    lines = [f".. Generated by {GENERATOR} from {sources} and {' and '.join(folders)}; do not edit.", "",
+             "=" * len(TITLE), TITLE, "=" * len(TITLE), ""]
+    rows = [[sheet.title, relative(sheet.config), relative(sheet.run), sheet.verdict(),
+             ", ".join(sheet.library.cells)] for sheet in sheets]
+    lines += paragraph(
+        "This datasheet gives the figures of the library's cells from the last sign-off run of each "
+        "configuration and from our Liberty, a part for each configuration. It reads the runs below. Only a "
+        "run whose verdict is SIGNOFF PASS is signed off, and in a SIGNOFF OPEN run all that failed stands on "
+        "the pending list."
+    ) + table(["Part", "Configuration", "Run", "Verdict", "Cells"], rows)
+    for sheet in sheets:
+        lines += sheet.part()
+    return "\n".join(lines).rstrip("\n") + "\n"
+
+
+def generate(parts=None):
+    """The datasheet's text from [(configuration, run)], by default each configuration's last
+    run in build/signoff. The first part's Liberty holds the reference cells of the others."""
+    sheets = []
+    for config, run in parts or default_parts():
+        sheets.append(Sheet(config, run, reference=sheets[0].library if sheets else None))
+    return document(sheets)
+
+
+def write_doc(out, parts=None):
+    text = generate(parts)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
