@@ -56,9 +56,9 @@ would build in the checkout it was installed from, not in sign-off's copy.
 | `thruvo pex CELL --mode RC` | kpex 0.3.15 with its Magic engine (modes RC, CC and C), in `build/pex/CELL/`; `--engine magic` runs Magic's own extraction instead |
 | `thruvo drc CELL ...` | the kit's DRC deck on every cell abutted to every cell, plain and mirrored |
 | `thruvo characterise CELL --corner tt,ss` | NLDM tables, pin capacitance and leakage on the extracted netlist, in `build/characterise/CELL/`; `--against KITCELL` characterises the kit cell on the same benches, `--schematic` the CDL of a cell not extracted yet |
-| `thruvo liberty` | `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` from every characterised cell |
-| `thruvo verilog CELL` | the cell's Verilog model with its specify block from the typical Liberty, in `build/verilog/` |
-| `thruvo datasheet --doc OUT` | the datasheet of the cells of `signoff/central.toml` from the last sign-off run in `build/signoff/central/` and the Liberty in `lib/`, without running sign-off again; `make datasheet` writes `build/datasheet.rst` and copies it over `doc/datasheet.rst` |
+| `thruvo liberty` | one library a configuration and corner from its characterised cells: `build/lib/thruvo_typ_1p20V_25C.lib` and `thruvo_slow_1p08V_125C.lib` for central, `thruvo_core_typ_1p20V_25C.lib` and `thruvo_core_slow_1p08V_125C.lib` for core |
+| `thruvo verilog CELL` | the cell's Verilog model with its specify block from its configuration's typical Liberty, in `build/verilog/` |
+| `thruvo datasheet --doc OUT` | the library datasheet, a part for the cells of each of `signoff/central.toml` and `signoff/core.toml`, from their last sign-off runs in `build/signoff/central/` and `build/signoff/core/` and the Liberty in `lib/`, without running sign-off again; `make datasheet` writes `build/datasheet.rst` and copies it over `doc/datasheet.rst` |
 | `python3 -m thruvo.sidewall` | the Metal1 sidewall study of `doc/extraction.rst`: two Metal1 lines extracted by `signoff extract`, kpex's Magic and kpex's 2.5D engine against a hand calculation |
 | `python3 -m thruvo.study CELL [--step \| --window]` | the grid study: every point between grid points against the tables, or the tables with a smaller time step, or with a longer window after each edge |
 
