@@ -34,16 +34,17 @@ module Thruvo
     # Loads turned by 90 degrees with their axis on track N
     LOAD_Y = T::TRACK_N - 0.25
 
-    def self.tail_device(layout)
-      T.device(layout, "nmos", { "w" => "24u", "l" => "0.5u", "ng" => TAIL_FINGERS.to_s })
+    # fingers: the x1 tail's 12 unless given, each finger 2 um wide
+    def self.tail_device(layout, fingers: TAIL_FINGERS)
+      T.device(layout, "nmos", { "w" => "#{2 * fingers}u", "l" => "0.5u", "ng" => fingers.to_s })
     end
 
     # Tail at x: the fingers of bar_fingers, and a Metal2 jog from each gate via down
     # over the rail to a Via2 on the VBN strip. The VSS rail is Metal1 there, so the
     # bias cannot take Metal1. Returns the centres of the drain strips.
-    def self.tail(cell, x)
-      T.place(cell, tail_device(cell.layout), x, NMOS_Y)
-      drains = bar_fingers(cell, x, TAIL_FINGERS)
+    def self.tail(cell, x, fingers: TAIL_FINGERS)
+      T.place(cell, tail_device(cell.layout, fingers: fingers), x, NMOS_Y)
+      drains = bar_fingers(cell, x, fingers)
       bias_jogs(cell, drains)
       drains
     end

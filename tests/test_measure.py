@@ -549,6 +549,98 @@ class Cml2CmosTransient(BenchFolder):
                          ["mid_high_ratio = 0.98", "mid_low_ratio = 0.18", "mid_high_ratio = 0.98"])
 
 
+def within_core(figure, value):
+    """within for a row of the core limits."""
+    rows = [row for row in tomllib.loads((ROOT / "signoff" / "core.limits.toml").read_text())["spec"]
+            if row["figure"] == figure]
+    if len(rows) != 1:
+        raise AssertionError(f"{len(rows)} rows on {figure} in the core limits")
+    low, high = rows[0].get("min"), rows[0].get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def creeping(rows, start, end, volts=0.0125):
+    """rows of cml2cmos_transient with MID creeping by volts from start to end, then held."""
+    found = []
+    for t, a, an, mid, y, vdd in rows:
+        mid += volts * min(max(t - start, 0.0), end - start) / (end - start) if t < 1.6e-9 else volts
+        found.append((t, a, an, mid, y, vdd))
+    return found
+
+
+class Cml2CmosX2Transient(BenchFolder):
+    BENCH = "cml2cmos_x2_tran"
+    COLUMNS = CML2CMOS_COLUMNS
+
+    def test_every_state_and_edge(self):
+        found = self.figures(cml2cmos_transient(mids=(0.97, 0.21, 0.99), delays=(140e-12, 90e-12)))
+        self.assertEqual([name for name, _ in found],
+                         ["mid_high_ratio", "mid_low_ratio", "mid_high_ratio", "delay_ps", "delay_ps"])
+        for (_, value), wanted in zip(found, (0.97, 0.21, 0.99, 140, 90)):
+            self.assertAlmostEqual(value, wanted, delta=1e-6)
+
+    def test_levels_just_past_each_core_limit(self):
+        for mids, inside in [
+            ((0.98, 0.3499, 0.98), True),
+            ((0.98, 0.3501, 0.98), False),
+            ((0.6501, 0.18, 0.98), True),
+            ((0.98, 0.18, 0.6499), False),
+        ]:
+            with self.subTest(mids=mids):
+                found = self.figures(cml2cmos_transient(mids=mids))
+                judged = [within_core(f"cml2cmos_x2_tran.{name}", value) for name, value in found if name.startswith("mid_")]
+                self.assertEqual(len(judged), 3)
+                self.assertEqual(all(judged), inside)
+
+    def test_unequal_delays_in_both_orders(self):
+        for delays in [(140e-12, 90e-12), (90e-12, 140e-12)]:
+            with self.subTest(delays=delays):
+                found = self.values(cml2cmos_transient(delays=delays), "delay_ps")
+                self.assertAlmostEqual(found[0], delays[0] * 1e12, delta=0.01)
+                self.assertAlmostEqual(found[1], delays[1] * 1e12, delta=0.01)
+
+    def test_mid_moving_in_the_last_300_ps(self):
+        # MID creeps 12.5 mV from 250 to 120 ps before the rise: x2 reads it 300 ps
+        # before the edge and passes, x1 reads it 100 ps before and fails
+        rows = creeping(cml2cmos_transient(), 350e-12, 480e-12)
+        self.assertAlmostEqual(self.values(rows, "mid_high_ratio")[0], 0.98, delta=1e-6)
+        with self.assertRaisesRegex(ThruvoError, "MID moved"):
+            measure.measure("cml2cmos_x1_tran", self.folder)
+
+    def test_mid_still_moving_at_its_reading(self):
+        # the same creep from 450 to 320 ps before the rise reaches into x2's span
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 300 ps"):
+            self.figures(creeping(cml2cmos_transient(), 150e-12, 280e-12))
+
+    def test_output_that_does_not_follow(self):
+        rows = [(t, a, an, mid, VDD - y, vdd) for t, a, an, mid, y, vdd in cml2cmos_transient()]
+        with self.assertRaisesRegex(ThruvoError, "Y = A"):
+            self.figures(rows)
+
+    def test_missing_and_garbled_files(self):
+        with self.assertRaisesRegex(ThruvoError, "not found"):
+            measure.measure("cml2cmos_x2_tran", self.folder)
+        path = self.folder / "tran.txt"
+        write_wrdata(path, CML2CMOS_COLUMNS, cml2cmos_transient())
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
+        with self.assertRaisesRegex(ThruvoError, "does not parse"):
+            measure.measure("cml2cmos_x2_tran", self.folder)
+        path.write_text("\n".join(lines[:300]))
+        with self.assertRaisesRegex(ThruvoError, "truncated"):
+            measure.measure("cml2cmos_x2_tran", self.folder)
+        write_wrdata(path, CML_COLUMNS, cml_transient())
+        with self.assertRaisesRegex(ThruvoError, "has columns"):
+            measure.measure("cml2cmos_x2_tran", self.folder)
+
+    def test_command_line(self):
+        write_wrdata(self.folder / "tran.txt", CML2CMOS_COLUMNS, cml2cmos_transient())
+        done = run_module("thruvo.measure", "cml2cmos_x2_tran", str(self.folder))
+        self.assertEqual(done.returncode, 0, done.stderr)
+        self.assertEqual(done.stdout.splitlines()[:3],
+                         ["mid_high_ratio = 0.98", "mid_low_ratio = 0.18", "mid_high_ratio = 0.98"])
+
+
 CMLBUF_COLUMNS = ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"]
 
 

@@ -56,6 +56,7 @@ def probed(source, target):
 
     PMOS drains feed vup sources and NMOS drains vdown sources, each into the MID node
     (or MID's piece in an extracted netlist) that the drain sat on. Returns the names.
+    The gates on MID are left alone, so their charge counts as MID's capacitance.
     """
     lines = joined(Path(source).read_text())
     inside = False
@@ -66,15 +67,18 @@ def probed(source, target):
             inside = fields[1].lower() == CELL
         elif inside and fields and fields[0].lower() == ".ends":
             inside = False
-        elif inside and fields and fields[0][0] in "xX" and re.fullmatch(r"(?i)mid(__\w+)?", fields[1]):
+        elif inside and fields and fields[0][0] in "xX":
+            # an extracted device may have its terminals on MID the other way round
             model = next((word for word in fields if re.fullmatch(r"sg13_lv_[np]mos", word)), None)
-            if model is None:
-                raise ThruvoError(f"{source}: {fields[0]} has its drain on MID and is not a MOS")
-            side = "up" if model.endswith("pmos") else "down"
-            name = f"v{side}{len(names[side]) + 1}"
-            names[side].append(name)
-            out.append(f"{name} mid_{name} {fields[1]} 0")
-            fields[1] = f"mid_{name}"
+            ends = [index for index in (1, 3) if re.fullmatch(r"(?i)mid(__\w+)?", fields[index])]
+            if ends and model is None:
+                raise ThruvoError(f"{source}: {fields[0]} has a terminal on MID and is not a MOS")
+            for index in ends:
+                side = "up" if model.endswith("pmos") else "down"
+                name = f"v{side}{len(names[side]) + 1}"
+                names[side].append(name)
+                out.append(f"{name} mid_{name} {fields[index]} 0")
+                fields[index] = f"mid_{name}"
             line = " ".join(fields)
         out.append(line)
     if not names["down"]:
@@ -172,7 +176,7 @@ def drive(text, direct):
     return text
 
 
-def run(stage, corner, netlist, direct=False):
+def run(stage, corner, netlist, direct=False, tran_only=False):
     name = stage if netlist == "schematic" else f"{stage}-extracted"
     folder = TOP / (f"{name}-direct" if direct else name) / corner.name
     source = HERE / f"{stage}.cdl" if netlist == "schematic" else sim.cell_netlist(CELL, schematic=False)
@@ -183,6 +187,8 @@ def run(stage, corner, netlist, direct=False):
     title = f"{CELL} trial {stage} at {corner.name}, {netlist}; written by cells/cml2cmos_x2/trials/run.py"
     sim.run_deck(folder / "tran", title, corner, netlists(dut), drive(deck("tran.sp"), direct).replace(PROBES, probes))
     figures = tran_figures(folder / "tran", names)
+    if tran_only:
+        return figures, []
     source_block = "\n".join(rate.source_lines("cml2cmos_x2_rate"))
     body = drive(deck("rate.sp"), direct).replace("* source", source_block)
     sim.run_deck(folder / "rate", title, corner, netlists(source), body)
@@ -196,12 +202,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt,ss")
     parser.add_argument("--netlist", choices=("schematic", "extracted"), default="schematic")
     parser.add_argument("--direct", action="store_true")
+    parser.add_argument("--tran", action="store_true", help="the transient deck alone, no rate run")
     args = parser.parse_args(argv)
     try:
         corners = pick_corners(args.corner)
         jobs = [(stage, corner) for stage in args.stages.split(",") for corner in corners]
         with ThreadPoolExecutor(max_workers=min(workers(), len(jobs))) as pool:
-            results = list(pool.map(lambda job: run(*job, args.netlist, args.direct), jobs))
+            results = list(pool.map(lambda job: run(*job, args.netlist, args.direct, args.tran), jobs))
     except ThruvoError as error:
         print(f"run.py: {error}", file=sys.stderr)
         return 1
