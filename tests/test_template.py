@@ -264,6 +264,32 @@ class CmlToCmosPlacement(Placement, unittest.TestCase):
         self.assertIn("nothing_here.gds not found; run thruvo build inv_ref first", log)
 
 
+class CmlToCmosDoublePlacement(Placement, unittest.TestCase):
+    """cml2cmos_x2, its output inverter drawn in the cell."""
+
+    CELL = "cml2cmos_x2"
+    SITES = 60
+    COUNTS = {"nmos": 4, "pmos": 3, "rppd": 0}
+
+    def test_pins_on_their_tracks_and_edges(self):
+        for net, track, left in [("A", TRACK_P, True), ("A_N", TRACK_N, True), ("Y", TRACK_P, False)]:
+            with self.subTest(net=net):
+                boxes = pin_boxes(self.layout, self.top, 10, net)
+                self.assertEqual(len(boxes), 1)
+                self.assertAlmostEqual(boxes[0].center().y, track, places=6)
+                self.assertAlmostEqual(boxes[0].left if left else boxes[0].right, 0.0 if left else self.width, places=6)
+
+    def test_mid_label_is_no_pin(self):
+        texts = [shape.dtext for shape in self.top.shapes(self.layout.layer(8, 25)).each() if shape.is_text()]
+        mid = [text.position() for text in texts if text.string == "MID"]
+        self.assertEqual(len(mid), 1)
+        probe = db.Region(db.DBox(mid[0], mid[0]).enlarged(0.001, 0.001).to_itype(self.layout.dbu))
+        pins = db.Region(self.top.shapes(self.layout.layer(8, 2)))
+        metal = db.Region(self.top.shapes(self.layout.layer(8, 0)))
+        self.assertTrue(pins.interacting(probe).is_empty())
+        self.assertFalse(metal.interacting(probe).is_empty())
+
+
 class BiasPlacement(Placement, unittest.TestCase):
     """cmlbias, whose capacitor XMC reaches down over the VSS rail so that its sources and drains join it."""
 

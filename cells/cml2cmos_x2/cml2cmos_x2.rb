@@ -13,7 +13,7 @@ TAIL_FINGERS = 24
 LEFT_X = 0.72
 RIGHT_X = 2.25
 TAIL_X = 3.78
-INVERTER_X = 26.40
+INVERTER_X = 26.16
 
 # The mirror's gate bar above the pmos
 MIRROR_BAR = 8.28
