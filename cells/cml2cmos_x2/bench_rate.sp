@@ -109,8 +109,10 @@ xbuf s s_n a a_n vbn vdd 0 cmlbuf_x1
 xdut a a_n y vbn vdd 0 cml2cmos_x2
 cload y 0 20f
 
-* one tran a rate over the 139 bits, largest step a 50th of the bit, then its time for
-* thruvo.rate
+* one tran a rate over the 139 bits, largest step a 100th of the bit, then its time for
+* thruvo.rate; against 1 ps every verdict held, every latency within 0.1 ps and every
+* worst sample within 0.5 mV, where a 50th of the bit moved worst samples by up to 2.9 mV
+* (cml2cmos_x2 note, section Benches)
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 .control
 set num_threads=1
@@ -121,7 +123,7 @@ foreach rate 4 5 6.4 8 10
   alterparam rate = $rate
   reset
   let stop = 139n/$rate
-  let step = 20p/$rate
+  let step = 10p/$rate
   tran $&step $&stop 0 $&step
   wrdata rate_{$rate}.txt v(a) v(a_n) v(y) v(vdd)
   rusage time
