@@ -563,12 +563,14 @@ def creeping(rows, start, end, volts=0.0125):
     """rows of cml2cmos_transient with MID creeping by volts from start to end, then held."""
     found = []
     for t, a, an, mid, y, vdd in rows:
-        mid += volts * min(max(t - start, 0.0), end - start) / (end - start) if t < 1.6e-9 else volts
+        mid += volts * min(max(t - start, 0.0), end - start) / (end - start)
         found.append((t, a, an, mid, y, vdd))
     return found
 
 
 class Cml2CmosX2Transient(BenchFolder):
+    """cml2cmos_x1's measurement under the x2 bench's name, judged by the core limits."""
+
     BENCH = "cml2cmos_x2_tran"
     COLUMNS = CML2CMOS_COLUMNS
 
@@ -599,18 +601,10 @@ class Cml2CmosX2Transient(BenchFolder):
                 self.assertAlmostEqual(found[0], delays[0] * 1e12, delta=0.01)
                 self.assertAlmostEqual(found[1], delays[1] * 1e12, delta=0.01)
 
-    def test_mid_moving_in_the_last_300_ps(self):
-        # MID creeps 12.5 mV from 250 to 120 ps before the rise: x2 reads it 300 ps
-        # before the edge and passes, x1 reads it 100 ps before and fails
-        rows = creeping(cml2cmos_transient(), 350e-12, 480e-12)
-        self.assertAlmostEqual(self.values(rows, "mid_high_ratio")[0], 0.98, delta=1e-6)
-        with self.assertRaisesRegex(ThruvoError, "MID moved"):
-            measure.measure("cml2cmos_x1_tran", self.folder)
-
-    def test_mid_still_moving_at_its_reading(self):
-        # the same creep from 450 to 320 ps before the rise reaches into x2's span
-        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 300 ps"):
-            self.figures(creeping(cml2cmos_transient(), 150e-12, 280e-12))
+    def test_mid_still_moving(self):
+        # MID creeps 12.5 mV over the 200 ps before its reading with A low, past 1% of VDD
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 500 ps"):
+            self.figures(creeping(cml2cmos_transient(), 300e-12, 500e-12))
 
     def test_output_that_does_not_follow(self):
         rows = [(t, a, an, mid, VDD - y, vdd) for t, a, an, mid, y, vdd in cml2cmos_transient()]
@@ -640,6 +634,36 @@ class Cml2CmosX2Transient(BenchFolder):
         self.assertEqual(done.stdout.splitlines()[:3],
                          ["mid_high_ratio = 0.98", "mid_low_ratio = 0.18", "mid_high_ratio = 0.98"])
 
+
+class MidLevelsSettled(unittest.TestCase):
+    """mid_level_figures read a chosen time before each edge, as the x2 trials read them."""
+
+    @staticmethod
+    def columns(rows):
+        time = [row[0] for row in rows]
+        vin = [row[1] - row[2] for row in rows]
+        return time, vin, [row[3] for row in rows]
+
+    def test_creep_before_the_default_reading_only(self):
+        # MID creeps 12.5 mV from 250 to 120 ps before the rise: read 300 ps before the
+        # edge it has not moved yet, read 100 ps before it has not settled
+        time, vin, mid = self.columns(creeping(cml2cmos_transient(), 350e-12, 480e-12))
+        found = measure.mid_level_figures(time, vin, mid, VDD, measure.CML_SOURCE_SETTLED)
+        self.assertAlmostEqual(found[0][1], 0.98, delta=1e-6)
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 500 ps"):
+            measure.mid_level_figures(time, vin, mid, VDD)
+
+    def test_creep_before_the_earlier_reading(self):
+        time, vin, mid = self.columns(creeping(cml2cmos_transient(), 150e-12, 280e-12))
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 300 ps"):
+            measure.mid_level_figures(time, vin, mid, VDD, measure.CML_SOURCE_SETTLED)
+
+    def test_follows_at_the_earlier_reading(self):
+        rows = cml2cmos_transient()
+        time, vin, _ = self.columns(rows)
+        measure.check_cmos_follows(time, vin, [row[4] for row in rows], VDD, measure.CML_SOURCE_SETTLED)
+        with self.assertRaisesRegex(ThruvoError, "not within 10% of VSS"):
+            measure.check_cmos_follows(time, vin, [VDD - row[4] for row in rows], VDD, measure.CML_SOURCE_SETTLED)
 
 CMLBUF_COLUMNS = ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"]
 

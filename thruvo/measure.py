@@ -426,25 +426,16 @@ def check_cmos_follows(time, vin, vout, vdd, settled=CML_SETTLED):
             )
 
 
-def cml2cmos_tran_bench(folder, settled=CML_SETTLED):
+def cml2cmos_tran_bench(folder):
     data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(a_n)", "v(xdut.mid)", "v(y)", "v(vdd)"])
     time, vout = data["time"], data["v(y)"]
     vdd = supply(data["v(vdd)"], "v(vdd)")
     vin = [p - n for p, n in zip(data["v(a)"], data["v(a_n)"])]
-    figures = mid_level_figures(time, vin, data["v(xdut.mid)"], vdd, settled)
-    check_cmos_follows(time, vin, vout, vdd, settled)
-    edges, _ = cml_settle_times(time, vin, vdd, 0.0, settled)
+    figures = mid_level_figures(time, vin, data["v(xdut.mid)"], vdd)
+    check_cmos_follows(time, vin, vout, vdd)
+    edges, _ = cml_settle_times(time, vin, vdd, 0.0)
     figures += paired_delay_figures(edges, crossings(time, vout, vdd / 2), "output")
     return figures
-
-
-def cml2cmos_x2_tran_bench(folder):
-    """cml2cmos_x1's figures, each state read CML_SOURCE_SETTLED before its edge.
-
-    The cell's pair has its input through a cmos2cml_x1 and a cmlbuf_x1, and MID starts
-    to move more than 100 ps before the differential crossing at ss.
-    """
-    return cml2cmos_tran_bench(folder, CML_SOURCE_SETTLED)
 
 
 # cmlbias_dc: the drain voltages of the mirror row, and the share of the tail current at
@@ -660,7 +651,7 @@ BENCHES = {
     "inv_ref_tran": tran_bench,
     "cmos2cml_x1_tran": cmos2cml_tran_bench,
     "cml2cmos_x1_tran": cml2cmos_tran_bench,
-    "cml2cmos_x2_tran": cml2cmos_x2_tran_bench,
+    "cml2cmos_x2_tran": cml2cmos_tran_bench,
     "cmlbuf_x1_tran": cmlbuf_tran_bench,
     "cmlbias_dc": cmlbias_dc_bench,
     "cmlbias_startup": cmlbias_startup_bench,

@@ -8,8 +8,8 @@
 * - xbuf, a cmlbuf_x1, makes the CML pair a and a_n, as a SerDes sends it.
 * - xdut drives 20 fF on Y.
 * - VBN comes from cmlbias on IREF = 50 uA and feeds every tail.
-* thruvo.measure reads tran.txt and prints MID as a share of VDD in each settled state,
-* read 300 ps before each input edge, and the delay of each edge.
+* thruvo.measure reads tran.txt and prints MID as a share of VDD in each settled state
+* and the delay of each edge, as for cml2cmos_x1.
 
 vdd vdd 0 {vdd}
 vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
