@@ -34,16 +34,18 @@ module Thruvo
     # Loads turned by 90 degrees with their axis on track N
     LOAD_Y = T::TRACK_N - 0.25
 
-    def self.tail_device(layout)
-      T.device(layout, "nmos", { "w" => "24u", "l" => "0.5u", "ng" => TAIL_FINGERS.to_s })
+    # Tail device of 2 um fingers, 0.5 um long; an x2 tail has 24
+    def self.tail_device(layout, fingers = TAIL_FINGERS)
+      width = (FINGER * fingers).round(3)
+      T.device(layout, "nmos", { "w" => "#{width.to_s.sub(/\.0\z/, "")}u", "l" => "0.5u", "ng" => fingers.to_s })
     end
 
     # Tail at x: the fingers of bar_fingers, and a Metal2 jog from each gate via down
     # over the rail to a Via2 on the VBN strip. The VSS rail is Metal1 there, so the
     # bias cannot take Metal1. Returns the centres of the drain strips.
-    def self.tail(cell, x)
-      T.place(cell, tail_device(cell.layout), x, NMOS_Y)
-      drains = bar_fingers(cell, x, TAIL_FINGERS)
+    def self.tail(cell, x, fingers = TAIL_FINGERS)
+      T.place(cell, tail_device(cell.layout, fingers), x, NMOS_Y)
+      drains = bar_fingers(cell, x, fingers)
       bias_jogs(cell, drains)
       drains
     end

@@ -385,6 +385,42 @@ def cmos2cml_tran_bench(folder):
     return figures
 
 
+def skew_figures(time, vin, true, complement, vdd):
+    """skew_ps of a splitter on each input edge: its true output's crossing of VDD/2 less its complement's.
+
+    true follows the input and complement inverts it. Each output's crossings are paired
+    with the input edges by count and sense, so a missing, extra or swapped crossing fails.
+    A positive skew is a true output that crosses late.
+    """
+    edges, _ = cml_settle_times(time, vin, vdd)
+    inverted = [(t, {"rise": "fall", "fall": "rise"}[sense]) for t, sense in edges]
+    found = {}
+    for name, values, wanted in (("true", true, edges), ("complement", complement, inverted)):
+        outputs = crossings(time, values, vdd / 2)
+        if len(outputs) != len(wanted):
+            raise ThruvoError(f"{len(wanted)} input edges but {len(outputs)} crossings of the splitter's {name} output")
+        for (start, sense), (_, output_sense) in zip(wanted, outputs):
+            if output_sense != sense:
+                raise ThruvoError(
+                    f"the splitter's {name} output {output_sense}s near {start * 1e12:.1f} ps where it should {sense}"
+                )
+        found[name] = [t for t, _ in outputs]
+    return [("skew_ps", (t - c) * 1e12) for t, c in zip(found["true"], found["complement"])]
+
+
+def cmos2cml_x2_tran_bench(folder):
+    columns = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+    data = read_wrdata(Path(folder) / "tran.txt", columns)
+    time, vin = data["time"], data["v(a)"]
+    vdd = supply(data["v(vdut)"], "v(vdut)")
+    outputs = [("Y", data["v(y)"], True), ("Y_N", data["v(y_n)"], False)]
+    figures = swing_figures(time, outputs, vin, vdd)
+    figures += tail_figures(time, data["i(vdut)"], vin, vdd)
+    figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd)
+    figures += skew_figures(time, vin, data["v(xdut.at)"], data["v(xdut.an)"], vdd)
+    return figures
+
+
 def cmlbuf_tran_bench(folder):
     data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"])
     time = data["time"]
@@ -649,6 +685,7 @@ BENCHES = {
     "inv_ref_dc": dc_bench,
     "inv_ref_tran": tran_bench,
     "cmos2cml_x1_tran": cmos2cml_tran_bench,
+    "cmos2cml_x2_tran": cmos2cml_x2_tran_bench,
     "cml2cmos_x1_tran": cml2cmos_tran_bench,
     "cmlbuf_x1_tran": cmlbuf_tran_bench,
     "cmlbias_dc": cmlbias_dc_bench,
