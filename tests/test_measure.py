@@ -414,6 +414,105 @@ class CmlTransient(BenchFolder):
             measure.measure("cmos2cml_x1_tran", self.folder)
 
 
+X2_COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+CORE_LIMITS = ROOT / "signoff" / "core.limits.toml"
+
+
+def core_within(figure, value):
+    """Whether value meets the binding row on figure in the core's locked limits."""
+    rows = [row for row in tomllib.loads(CORE_LIMITS.read_text())["spec"]
+            if row["figure"] == figure and not row.get("stretch")]
+    if len(rows) != 1:
+        raise AssertionError(f"{len(rows)} binding rows on {figure} in the core's locked limits")
+    low, high = rows[0].get("min"), rows[0].get("max")
+    return (low is None or value >= low) and (high is None or value <= high)
+
+
+def x2_transient(skews=(30e-12, 30e-12), an=None, **options):
+    """cml_transient with the inner complement AN, which crosses VDD/2 skews after A on each edge."""
+    edge = 20e-12
+    rows = []
+    for t, a, y, yn, vdd, current in cml_transient(**options):
+        if an is not None:
+            inner = an(t)
+        elif t < 1.6e-9:
+            inner = ramp(t, 600e-12 + skews[0] - edge / 2, edge, VDD, 0.0)
+        else:
+            inner = ramp(t, 2600e-12 + skews[1] - edge / 2, edge, 0.0, VDD)
+        rows.append((t, a, y, yn, inner, vdd, current))
+    return rows
+
+
+class Cmos2CmlX2Transient(BenchFolder):
+    BENCH = "cmos2cml_x2_tran"
+    COLUMNS = X2_COLUMNS
+
+    def test_figures_of_cmos2cml_x1_and_the_skew(self):
+        names = [name for name, _ in self.figures(x2_transient())]
+        self.assertEqual(names, ["swing_mv"] * 4 + ["tail_ua"] * 2 + ["delay_ps"] * 2 + ["skew_ps"] * 2)
+
+    def test_unequal_skews_in_both_orders(self):
+        # AN late gives a negative skew: A, the true side, crosses first
+        for skews in [(25e-12, 55e-12), (55e-12, 25e-12)]:
+            with self.subTest(skews=skews):
+                found = self.values(x2_transient(skews), "skew_ps")
+                self.assertAlmostEqual(found[0], -skews[0] * 1e12, delta=0.01)
+                self.assertAlmostEqual(found[1], -skews[1] * 1e12, delta=0.01)
+
+    def test_complement_before_the_input(self):
+        found = self.values(x2_transient((-10e-12, 20e-12)), "skew_ps")
+        self.assertAlmostEqual(found[0], 10, delta=0.01)
+        self.assertAlmostEqual(found[1], -20, delta=0.01)
+
+    def test_swing_and_tail_just_past_each_limit(self):
+        for swing, inside in [(0.2999, False), (0.3001, True), (0.4999, True), (0.5001, False)]:
+            with self.subTest(swing=swing):
+                found = self.values(x2_transient(swings=(0.38, swing, 0.38, swing)), "swing_mv")
+                self.assertAlmostEqual(found[1], swing * 1e3, delta=1e-6)
+                self.assertEqual(all(core_within("cmos2cml_x2_tran.swing_mv", value) for value in found), inside)
+        for tails, inside in [((359.9e-6, 400e-6), False), ((400e-6, 360.1e-6), True),
+                              ((439.9e-6, 400e-6), True), ((400e-6, 440.1e-6), False)]:
+            with self.subTest(tails=tails):
+                found = self.values(x2_transient(tails=tails), "tail_ua")
+                self.assertEqual([round(value, 6) for value in found], [round(tail * 1e6, 6) for tail in tails])
+                self.assertEqual(all(core_within("cmos2cml_x2_tran.tail_ua", value) for value in found), inside)
+
+    def test_complement_that_follows_the_input(self):
+        def follows(t):
+            return ramp(t, 620e-12, 20e-12, 0.0, VDD) if t < 1.6e-9 else ramp(t, 2620e-12, 20e-12, VDD, 0.0)
+
+        with self.assertRaisesRegex(ThruvoError, "complement output rises near"):
+            self.figures(x2_transient(an=follows))
+
+    def test_complement_that_never_switches_back(self):
+        def stuck(t):
+            return ramp(t, 620e-12, 20e-12, VDD, 0.0)
+
+        with self.assertRaisesRegex(ThruvoError, "2 input edges but 1 crossings of the splitter's complement"):
+            self.figures(x2_transient(an=stuck))
+
+    def test_glitch_on_the_complement(self):
+        def glitch(t):
+            base = ramp(t, 620e-12, 20e-12, VDD, 0.0) if t < 1.6e-9 else ramp(t, 2620e-12, 20e-12, 0.0, VDD)
+            return VDD if 1.0e-9 <= t <= 1.05e-9 else base
+
+        with self.assertRaisesRegex(ThruvoError, "2 input edges but 4 crossings"):
+            self.figures(x2_transient(an=glitch))
+
+    def test_missing_and_garbled_files(self):
+        with self.assertRaisesRegex(ThruvoError, "not found"):
+            measure.measure(self.BENCH, self.folder)
+        write_wrdata(self.folder / "tran.txt", X2_COLUMNS, x2_transient())
+        text = (self.folder / "tran.txt").read_text().splitlines()
+        text[40] = text[40].replace("e", "x", 1)
+        (self.folder / "tran.txt").write_text("\n".join(text) + "\n")
+        with self.assertRaisesRegex(ThruvoError, "does not parse"):
+            measure.measure(self.BENCH, self.folder)
+        write_wrdata(self.folder / "tran.txt", CML_COLUMNS, cml_transient())
+        with self.assertRaisesRegex(ThruvoError, "has columns"):
+            measure.measure(self.BENCH, self.folder)
+
+
 CML2CMOS_COLUMNS = ["time", "v(a)", "v(a_n)", "v(xdut.mid)", "v(y)", "v(vdd)"]
 
 

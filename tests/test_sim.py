@@ -127,6 +127,45 @@ class Decks(unittest.TestCase):
                 sim.parse_figures(text, "log")
 
 
+class KitCells(Folder):
+    """A bench that drives its cell through a kit standard cell gets that cell's netlist last."""
+
+    CELL = "cmos2cml_x2"
+    TRAN = {"name": "cmos2cml_x2_tran", "deck": "cells/cmos2cml_x2/bench_tran.sp", "cell": CELL}
+
+    def test_kit_cells_by_model_name(self):
+        body = "xdrive a in vdd 0 sg13g2_inv_4\nxflop q q_n 0 y vdd vdd 0 sg13g2_dfrbp_1\nxmore b a vdd 0 sg13g2_inv_4 m=1\n"
+        self.assertEqual(sim.kit_cells_used(body), ["sg13g2_inv_4", "sg13g2_dfrbp_1"])
+        self.assertEqual(sim.kit_cells_used("xdut a y y_n vbn vdd 0 cmos2cml_x2\n* xdrive a in vdd 0 sg13g2_inv_4\n"), [])
+
+    def test_extracted_run_takes_each_extracted_kit_cell(self):
+        with mock.patch.object(sim, "EXTRACTED", self.folder):
+            for cell in (self.CELL, "cmlbias", "cmlbuf_x1", "sg13g2_inv_4"):
+                (self.folder / f"{cell}.spice").write_text(f"* {cell}\n")
+            own = self.folder / f"{self.CELL}.spice"
+            self.assertEqual(sim.bench_netlists(self.TRAN, own, "extracted"),
+                             [own, self.folder / "cmlbias.spice", self.folder / "cmlbuf_x1.spice",
+                              self.folder / "sg13g2_inv_4.spice"])
+
+    def test_extracted_kit_cell_missing(self):
+        with mock.patch.object(sim, "EXTRACTED", self.folder):
+            for cell in (self.CELL, "cmlbias", "cmlbuf_x1"):
+                (self.folder / f"{cell}.spice").write_text(f"* {cell}\n")
+            with self.assertRaisesRegex(ThruvoError, "sg13g2_inv_4.spice not found; `signoff extract"):
+                sim.bench_netlists(self.TRAN, self.folder / f"{self.CELL}.spice", "extracted")
+
+    def test_schematic_run_takes_the_kit_library_once(self):
+        cdl = ROOT / "cells" / self.CELL / f"{self.CELL}.cdl"
+        netlists = sim.bench_netlists(self.TRAN, cdl, "schematic")
+        self.assertEqual(netlists[-1].name, "sg13g2_stdcell.spice")
+        self.assertEqual(sum(1 for path in netlists if path.name == "sg13g2_stdcell.spice"), 1)
+
+    def test_schematic_run_without_the_kit_library(self):
+        with mock.patch.object(sim, "KIT_CELLS", ("libs.ref", "nokit", "spice", "nokit.spice")):
+            with self.assertRaisesRegex(ThruvoError, "kit standard cells not found"):
+                sim.bench_netlists(self.TRAN, ROOT / "cells" / self.CELL / f"{self.CELL}.cdl", "schematic")
+
+
 class CalledCells(unittest.TestCase):
     """cml2cmos_x1's CDL calls inv_ref, so a schematic run must include inv_ref's CDL."""
 

@@ -69,10 +69,21 @@ class RateBench:
 # ripple of the VBN that the chain's own cmlbias makes. Its input comes through a
 # cmos2cml_x1 as cmlbuf_x1's does, and five wrapped bits hold three bits of input delay and
 # latency, 375 ps at 8 Gb/s.
+# cmos2cml_x2: five rates from the 5 Gb/s floor past the 8 Gb/s target, as cmos2cml_x1's.
+# Its input comes through a kit inverter, so four wrapped bits hold up to two bits of input
+# delay and latency, 160 ps at 12.5 Gb/s.
 BENCHES = {
     "cmos2cml_x1_rate": RateBench(
         cell="cmos2cml_x1",
         deck="cells/cmos2cml_x1/bench_rate.sp",
+        rates=(5, 6.4, 8, 10, 12.5),
+        wrapped=4,
+        input=("v(a)",),
+        output=("v(y)", "v(y_n)"),
+    ),
+    "cmos2cml_x2_rate": RateBench(
+        cell="cmos2cml_x2",
+        deck="cells/cmos2cml_x2/bench_rate.sp",
         rates=(5, 6.4, 8, 10, 12.5),
         wrapped=4,
         input=("v(a)",),

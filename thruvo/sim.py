@@ -19,6 +19,7 @@ EXTRACTED = ROOT / "build" / "extracted"
 PEX = ROOT / "build" / "pex"
 NETLISTS = ("extracted", "schematic", "pex")
 KIT_CELLS = ("libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+KIT_PREFIX = "sg13g2_"
 
 # ngspice runs: a hang guard only, the decks fix their own end time and step
 TIMEOUT = 600
@@ -221,6 +222,37 @@ def cells_used(body):
     return found
 
 
+def kit_cells_used(body):
+    """The kit's standard cells that a bench body instantiates, by the sg13g2_ model name of its X lines, in order."""
+    found = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        if words and words[-1].lower().startswith(KIT_PREFIX) and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
+def kit_netlists(cells, schematic):
+    """The netlists that define the kit cells: the kit's SPICE library once, or each cell as `signoff extract` wrote it."""
+    if not cells:
+        return []
+    if schematic:
+        library = kit_path(*KIT_CELLS)
+        if not library.is_file():
+            raise ThruvoError(f"kit standard cells not found at {library}")
+        return [library]
+    found = []
+    for cell in cells:
+        path = EXTRACTED / f"{cell}.spice"
+        if not path.is_file():
+            raise ThruvoError(f"{relative(path)} not found; `signoff extract signoff/central.toml {cell}` makes it")
+        found.append(path)
+    return found
+
+
 def called_cells(cell):
     """Our cells that a cell's CDL calls, at any depth, in order, each once."""
     found = []
@@ -235,12 +267,14 @@ def called_cells(cell):
 
 
 def bench_netlists(bench, netlist, label):
-    """The netlist of the bench's own cell and of every other cell of ours that its deck uses.
+    """The netlist of the bench's own cell, of every other cell of ours that its deck uses, and of its kit cells.
 
     The other cells take the same kind of netlist, the CDL for a schematic run and the
     netlist of `signoff extract` otherwise, as sign-off gives every cell of the library.
     A schematic run also takes the CDL of each cell that a CDL calls (cml2cmos_x1 calls
-    inv_ref); the extracted netlist is flat and needs none.
+    inv_ref); the extracted netlist is flat and needs none. The kit's standard cells, such
+    as a driver, come last: the kit's SPICE library for a schematic run, else each cell as
+    `signoff extract` wrote it, as sign-off gives them.
     """
     own = bench.get("cell")
     schematic = label == "schematic"
@@ -252,7 +286,7 @@ def bench_netlists(bench, netlist, label):
     for other in dict.fromkeys(used):
         if other != own:
             netlists.append(cell_netlist(other, schematic=schematic))
-    return netlists
+    return netlists + kit_netlists(kit_cells_used(bench_body(bench["deck"])), schematic)
 
 
 def bench_body(deck):

@@ -82,7 +82,7 @@ def common(trial, supply):
 
     IREF gets 100 MOhm to ground, 5 nA of its 50 uA, as an instrument's source has: with
     an ideal source alone, IREF has no DC path at ngspice's first guess, and the S1 run
-    at ss logged a singular matrix there (doc/cmlbias.rst, a hazard for every deck).
+    at ss logged a singular matrix there (cmlbias, section A hazard for every deck).
     """
     return [
         "vdd vdd 0 {vdd}",

@@ -1,0 +1,127 @@
+* cmos2cml_x2_rate: PRBS7 at five rates through cmos2cml_x2, judged by thruvo.rate
+
+* Stages, from the pattern source:
+* - vin carries the complement of the pattern, and xdrive, the kit's sg13g2_inv_4, turns
+*   its 20 ps edges into CMOS edges at a, so a carries the pattern itself.
+* - Y and Y_N drive the inputs of xload1 and xload2, two cmlbuf_x1, as in the transient bench.
+* - VBN comes from cmlbias, as in the transient bench.
+* Each rate is one tran of 127 + 2 x 4 bits: the PRBS7 period with its last four bits
+* before it and its first four after it. thruvo.rate pairs the edges, finds the latency
+* and samples every judged bit at its centre. The source's times are expressions in ui,
+* so alterparam and reset move every edge with the rate.
+
+.param rate=4
+.param ui={1n/rate}
+.param edge=20p
+
+vdd vdd 0 {vdd}
+
+* bias
+iref vdd iref 50u
+xbias iref vbn swref vdd 0 cmlbias
+
+* pattern
+* PRBS7 source, written by python3 -m thruvo.rate --source cmos2cml_x2_rate; do not edit
+vin in 0 pwl(0 0
++ {1*ui-edge/2} 0 {1*ui+edge/2} {vdd}
++ {2*ui-edge/2} {vdd} {2*ui+edge/2} 0
++ {3*ui-edge/2} 0 {3*ui+edge/2} {vdd}
++ {4*ui-edge/2} {vdd} {4*ui+edge/2} 0
++ {11*ui-edge/2} 0 {11*ui+edge/2} {vdd}
++ {17*ui-edge/2} {vdd} {17*ui+edge/2} 0
++ {18*ui-edge/2} 0 {18*ui+edge/2} {vdd}
++ {23*ui-edge/2} {vdd} {23*ui+edge/2} 0
++ {25*ui-edge/2} 0 {25*ui+edge/2} {vdd}
++ {29*ui-edge/2} {vdd} {29*ui+edge/2} 0
++ {30*ui-edge/2} 0 {30*ui+edge/2} {vdd}
++ {31*ui-edge/2} {vdd} {31*ui+edge/2} 0
++ {32*ui-edge/2} 0 {32*ui+edge/2} {vdd}
++ {35*ui-edge/2} {vdd} {35*ui+edge/2} 0
++ {39*ui-edge/2} 0 {39*ui+edge/2} {vdd}
++ {41*ui-edge/2} {vdd} {41*ui+edge/2} 0
++ {42*ui-edge/2} 0 {42*ui+edge/2} {vdd}
++ {45*ui-edge/2} {vdd} {45*ui+edge/2} 0
++ {46*ui-edge/2} 0 {46*ui+edge/2} {vdd}
++ {47*ui-edge/2} {vdd} {47*ui+edge/2} 0
++ {49*ui-edge/2} 0 {49*ui+edge/2} {vdd}
++ {51*ui-edge/2} {vdd} {51*ui+edge/2} 0
++ {54*ui-edge/2} 0 {54*ui+edge/2} {vdd}
++ {55*ui-edge/2} {vdd} {55*ui+edge/2} 0
++ {56*ui-edge/2} 0 {56*ui+edge/2} {vdd}
++ {57*ui-edge/2} {vdd} {57*ui+edge/2} 0
++ {58*ui-edge/2} 0 {58*ui+edge/2} {vdd}
++ {60*ui-edge/2} {vdd} {60*ui+edge/2} 0
++ {65*ui-edge/2} 0 {65*ui+edge/2} {vdd}
++ {66*ui-edge/2} {vdd} {66*ui+edge/2} 0
++ {67*ui-edge/2} 0 {67*ui+edge/2} {vdd}
++ {71*ui-edge/2} {vdd} {71*ui+edge/2} 0
++ {74*ui-edge/2} 0 {74*ui+edge/2} {vdd}
++ {77*ui-edge/2} {vdd} {77*ui+edge/2} 0
++ {78*ui-edge/2} 0 {78*ui+edge/2} {vdd}
++ {80*ui-edge/2} {vdd} {80*ui+edge/2} 0
++ {81*ui-edge/2} 0 {81*ui+edge/2} {vdd}
++ {83*ui-edge/2} {vdd} {83*ui+edge/2} 0
++ {85*ui-edge/2} 0 {85*ui+edge/2} {vdd}
++ {86*ui-edge/2} {vdd} {86*ui+edge/2} 0
++ {88*ui-edge/2} 0 {88*ui+edge/2} {vdd}
++ {89*ui-edge/2} {vdd} {89*ui+edge/2} 0
++ {90*ui-edge/2} 0 {90*ui+edge/2} {vdd}
++ {91*ui-edge/2} {vdd} {91*ui+edge/2} 0
++ {93*ui-edge/2} 0 {93*ui+edge/2} {vdd}
++ {94*ui-edge/2} {vdd} {94*ui+edge/2} 0
++ {98*ui-edge/2} 0 {98*ui+edge/2} {vdd}
++ {99*ui-edge/2} {vdd} {99*ui+edge/2} 0
++ {101*ui-edge/2} 0 {101*ui+edge/2} {vdd}
++ {104*ui-edge/2} {vdd} {104*ui+edge/2} 0
++ {106*ui-edge/2} 0 {106*ui+edge/2} {vdd}
++ {107*ui-edge/2} {vdd} {107*ui+edge/2} 0
++ {108*ui-edge/2} 0 {108*ui+edge/2} {vdd}
++ {110*ui-edge/2} {vdd} {110*ui+edge/2} 0
++ {111*ui-edge/2} 0 {111*ui+edge/2} {vdd}
++ {112*ui-edge/2} {vdd} {112*ui+edge/2} 0
++ {115*ui-edge/2} 0 {115*ui+edge/2} {vdd}
++ {116*ui-edge/2} {vdd} {116*ui+edge/2} 0
++ {119*ui-edge/2} 0 {119*ui+edge/2} {vdd}
++ {121*ui-edge/2} {vdd} {121*ui+edge/2} 0
++ {123*ui-edge/2} 0 {123*ui+edge/2} {vdd}
++ {125*ui-edge/2} {vdd} {125*ui+edge/2} 0
++ {126*ui-edge/2} 0 {126*ui+edge/2} {vdd}
++ {127*ui-edge/2} {vdd} {127*ui+edge/2} 0
++ {128*ui-edge/2} 0 {128*ui+edge/2} {vdd}
++ {129*ui-edge/2} {vdd} {129*ui+edge/2} 0
++ {130*ui-edge/2} 0 {130*ui+edge/2} {vdd}
++ {131*ui-edge/2} {vdd} {131*ui+edge/2} 0
++ )
+* end of the PRBS7 source
+
+* CMOS driver
+xdrive a in vdd 0 sg13g2_inv_4
+
+* device under test
+xdut a y y_n vbn vdd 0 cmos2cml_x2
+
+* two cmlbuf_x1 as load
+xload1 y y_n z1 z1_n vbn vdd 0 cmlbuf_x1
+xload2 y y_n z2 z2_n vbn vdd 0 cmlbuf_x1
+
+* one tran a rate over the 135 bits, largest step a 64th of the bit, then its time for
+* thruvo.rate; against a 100th every verdict held, every latency within 0.1 ps and every
+* worst sample within 0.5 mV, where a 50th left one worst sample 0.66 mV off (run X4 of
+* cmos2cml_x2, section Benches)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+* ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
+set numdgt=17
+foreach rate 5 6.4 8 10 12.5
+  alterparam rate = $rate
+  reset
+  let stop = 135n/$rate
+  let step = 15.625p/$rate
+  tran $&step $&stop 0 $&step
+  wrdata rate_{$rate}.txt v(a) v(y) v(y_n) v(vdd)
+  rusage time
+end
+.endc
+.end
