@@ -43,11 +43,15 @@ class Trial:
 
 # x2 trials on two cmlbuf_x1 and the kit's sg13g2_inv_4; x1 trials on cmos2cml_x1's own
 # bench, one cmlbuf_x1 and an inv_ref. In S0 and in cmos2cml_x1, A itself is the true output.
+# The trial "extracted" is the cell as drawn, on the netlist of signoff extract, whose
+# true output is A and whose complement keeps its schematic name AN.
 TRIALS = {
     "s0": Trial("s0", "cmos2cml_x2_s0", "splitters.cdl", "sg13g2_inv_4", 2, true="v(a)"),
     "s1": Trial("s1", "cmos2cml_x2_s1", "splitters.cdl", "sg13g2_inv_4", 2),
     "s2": Trial("s2", "cmos2cml_x2_s2", "splitters.cdl", "sg13g2_inv_4", 2),
     "s2w": Trial("s2w", "cmos2cml_x2_s2w", "splitters.cdl", "sg13g2_inv_4", 2),
+    "extracted": Trial("extracted", "cmos2cml_x2", "../../../build/extracted/cmos2cml_x2.spice", "sg13g2_inv_4", 2,
+                           true="v(a)"),
     "x1": Trial("x1", "cmos2cml_x1", "../../cmos2cml_x1/cmos2cml_x1.cdl", "inv_ref", 1, true="v(a)"),
     "x1s2": Trial("x1s2", "cmos2cml_x1_s2", "x1_splitter.cdl", "inv_ref", 1),
     "x1inv4": Trial("x1inv4", "cmos2cml_x1", "../../cmos2cml_x1/cmos2cml_x1.cdl", "sg13g2_inv_4", 1, true="v(a)"),
