@@ -170,6 +170,12 @@ class PlacementTest(Placement, unittest.TestCase):
     COUNTS = {"nmos": 4, "pmos": 1, "rppd": 2}
 
 
+class DoubleConverterPlacement(Placement, unittest.TestCase):
+    CELL = "cmos2cml_x2"
+    SITES = 72
+    COUNTS = {"nmos": 4, "pmos": 1, "rppd": 2}
+
+
 class CmlBufferPlacement(Placement, unittest.TestCase):
     CELL = "cmlbuf_x1"
     SITES = 32
