@@ -319,6 +319,8 @@ The design-time checks pass: ``python3 -m thruvo drc cmos2cml_x2`` finds no
 violation in its three abutted pairs, ``python3 -m thruvo lvs cmos2cml_x2``
 matches, and ``python3 -m thruvo pex cmos2cml_x2 --mode RC`` extracts 48 devices
 with 7.7 fF of wiring on Y and 7.8 fF on Y_N, all on the files of commit 06afa1b.
+``python3 -m thruvo drc cmos2cml_x2 cmlbuf_x1 cmos2cml_x1`` at commit 328f0b5 finds
+no violation in the 27 pairs of the cell with its load and with cmos2cml_x1.
 
 Benches
 -------
