@@ -5,7 +5,7 @@ import shutil
 import threading
 import unittest
 
-from thruvo import characterise, liberty, logic, specify, study, tables, timing
+from thruvo import characterise, kit, liberty, logic, sim, specify, study, tables, timing
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, Corner
 from thruvo.tables import Table
@@ -902,6 +902,190 @@ class Study(Case):
             study.misses(Table([0.1, 0.2], [0.1, 0.2], [[1.0, 1.0], [1.0, 1.0]]), "coarse")
         with self.assertRaisesRegex(ThruvoError, "lies outside"):
             study.misses(Table([0.1, 0.2, 0.3, 0.4], [0.1, 0.2, 0.3], [[1.0] * 3] * 4), "even")
+
+
+# A session of the inverter case: two grid points of one slew, slew in ns and load in pF
+SESSION_RUNS = [(0.01, 0.005, "wave_0_0.txt"), (0.01, 0.01, "wave_0_1.txt")]
+
+
+def inverter():
+    return characterise.Setup("cell", "A", {"Y": "!A"}, {"Y": logic.arcs_of("!A", "A")})
+
+
+class Sessions(Case):
+    @staticmethod
+    def points(slews, loads, corners=("tt", "ss")):
+        return [(corner, i, j) for corner in corners for i in range(slews) for j in range(loads)]
+
+    def test_loads_of_one_slew_share_a_session(self):
+        found = characterise.sessions(self.points(2, 8), lambda point: 1.0, count=1)
+        self.assertEqual(len(found), 4)
+        for session in found:
+            with self.subTest(session=session[0]):
+                self.assertEqual({point[:2] for point in session}, {session[0][:2]})
+                self.assertEqual([point[2] for point in session], list(range(8)))
+
+    def test_sessions_shrink_either_side_of_four_a_worker(self):
+        # 32 points on 1 worker make 4 sessions of 8; on 2 workers, 8 sessions of 4
+        for count, size in [(1, 8), (2, 4), (8, 1), (64, 1)]:
+            with self.subTest(count=count):
+                found = characterise.sessions(self.points(2, 8), lambda point: 1.0, count=count)
+                self.assertEqual({len(session) for session in found}, {size})
+                self.assertEqual(sorted(point for session in found for point in session), sorted(self.points(2, 8)))
+        found = characterise.sessions(self.points(2, 8) + [("ff", 0, 0)], lambda point: 1.0, count=2)
+        self.assertEqual(max(len(session) for session in found), 4)
+
+    def test_uneven_loads_split_evenly(self):
+        # 15 loads of the study grid: sessions of 8 and 7, never over SESSION_POINTS
+        found = characterise.sessions(self.points(4, 15, ("tt",)), lambda point: 1.0, count=1)
+        self.assertEqual(sorted(len(session) for session in found), [7] * 4 + [8] * 4)
+
+    def test_costliest_first_in_both_orders(self):
+        for costly in (0, 1):
+            with self.subTest(costly=costly):
+                found = characterise.sessions(self.points(2, 16, ("tt",)), lambda point: 2.0 if point[1] == costly
+                                              else 1.0, count=1)
+                self.assertEqual([session[0][1] for session in found], [costly] * 2 + [1 - costly] * 2)
+
+
+class SessionDeck(Case):
+    CELLS = ("inv_ref", "cml2cmos_x1", "cmlbuf_x1")
+
+    def runs(self, cell):
+        setup = characterise.cell_setup(cell)
+        netlist = ROOT / "cells" / cell / f"{cell}.cdl"
+        points = [(20e-12, 0.5e-15, "wave_1_0.txt"), (20e-12, 10e-15, "wave_1_3.txt"), (20e-12, 80e-15, "wave_1_7.txt")]
+        share = characterise.step_share_of(cell)
+        body, windows = characterise.session_body(setup, netlist, points, VDD, share)
+        singles = [characterise.timing_body(setup, netlist, slew, load, share) for slew, load, _ in points]
+        return setup, points, body, windows, singles
+
+    def test_each_point_keeps_its_tran_window_and_drive(self):
+        for cell in self.CELLS:
+            setup, points, body, windows, singles = self.runs(cell)
+            marks = body.split("echo thruvo point ")[1:]
+            self.assertEqual(len(marks), len(points))
+            for index, (mark, (single, single_windows)) in enumerate(zip(marks, singles)):
+                with self.subTest(cell=cell, point=index):
+                    self.assertEqual(windows[index], single_windows)
+                    (tran,) = re.findall(r"(?m)^tran .*$", single)
+                    self.assertIn(f"\n{tran}\n", mark)
+                    self.assertIn(f"wrdata {points[index][2]} ", mark)
+                    if index == 0:
+                        self.assertNotIn("alter", mark)
+                        continue
+                    for pin in setup.inputs:
+                        (pwl,) = re.findall(rf"(?m)^v{pin.lower()} {pin.lower()} 0 pwl\((.*)\)$", single)
+                        (altered,) = re.findall(rf"(?m)^alter @v{pin.lower()}\[pwl\] = \[ (.*) \]$", mark)
+                        words, numbers = re.findall(r"{[^}]*}|\S+", pwl), altered.split()
+                        self.assertEqual(words[0::2], numbers[0::2])
+                        low, high = setup.drive(pin, VDD)
+                        levels = {setup.drive_text(pin, False): low, setup.drive_text(pin, True): high}
+                        self.assertEqual([levels[word] for word in words[1::2]],
+                                         [float(word) for word in numbers[1::2]])
+                    for output in setup.outputs:
+                        (load,) = re.findall(rf"(?m)^cload_{output.lower()} {output.lower()} 0 (\S+)$", single)
+                        self.assertIn(f"alter cload_{output.lower()} = {load}\n", mark)
+
+    def test_first_point_is_the_single_deck(self):
+        for cell in self.CELLS:
+            with self.subTest(cell=cell):
+                _, _, body, _, singles = self.runs(cell)
+                circuit = body.split(".control")[0]
+                self.assertEqual(circuit, singles[0][0].split(".control")[0])
+                self.assertEqual(body.count("destroy all"), 3)
+
+
+class SessionFailures(Folder):
+    def session(self, waves):
+        for run, case in zip(SESSION_RUNS, waves):
+            if case:
+                shutil.copy(CASES / case / characterise.WAVE, self.folder / run[2])
+        runs = [run + (WINDOWS,) for run in SESSION_RUNS]
+        return characterise.measure_session(self.folder, runs, inverter(), LEAKAGE, None)
+
+    def test_every_point_measured(self):
+        found = self.session(["wave_inverter", "wave_inverter"])
+        self.assertEqual(len(found), 2)
+        self.assertClose(found[1]["Y"]["fall"]["delay_ns"], INVERTER["fall"]["delay_ns"])
+
+    def test_missing_wave_fails_naming_the_point(self):
+        for waves, named in [(["wave_inverter", None], 1), ([None, "wave_inverter"], 0)]:
+            with self.subTest(waves=waves):
+                for wave in self.folder.iterdir():
+                    wave.unlink()
+                slew, load, wave = SESSION_RUNS[named]
+                with self.assertRaisesRegex(ThruvoError, f"{wave}, slew {slew} ns, load {load} pF: .*not found"):
+                    self.session(waves)
+
+    def test_garbled_or_truncated_wave_fails_naming_the_point(self):
+        for case, message in [("wave_garbled", "line 7 does not parse"), ("wave_truncated", "does not end with")]:
+            with self.subTest(case=case):
+                with self.assertRaisesRegex(ThruvoError, f"wave_0_1.txt, slew 0.01 ns, load 0.01 pF: .*{message}"):
+                    self.session(["wave_inverter", case])
+
+    def test_wave_end_either_side_of_the_stop(self):
+        shutil.copy(CASES / "wave_inverter" / characterise.WAVE, self.folder / characterise.WAVE)
+        first, second, stop = WINDOWS
+        for share, ends in [(0.9e-6, True), (1.1e-6, False), (-0.9e-6, True), (-1.1e-6, False)]:
+            with self.subTest(share=share):
+                windows = (first, second, stop * (1 + share))
+                if ends:
+                    characterise.measure_outputs(self.folder, windows, LOAD_PF, inverter(), "rise", LEAKAGE)
+                else:
+                    with self.assertRaisesRegex(ThruvoError, "the run stopped early"):
+                        characterise.measure_outputs(self.folder, windows, LOAD_PF, inverter(), "rise", LEAKAGE)
+
+    def test_log_error_names_its_point(self):
+        for failing in (0, 1):
+            with self.subTest(failing=failing):
+                lines = []
+                for index in range(2):
+                    lines.append(f"thruvo point {index}")
+                    if index == failing:
+                        lines.append("doAnalyses: TRAN:  Timestep too small; time = 1.2e-21")
+                (self.folder / "ngspice.log").write_text("\n".join(lines) + "\n")
+                for run in SESSION_RUNS:
+                    (self.folder / run[2]).write_text("time\n")
+                self.assertEqual(characterise.failed_point(self.folder, SESSION_RUNS),
+                                 characterise.point_name(SESSION_RUNS[failing]))
+
+    def test_crash_names_the_first_point_without_a_wave(self):
+        (self.folder / "ngspice.log").write_text("thruvo point 0\n")
+        (self.folder / SESSION_RUNS[0][2]).write_text("time\n")
+        self.assertEqual(characterise.failed_point(self.folder, SESSION_RUNS),
+                         characterise.point_name(SESSION_RUNS[1]))
+        (self.folder / SESSION_RUNS[1][2]).write_text("time\n")
+        self.assertEqual(characterise.failed_point(self.folder, SESSION_RUNS), "slew 0.01 ns, loads 0.005 to 0.01 pF")
+
+
+class SessionAgainstSingleRuns(Folder):
+    """ngspice: a session of three grid points against the same points run one a process."""
+
+    def test_same_figures(self):
+        corner = kit.corners()["ss"]
+        for cell in ("inv_ref", "cml2cmos_x1"):
+            setup = characterise.cell_setup(cell)
+            netlist = ROOT / "cells" / cell / f"{cell}.cdl"
+            netlists = characterise.included(netlist, True, setup.fixture)
+            share = characterise.step_share_of(cell)
+            runs = [(0.04, 0.0005, "wave_2_0.txt"), (0.04, 0.02, "wave_2_4.txt"), (0.04, 0.005, "wave_2_2.txt")]
+            body, windows = characterise.session_body(setup, netlist, [(slew * 1e-9, load * 1e-12, wave)
+                                                                     for slew, load, wave in runs], corner.vdd, share)
+            sim.run_deck(self.folder / cell, f"{cell} session; written by tests/test_characterise.py", corner,
+                         netlists, body)
+            together = characterise.measure_session(self.folder / cell, [run + (times,) for run, times
+                                                                          in zip(runs, windows)], setup, LEAKAGE, None)
+            for (slew, load, wave), found in zip(runs, together):
+                folder = self.folder / f"{cell}_{wave}"
+                single, times = characterise.timing_body(setup, netlist, slew * 1e-9, load * 1e-12, share)
+                sim.run_deck(folder, f"{cell} single; written by tests/test_characterise.py", corner, netlists, single)
+                characterise.drop_repeated_end(folder / characterise.WAVE)
+                alone = characterise.measure_outputs(folder, times, load, setup, "rise", LEAKAGE)
+                for sense, figures in alone["Y"].items():
+                    for key, value in figures.items():
+                        with self.subTest(cell=cell, load=load, sense=sense, figure=key):
+                            self.assertClose(found["Y"][sense][key], value, share=1e-9)
 
 
 if __name__ == "__main__":

@@ -13,7 +13,8 @@ from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, kit_path
 from thruvo.logic import arcs_of, evaluate, inputs_of, names as names_in, parse
 from thruvo.measure import read_wrdata, supply
-from thruvo.sim import CONFIG, EXTRACTED, cells_used, parse_figures, relative, run_deck, subckt_ports
+from thruvo.sim import (CONFIG, CONVERGENCE, ERROR, EXTRACTED, cells_used, parse_figures, relative,
+                        run_deck, subckt_ports)
 from thruvo.tools import read_text, workers
 
 CHARACTERISED = ROOT / "build" / "characterise"
@@ -104,6 +105,17 @@ BUDGET_WALL_MINUTES = 7
 ARC_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
 WAVE = "wave.txt"
+WAVE_SETTINGS = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12")
+
+# Grid points that share one ngspice session: the loads of one slew at one corner, at
+# most SESSION_POINTS of them, in sessions enough for SESSIONS_PER_WORKER on each worker
+SESSION_POINTS = 8
+SESSIONS_PER_WORKER = 4
+SESSION_MARK = "thruvo point"
+
+# A wave file ends at its tran's stop time within this share of it. The tran line gives the
+# stop to seven digits, and one step is over 1e-5 of it on every grid.
+STOP_TOLERANCE = 1e-6
 
 SUPPLIES = ("VDD", "VSS")
 
@@ -467,9 +479,19 @@ def ramps(setup, pin, rising_first, first, second, ramp):
     """The PWL source of an input that switches at first and back at second, each a
     straight ramp over ramp between its drive levels, as sign-off drives an input."""
     low, high = setup.drive_text(pin, False), setup.drive_text(pin, True)
+    return f"pwl({breakpoints(rising_first, first, second, ramp, low, high)})"
+
+
+def ramp_values(setup, pin, rising_first, first, second, ramp, vdd):
+    """The breakpoints of ramps() with the levels as numbers at vdd, for alter."""
+    low, high = setup.drive(pin, vdd)
+    return breakpoints(rising_first, first, second, ramp, repr(low), repr(high))
+
+
+def breakpoints(rising_first, first, second, ramp, low, high):
     start, other = (low, high) if rising_first else (high, low)
-    return (f"pwl(0 {start} {first:.6e} {start} {first + ramp:.6e} {other} "
-            f"{second:.6e} {other} {second + ramp:.6e} {start})")
+    return (f"0 {start} {first:.6e} {start} {first + ramp:.6e} {other} "
+            f"{second:.6e} {other} {second + ramp:.6e} {start}")
 
 
 def settle_of(setup):
@@ -483,19 +505,28 @@ def settle_of(setup):
     return SETTLE_FLOOR, SETTLE_OHMS, SETTLE_SELF
 
 
-def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, window=1.0):
-    """A deck body: the input rises and falls back, each output loaded by load.
-
-    A CML pair's complement falls and rises back at the same times. slew and load are
-    in s and F. window multiplies the floor of each edge's window, for the window study.
-    """
+def point_times(setup, slew, load, step_share=STEP_SHARE, window=1.0):
+    """First edge, ramp, second edge, stop and largest step of one grid point, in s."""
     floor, ohms, own = settle_of(setup)
     most = CML_STEP_MOST if setup.cml else STEP_MOST
     first, ramp, length, step = edge_times(slew, load, step_share, (floor * window, ohms, own), most)
     if setup.cell in OUTPUT_STEP_MOST:
         step = min(OUTPUT_STEP_MOST[setup.cell], step_share * STEP_OHMS * (load + SETTLE_SELF))
     second = first + length
-    stop = second + length
+    return first, ramp, second, second + length, step
+
+
+def tran_line(step, stop):
+    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+
+
+def wrdata_line(setup, wave=WAVE):
+    return f"wrdata {wave} " + " ".join(wave_columns(setup)[1:])
+
+
+def timing_circuit(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, window=1.0):
+    """The circuit lines of one grid point, its windows (first, second, stop) and its largest step."""
+    first, ramp, second, stop, step = point_times(setup, slew, load, step_share, window)
 
     # both states legal, the complement switching the other way
     setup.vector("low")
@@ -503,17 +534,46 @@ def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, wi
     drive = ramps(setup, setup.pin, True, first, second, ramp)
     partner = ramps(setup, setup.partner, False, first, second, ramp) if setup.partner else None
     loads = [f"cload_{output.lower()} {output.lower()} 0 {load:.6e}" for output in setup.outputs]
-    return "\n".join(fixture(setup, netlist, drive, name, partner) + loads + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-        f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
-        f"wrdata {WAVE} " + " ".join(wave_columns(setup)[1:]),
-        ".endc",
-        ".end",
-    ]) + "\n", (first, second, stop)
+    return fixture(setup, netlist, drive, name, partner) + loads, (first, second, stop), step
+
+
+def timing_body(setup, netlist, slew, load, step_share=STEP_SHARE, name=None, window=1.0):
+    """A deck body: the input rises and falls back, each output loaded by load.
+
+    A CML pair's complement falls and rises back at the same times. slew and load are
+    in s and F. window multiplies the floor of each edge's window, for the window study.
+    """
+    lines, windows, step = timing_circuit(setup, netlist, slew, load, step_share, name, window)
+    return "\n".join(lines + [".control", *WAVE_SETTINGS, tran_line(step, windows[2]), wrdata_line(setup),
+                              ".endc", ".end"]) + "\n", windows
+
+
+def session_body(setup, netlist, points, vdd, step_share=STEP_SHARE, name=None, window=1.0):
+    """A deck body that runs several grid points in one ngspice session, and their windows.
+
+    points are (slew in s, load in F, wave file). The first point's circuit is the deck's.
+    Each further point alters the input sources and loads to its own before its tran, so
+    the models and netlists load once. The drive levels go to alter as numbers, since
+    alter takes no expression of vdd. Each point starts with a marker line in the log,
+    and destroy all drops its vectors once written, so a session holds one point's at a time.
+    """
+    (slew, load, _), *_ = points
+    lines, _, _ = timing_circuit(setup, netlist, slew, load, step_share, name, window)
+    control = [".control", *WAVE_SETTINGS]
+    windows = []
+    for index, (slew, load, wave) in enumerate(points):
+        first, ramp, second, stop, step = point_times(setup, slew, load, step_share, window)
+        control.append(f"echo {SESSION_MARK} {index}")
+        if index:
+            control.append(f"alter @v{setup.pin.lower()}[pwl] = "
+                           f"[ {ramp_values(setup, setup.pin, True, first, second, ramp, vdd)} ]")
+            if setup.partner:
+                control.append(f"alter @v{setup.partner.lower()}[pwl] = "
+                               f"[ {ramp_values(setup, setup.partner, False, first, second, ramp, vdd)} ]")
+            control += [f"alter cload_{output.lower()} = {load:.6e}" for output in setup.outputs]
+        control += [tran_line(step, stop), wrdata_line(setup, wave), "destroy all"]
+        windows.append((first, second, stop))
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n", windows
 
 
 def leakage_body(setup, netlist, high, name=None):
@@ -569,7 +629,7 @@ def drop_repeated_end(path):
             path.write_text("\n".join(lines[:-1]) + "\n")
 
 
-def measure_outputs(folder, windows, load, setup, input_first, leakage, rests=None):
+def measure_outputs(folder, windows, load, setup, input_first, leakage, rests=None, wave=WAVE):
     """Delays, transitions, internal energies and pin charge of both edges of one run, by output.
 
     leakage maps the input's level ('low', 'high') to the cell's static power in W. rests,
@@ -581,7 +641,7 @@ def measure_outputs(folder, windows, load, setup, input_first, leakage, rests=No
     middle of its own levels, and each input's charge is over its own swing.
     """
     columns = wave_columns(setup)
-    data = read_wrdata(Path(folder) / WAVE, columns)
+    data = read_wrdata(Path(folder) / wave, columns)
     supply_column = f"v({supply_node(setup)})"
     vdd = supply(data[supply_column], supply_column)
     time_axis = data["time"]
@@ -589,6 +649,11 @@ def measure_outputs(folder, windows, load, setup, input_first, leakage, rests=No
     drive = setup.drive(pin, vdd)
     other = setup.drive(partner, vdd) if partner else None
     first, second, stop = windows
+
+    # a tran that failed in a session leaves a wave cut short
+    if abs(time_axis[-1] - stop) > STOP_TOLERANCE * stop:
+        raise ThruvoError(f"{wave} ends at {time_axis[-1]:.6g} s, not at the stop time {stop:.6g} s; "
+                          "the run stopped early")
     flip = {"rise": "fall", "fall": "rise"}
     found = {output: {} for output in setup.outputs}
 
@@ -653,6 +718,71 @@ def measure_point(folder, windows, load, input_first, output_first, leakage):
     return measure_outputs(folder, windows, load, setup, input_first, leakage)["Y"]
 
 
+def point_steps(setup, slew, load, step_share=STEP_SHARE, window=1.0):
+    """The least number of time steps of one grid point's tran: its stop over its largest step."""
+    _, _, _, stop, step = point_times(setup, slew, load, step_share, window)
+    return stop / step
+
+
+def sessions(points, cost, count=None):
+    """Grid points (corner, slew index, load index) in sessions, the costliest first.
+
+    A session holds consecutive loads of one slew at one corner, at most SESSION_POINTS of
+    them, and fewer where the grid would give under SESSIONS_PER_WORKER sessions to each
+    of count workers (nproc by default). Costliest first, so that the last to finish is short.
+    """
+    count = count or workers()
+    size = max(1, min(SESSION_POINTS, len(points) // (SESSIONS_PER_WORKER * count)))
+    groups = {}
+    for point in points:
+        groups.setdefault(point[:2], []).append(point)
+    found = []
+    for group in groups.values():
+        parts = -(-len(group) // size)
+        cuts = [round(part * len(group) / parts) for part in range(parts + 1)]
+        found += [group[low:high] for low, high in zip(cuts, cuts[1:])]
+    return sorted(found, key=lambda session: sum(cost(point) for point in session), reverse=True)
+
+
+def failed_point(folder, runs):
+    """The grid point that a failed session names: the one whose part of the log holds an
+    error, else the first without its wave file (a crash), else the whole session."""
+    log = Path(folder) / "ngspice.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    index = None
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith(SESSION_MARK) and fields[-1].isdigit():
+            index = int(fields[-1])
+        elif index is not None and index < len(runs) and (CONVERGENCE.search(line) or ERROR.search(line)):
+            return point_name(runs[index])
+    for run in runs:
+        if not (Path(folder) / run[2]).is_file():
+            return point_name(run)
+    return f"slew {runs[0][0]} ns, loads {runs[0][1]} to {runs[-1][1]} pF"
+
+
+def point_name(run):
+    slew, load, wave = run[:3]
+    return f"{wave}, slew {slew} ns, load {load} pF"
+
+
+def measure_session(folder, runs, setup, leakage, rests):
+    """Each grid point of one session measured from its own wave file, in order.
+
+    runs are (slew in ns, load in pF, wave file, windows). A missing, garbled or short
+    wave file fails with the point named.
+    """
+    found = []
+    for slew, load, wave, windows in runs:
+        drop_repeated_end(Path(folder) / wave)
+        try:
+            found.append(measure_outputs(folder, windows, load, setup, "rise", leakage, rests, wave))
+        except ThruvoError as error:
+            raise ThruvoError(f"{relative(folder)}, {point_name((slew, load, wave))}: {error}") from None
+    return found
+
+
 def step_share_of(cell):
     """The share of the slower of ramp and time constant that bounds the cell's time step."""
     return CELL_STEP_SHARES.get(cell, STEP_SHARE)
@@ -707,24 +837,32 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None,
         rests[corner] = {level: found[(corner, level)][1] for level in ("low", "high")}
         check_levels(setup, rests[corner], corner.vdd)
 
-    # one run a grid point: the input rises and falls back
+    # grid points in sessions, each grid point's input rising and falling back
     points = [(corner, i, j) for corner in corners for i in range(len(slews)) for j in range(len(loads))]
+    jobs = sessions(points, lambda job: point_steps(setup, slews[job[1]] * 1e-9, loads[job[2]] * 1e-12,
+                                                    step_share, window))
 
-    def point(job):
-        corner, i, j = job
-        slew, load = slews[i], loads[j]
-        folder = top / corner.name / f"{pin}_{label}_{i}_{j}"
-        body, windows = timing_body(setup, netlist, slew * 1e-9, load * 1e-12, step_share, name, window)
-        run_deck(folder, f"{name} {pin} to {' and '.join(setup.outputs)}, slew {slew} ns, load {load} pF, "
-                 f"at {corner.name}; written by thruvo characterise", corner, netlists, body)
-        drop_repeated_end(folder / WAVE)
-        levels = {level: leakages[(corner, level)] for level in ("low", "high")}
+    def session(job):
+        corner = job[0][0]
+        i, first_load, last_load = job[0][1], job[0][2], job[-1][2]
+        folder = top / corner.name / f"{pin}_{label}_{i}_{first_load}_to_{last_load}"
+        runs = [(slews[i], loads[j], f"wave_{i}_{j}.txt") for _, _, j in job]
+        body, windows = session_body(setup, netlist, [(slew * 1e-9, load * 1e-12, wave) for slew, load, wave in runs],
+                                     corner.vdd, step_share, name, window)
         try:
-            return measure_outputs(folder, windows, load, setup, "rise", levels, rests[corner])
+            run_deck(folder, f"{name} {pin} to {' and '.join(setup.outputs)}, slew {slews[i]} ns, loads "
+                     f"{loads[first_load]} to {loads[last_load]} pF, at {corner.name}; written by thruvo characterise",
+                     corner, netlists, body)
         except ThruvoError as error:
-            raise ThruvoError(f"{relative(folder)}: {error}") from None
+            raise ThruvoError(f"{relative(folder)}, {failed_point(folder, runs)}: {error}") from None
+        levels = {level: leakages[(corner, level)] for level in ("low", "high")}
+        found = measure_session(folder, [run + (times,) for run, times in zip(runs, windows)], setup, levels,
+                                rests[corner])
+        return dict(zip(job, found))
 
-    measured = dict(zip(points, run_all(point, points)))
+    measured = {}
+    for found in run_all(session, jobs):
+        measured.update(found)
     written = []
     for corner in corners:
         arcs = []
@@ -785,8 +923,9 @@ def characterise(cell, corners, kit_cell=None, out=None, slews=None, loads=None,
 
     wall = time.monotonic() - started
     cpu = children_cpu() - cpu_before
-    runs = len(leakage_jobs) + len(points)
-    print(f"characterise {name}: {runs} ngspice runs on {workers()} workers, "
+    runs = len(leakage_jobs) + len(jobs)
+    print(f"characterise {name}: {runs} ngspice runs ({len(points)} grid points in {len(jobs)} sessions) on "
+          f"{workers()} workers, "
           f"{wall / 60:.2f} wall minutes, {cpu / 60:.2f} CPU minutes")
     return written, wall, cpu
 
