@@ -363,8 +363,9 @@ corner. The tables are made as follows.
 
 - Grid. Eight input transitions from 0.01 to 1.28 ns, each twice the last, by
   eight loads of 0.5, 2, 5, 10, 20, 40, 80 and 160 fF. Each grid point is one
-  ngspice run in which the input ramps one way and back, so one run gives both
-  edges.
+  transient in which the input ramps one way and back, so one transient gives
+  both edges. The loads of one slew at one corner share one ngspice session
+  (section Sessions below).
 - Driver. A straight ramp from rail to rail, whose time between 20% and 80% of
   VDD is the table's input transition. The full ramp is thus 1/0.6 of it.
 - Thresholds. Delays run from the input's 50% crossing to the output's, and
@@ -392,9 +393,10 @@ from the typical Liberty file, with the FO4 delays rounded to 1 ps,
 its table in either corner's file, and the rebuilt check holds the committed
 model to the one written from a fresh characterisation.
 
-In CI the characterisation of inv_ref at both corners is 132 ngspice runs. On
-two cores, in the fresh-clone run of ``.ci/run`` at commit 63ad0a5 under
-``taskset -c 0,1``, the stage took 0.69 wall minutes and 1.26 CPU minutes,
+In CI the characterisation of inv_ref at both corners is 128 grid points and 4
+leakage runs. On two cores, in the fresh-clone run of ``.ci/run`` at commit
+63ad0a5 under ``taskset -c 0,1``, when each grid point was an ngspice run of its
+own, the stage took 0.69 wall minutes and 1.26 CPU minutes,
 against the architecture's budget of 5 and 10.
 
 We made the following runs on 2026-12-20 at commit 63ad0a5, from a clean
@@ -544,6 +546,104 @@ Every run limits its largest time step to a fiftieth of the slower of the input
 ramp and the output's time constant, and to at most 2 ps. With that step
 divided by four (run R6), no table entry moves by more than 0.075 ps, 0.037 of
 the band.
+
+Sessions
+--------
+
+An ngspice run spends a fixed time before its transient. It starts, loads the
+kit's models and parses the cell, its fixture and the deck. The characteriser
+therefore runs several grid points in one ngspice session.
+
+- A session holds the loads of one slew at one corner, at most eight of them.
+  Where the grid would give a worker fewer than four sessions, each takes fewer
+  loads, so that every core stays busy. The costliest sessions start first.
+- The first point is the deck's own circuit. Before each further point,
+  ``alter`` sets the input sources' breakpoints and the loads to that point's.
+  The point then runs its own ``tran``, with the window, ramps and largest step
+  that it had as a run of its own, writes its own wave file and drops its
+  vectors.
+- We do not use ``alterparam`` with ``reset``. A reset parses the cells again,
+  which costs a CML cell about 0.1 to 0.2 s a point (run C5).
+- ``alter`` takes numbers only, so the levels of a CML input go to it as their
+  values at the corner's VDD, where the deck's own circuit has expressions of
+  vdd.
+- Each point's part of the log begins with a marker line. A log error, a crash,
+  or a wave file that is missing, garbled or ends before its stop time fails
+  the cell, with the grid point named.
+
+We made the following runs on 2026-12-20 on cores 2 and 3, with ngspice on
+other cores beside them.
+
+- Runs C1 and C3: ``taskset -c 2,3 python3 -m thruvo.timed characterise
+  python3 -m thruvo characterise inv_ref cmos2cml_x1 cml2cmos_x1 cmlbuf_x1
+  cmlpair_x1 --corner tt,ss`` at commit 213e594, one ngspice run a grid point.
+- Runs C2 and C4: the same with sessions, C4 at commit 5004bab and C2 on its
+  code before the commit, which differed in comments and line breaks only.
+- Run C5: the deck of each cell's grid point at tt, 0.01 ns and its fourth load,
+  run five times under ``taskset -c 2`` with its ``tran`` taken out, and five
+  times with ten ``reset`` commands in its place. For cml2cmos_x1 also with two
+  ``op`` commands after the resets, timed by ``rusage``, and a deck of the kit's
+  models and one resistor, five times.
+- Run C6: the JSON of C1 against C2, and of C3 against C4, every table entry,
+  pin capacitance and leakage.
+
+Run C5 puts the start-up of one run at a median of 0.21 s for inv_ref, 0.32 to
+0.34 s for cmos2cml_x1, cml2cmos_x1 and cmlbuf_x1, and 0.52 s for cmlpair_x1.
+The deck of the models and one resistor takes 0.22 s, so most of it is the
+models. The operating point adds about 0.02 s. From
+the runs of C1, start-up was 43% of inv_ref's mean run, 16% of cmos2cml_x1's and
+25 to 31% of the others', about a quarter of the stage. Sessions of eight points
+save seven start-ups in eight, which we estimated at a fifth of the stage.
+
+.. list-table:: Wall and CPU minutes, ngspice children, on 2 workers
+   :header-rows: 1
+
+   * - Cell
+     - Grid points
+     - Runs C1 and C3, one a point
+     - Runs C2 and C4, sessions
+     - CPU saved
+   * - inv_ref
+     - 128
+     - 0.62 and 1.07, 0.66 and 1.12
+     - 0.43 and 0.67, 0.39 and 0.64
+     - 40%
+   * - cmos2cml_x1
+     - 128
+     - 2.91 and 4.59, 2.24 and 4.38
+     - 1.75 and 3.34, 2.01 and 3.84
+     - 20%
+   * - cml2cmos_x1
+     - 96
+     - 1.08 and 2.06, 0.91 and 1.75
+     - 0.79 and 1.51, 0.73 and 1.36
+     - 25%
+   * - cmlbuf_x1
+     - 128
+     - 1.20 and 2.28, 1.09 and 2.11
+     - 0.74 and 1.41, 0.75 and 1.43
+     - 35%
+   * - cmlpair_x1
+     - 80
+     - 1.49 and 2.91, 1.37 and 2.68
+     - 1.18 and 2.33, 1.37 and 2.47
+     - 14%
+   * - Stage
+     - 560
+     - 7.30 and 12.92, 6.26 and 12.04
+     - 4.90 and 9.26, 5.25 and 9.74
+     - 24%
+
+Each pair of figures is wall, then CPU minutes, and the saving is the mean of
+the two runs. The stage line of ``thruvo.timed``, with Python, read 13.21 and
+12.33 CPU minutes before and 9.50 and 9.99 after. The same cell varies by up to
+15% between runs on this machine, so the savings of single cells are rough.
+The two runs of each code gave identical tables.
+
+In run C6 the largest change of any timing entry is 0.5 fs, 2e-10 of the arcs
+band (cell_rise of A to Y_N of cmlbuf_x1 at tt). Energies moved by at most
+1.3e-10 of their value, pin capacitance by 3.5e-13, and leakage not at all.
+The changes lie in the last of the twelve digits that the wave files hold.
 
 Liberty against the FO4 bench
 -----------------------------
