@@ -48,7 +48,7 @@ T.place(top, mirror_in, LEFT_X, C::PMOS_Y)
 T.place(top, mirror_out, RIGHT_X, C::PMOS_Y)
 T.place(top, output_n, INVERTER_X, INVERTER_NMOS_Y)
 T.place(top, output_p, INVERTER_X, C::PMOS_Y)
-tail_drains = C.tail(top, TAIL_X, fingers: TAIL_FINGERS)
+tail_drains = C.tail(top, TAIL_X, TAIL_FINGERS)
 pmos_top = C::PMOS_Y + C::FINGER
 
 # Each pair device has its two source strips at its sides, the first under its
