@@ -284,16 +284,17 @@ We took G4, for the best rate and delay at ss.
   delays are longer than G1's. G3's second mirror adds a pole to the pull-down
   path, and its edges are the slowest of the four at ss.
 
-No stage meets the 60 ps delay of the stretch row, nor 8 Gb/s at ss. In every
-trial the output inverter takes most of the delay: in G4 at ss, MID crosses VDD/2
-37 to 44 ps after the input and Y crosses 66 to 76 ps after MID (run T2). MID's
+No stage meets the 60 ps delay of the stretch row, nor 8 Gb/s at ss. In G1 and
+G4 the output inverter takes most of the delay: in G4 at ss, MID crosses VDD/2
+37 to 44 ps after the input and Y crosses 66 to 76 ps after MID (run T2), and in
+G1 at tt Y crosses 63 to 69 ps after MID (run T1). MID's
 currents are well under the tail's because MID swings while the input is still
 steering the pair: over G4's fall at tt the mirror still sources 211 uA, and
 over its rise XM2 still sinks 154 uA (run T3, with the inv_ref).
 
 With the inv_ref, the source chain itself shrinks the lone bits at ss: at 6.4
 Gb/s the least |A - A_N| at a bit centre is 165 mV against 304 mV at 5 Gb/s, and
-at 8 Gb/s A - A_N loses crossings. So the benches drive the cmos2cml_x1 straight
+at 8 Gb/s A - A_N loses crossings (G4 in run T1). So the benches drive the cmos2cml_x1 straight
 from the 20 ps edges, as cmlbuf_x1's benches do, and the rate figure at ss then
 belongs to the cell.
 
