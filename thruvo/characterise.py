@@ -29,6 +29,8 @@ FUNCTIONS = {
     "cml2cmos_x1": {"Y": "A"},
     "cmlbuf_x1": {"Y": "A", "Y_N": "!A"},
     "cmlpair_x1": {"Y": "A"},
+    "cmos2cml_x2": {"Y": "A", "Y_N": "!A"},
+    "cml2cmos_x2": {"Y": "A"},
 }
 
 # Table grid: input transition in ns, output load in pF. The slew axis is dense at
