@@ -414,7 +414,7 @@ class CmlTransient(BenchFolder):
             measure.measure("cmos2cml_x1_tran", self.folder)
 
 
-X2_COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+X2_COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
 CORE_LIMITS = ROOT / "signoff" / "core.limits.toml"
 
 
@@ -428,18 +428,18 @@ def core_within(figure, value):
     return (low is None or value >= low) and (high is None or value <= high)
 
 
-def x2_transient(skews=(30e-12, 30e-12), an=None, **options):
-    """cml_transient with the inner complement AN, which crosses VDD/2 skews after A on each edge."""
+def x2_transient(skews=(-5e-12, 5e-12), latency=(90e-12, 95e-12), at=None, an=None, **options):
+    """cml_transient with the splitter's AT and AN: AT crosses VDD/2 latency after A, AN skews before AT."""
     edge = 20e-12
     rows = []
     for t, a, y, yn, vdd, current in cml_transient(**options):
-        if an is not None:
-            inner = an(t)
-        elif t < 1.6e-9:
-            inner = ramp(t, 600e-12 + skews[0] - edge / 2, edge, VDD, 0.0)
+        if t < 1.6e-9:
+            true = ramp(t, 600e-12 + latency[0] - edge / 2, edge, 0.0, VDD)
+            inner = ramp(t, 600e-12 + latency[0] - skews[0] - edge / 2, edge, VDD, 0.0)
         else:
-            inner = ramp(t, 2600e-12 + skews[1] - edge / 2, edge, 0.0, VDD)
-        rows.append((t, a, y, yn, inner, vdd, current))
+            true = ramp(t, 2600e-12 + latency[1] - edge / 2, edge, VDD, 0.0)
+            inner = ramp(t, 2600e-12 + latency[1] - skews[1] - edge / 2, edge, 0.0, VDD)
+        rows.append((t, a, y, yn, at(t) if at else true, an(t) if an else inner, vdd, current))
     return rows
 
 
@@ -452,17 +452,25 @@ class Cmos2CmlX2Transient(BenchFolder):
         self.assertEqual(names, ["swing_mv"] * 4 + ["tail_ua"] * 2 + ["delay_ps"] * 2 + ["skew_ps"] * 2)
 
     def test_unequal_skews_in_both_orders(self):
-        # AN late gives a negative skew: A, the true side, crosses first
-        for skews in [(25e-12, 55e-12), (55e-12, 25e-12)]:
+        # skew is AT's crossing less AN's, so AN late gives a negative skew
+        for skews in [(-25e-12, 55e-12), (55e-12, -25e-12)]:
             with self.subTest(skews=skews):
                 found = self.values(x2_transient(skews), "skew_ps")
-                self.assertAlmostEqual(found[0], -skews[0] * 1e12, delta=0.01)
-                self.assertAlmostEqual(found[1], -skews[1] * 1e12, delta=0.01)
+                self.assertAlmostEqual(found[0], skews[0] * 1e12, delta=0.01)
+                self.assertAlmostEqual(found[1], skews[1] * 1e12, delta=0.01)
 
-    def test_complement_before_the_input(self):
-        found = self.values(x2_transient((-10e-12, 20e-12)), "skew_ps")
-        self.assertAlmostEqual(found[0], 10, delta=0.01)
-        self.assertAlmostEqual(found[1], -20, delta=0.01)
+    def test_skew_from_the_splitter_not_the_input(self):
+        # AT 90 and 95 ps after A: a skew of A against AN would read 85 and 100 ps
+        found = self.values(x2_transient((5e-12, -5e-12)), "skew_ps")
+        self.assertAlmostEqual(found[0], 5, delta=0.01)
+        self.assertAlmostEqual(found[1], -5, delta=0.01)
+
+    def test_true_output_that_inverts(self):
+        def inverts(t):
+            return ramp(t, 680e-12, 20e-12, VDD, 0.0) if t < 1.6e-9 else ramp(t, 2680e-12, 20e-12, 0.0, VDD)
+
+        with self.assertRaisesRegex(ThruvoError, "true output falls near"):
+            self.figures(x2_transient(at=inverts))
 
     def test_swing_and_tail_just_past_each_limit(self):
         for swing, inside in [(0.2999, False), (0.3001, True), (0.4999, True), (0.5001, False)]:
@@ -509,6 +517,12 @@ class Cmos2CmlX2Transient(BenchFolder):
         with self.assertRaisesRegex(ThruvoError, "does not parse"):
             measure.measure(self.BENCH, self.folder)
         write_wrdata(self.folder / "tran.txt", CML_COLUMNS, cml_transient())
+        with self.assertRaisesRegex(ThruvoError, "has columns"):
+            measure.measure(self.BENCH, self.folder)
+
+        # a run of the bench before the splitter, without AT
+        without = [column for column in X2_COLUMNS if column != "v(xdut.at)"]
+        write_wrdata(self.folder / "tran.txt", without, [row[:4] + row[5:] for row in x2_transient()])
         with self.assertRaisesRegex(ThruvoError, "has columns"):
             measure.measure(self.BENCH, self.folder)
 

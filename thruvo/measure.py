@@ -409,8 +409,8 @@ def skew_figures(time, vin, true, complement, vdd):
 
 
 def cmos2cml_x2_tran_bench(folder):
-    """cmos2cml_x1's figures, and the skew of A, which drives XMA, against AN, which drives XMB."""
-    columns = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+    """cmos2cml_x1's figures, and the skew of the splitter's AT, which drives XMA, against AN, which drives XMB."""
+    columns = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
     data = read_wrdata(Path(folder) / "tran.txt", columns)
     time, vin = data["time"], data["v(a)"]
     vdd = supply(data["v(vdut)"], "v(vdut)")
@@ -418,7 +418,7 @@ def cmos2cml_x2_tran_bench(folder):
     figures = swing_figures(time, outputs, vin, vdd)
     figures += tail_figures(time, data["i(vdut)"], vin, vdd)
     figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd)
-    figures += skew_figures(time, vin, vin, data["v(xdut.an)"], vdd)
+    figures += skew_figures(time, vin, data["v(xdut.at)"], data["v(xdut.an)"], vdd)
     return figures
 
 

@@ -9,8 +9,8 @@
 * - Y and Y_N drive the inputs of xload1 and xload2, two cmlbuf_x1.
 * - VBN comes from cmlbias on IREF = 50 uA and feeds every tail.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
-* supply current of the cell in each state, the delay of each edge and the skew of A
-* against AN, the cell's inner complement, on each edge.
+* supply current of the cell in each state, the delay of each edge and the skew of the
+* splitter's outputs, AT against AN, on each edge.
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -40,6 +40,6 @@ set wr_vecnames
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 set numdgt=17
 run
-wrdata tran.txt v(a) v(y) v(y_n) v(xdut.an) v(vdut) i(vdut)
+wrdata tran.txt v(a) v(y) v(y_n) v(xdut.at) v(xdut.an) v(vdut) i(vdut)
 .endc
 .end

@@ -56,6 +56,7 @@ TRIALS = {
     "s3w": Trial("s3w", "cmos2cml_x2_s3w", "splitters_sized.cdl", "sg13g2_inv_4", 2),
     "s4": Trial("s4", "cmos2cml_x2_s4", "splitters_sized.cdl", "sg13g2_inv_4", 2),
     "s5": Trial("s5", "cmos2cml_x2_s5", "splitters_sized.cdl", "sg13g2_inv_4", 2),
+    "s3d": Trial("s3d", "cmos2cml_x2_s3d", "splitters_sized.cdl", "sg13g2_inv_4", 2),
     "x1": Trial("x1", "cmos2cml_x1", "../../cmos2cml_x1/cmos2cml_x1.cdl", "inv_ref", 1, true="v(a)"),
     "x1s2": Trial("x1s2", "cmos2cml_x1_s2", "x1_splitter.cdl", "inv_ref", 1),
     "x1inv4": Trial("x1inv4", "cmos2cml_x1", "../../cmos2cml_x1/cmos2cml_x1.cdl", "sg13g2_inv_4", 1, true="v(a)"),
