@@ -39,29 +39,41 @@ Ports
 Design
 ------
 
-The cell is cmos2cml_x1 with every device of the pair, tail and inverter at twice
-its width and loads of half the resistance. An internal inverter makes AN from A.
-A drives the pair transistor on the Y_N side and AN the one on the Y side, so the
-pair steers the whole tail current into one load. The tail is an nmos whose gate
-is VBN, 1:8 of cmlbias's diode on IREF = 50 uA, and the loads are rppd resistors
-over the n-well.
+The pair, tail and loads are cmos2cml_x1's at twice the width and half the load
+resistance. A matched splitter makes the pair's two gate signals from A, so that both
+sides of the pair switch together.
 
-We tried two splitters that make A's complement with a delay matched to a true
-path, so that both sides of the pair switch together (section Splitter trials).
-Both lost to the x1 way in rate at ss and in delay, so the cell keeps the single
-inverter.
+- S1 and S2, two inverters tapered by about three, make AT, the true output, on XMA's
+  gate.
+- S3, one smaller inverter, makes AN, the complement, on XMB's gate. It is sized so
+  that its one slow stage takes as long as the two fast ones.
+- CT and CN, a cross-coupled pair of small inverters between AT and AN, pull the two
+  together where one path runs ahead.
+
+XMA's drain is Y_N and XMB's is Y, so the pair steers the whole tail current into
+one load. The tail is an nmos whose gate is VBN, 1:8 of cmlbias's diode on
+IREF = 50 uA, and the loads are rppd resistors over the n-well.
 
 .. list-table::
    :header-rows: 1
 
    * - Device
-     - Size
+     - Size, l = 0.13 um unless given
      - Why
-   * - Inverter, XMIN and XMIP
-     - 4 um in 2 fingers and 6 um in 4 fingers, 0.13 um long
-     - drives the 16 um gate of XMB as cmos2cml_x1's inverter drives its 8 um
+   * - S1, XM1N and XM1P
+     - 2 um in 1 finger, 4 um in 4 fingers
+     - the first stage of the AT path, on A at about half the load of S0's inverter
+   * - S2, XM2N and XM2P
+     - 6 um in 3 fingers, 9 um in 6 fingers
+     - drives XMA's 16 um gate, three times S1
+   * - S3, XM3N and XM3P
+     - 1.1 um in 1 finger, 2.4 um in 2 fingers
+     - drives XMB's 16 um gate in about the time of S1 and S2 together
+   * - CT and CN, XMCTN, XMCTP, XMCNN and XMCNP
+     - 0.5 um and 0.75 um, 1 finger each
+     - hold AT and AN in step without slowing either much
    * - Pair, XMA and XMB
-     - 16 um each, 8 fingers, 0.13 um long
+     - 16 um each, 8 fingers
      - the current density of cmos2cml_x1's pair, so the tail node sits as high
    * - Tail, XMT
      - 48 um, 24 fingers, 0.5 um long
@@ -70,6 +82,11 @@ inverter.
    * - Loads, XRY and XRYN
      - rppd, 0.5 um wide, 1.5 um long
      - about 910 Ohm at tt by the kit's model, for a swing near 380 mV
+
+Every finger is a multiple of 10 nm and at least 0.3 um wide, since the kit's PCells
+draw a broken device otherwise. PMOS fingers are at most 1.5 um, the most that fits
+between the n-well edge and the VDD rail. So XM1P's 4 um is four fingers of 1 um
+where the sized trial had three of 1.33 um (S3D below against S3W).
 
 Splitter trials
 ---------------
@@ -85,21 +102,32 @@ AN its complement, on XMB's.
   8 and 16 um) make AT, one smaller inverter (1.5 and 3 um) makes AN, and a pair of
   1 um and 1.5 um inverters between AT and AN makes them cross together.
 - S2W, S2 with cross-coupled inverters of half that width.
+- S3, the kind of S2 sized again: inverters of 2 and 4 um, then 6 and 9 um make AT,
+  one of 1.5 and 3.5 um makes AN, and the cross-coupled pair is 1 and 1.5 um.
+- S3W, S3 with a cross-coupled pair of half the width, 0.5 and 0.75 um, and AN's
+  inverter at 1.1 and 2.4 um to match.
+- S3D, S3W as drawn, with XM1P in four fingers in place of three.
+- S4, a pass-gate splitter sized again: inverters of 1.5 and 3 um, then 4.5 and
+  6.75 um make AT, and an always-on transmission gate and an inverter of 4.5 and
+  6.75 um make AN.
+- S5, one step each way: an always-on transmission gate makes AT and an inverter of
+  6 and 12 um makes AN.
 
-Sizes of S1 and S2 came from short sweeps of the skew at tt. Every trial is loaded
-with two cmlbuf_x1 and driven through the kit's sg13g2_inv_4, the loads, the
-driver and cmlbias all from their extracted netlists, with VBN from cmlbias on
-IREF = 50 uA as the benches have it. An inv_ref as driver binds the rate on its own
-(below). The rate runs judge PRBS7 at 5, 6.4, 8, 10 and 12.5 Gb/s with thruvo.rate's
-picks. The skew is the true output's crossing of VDD/2 less the complement's, so a
-negative skew is a complement that crosses late. A's input capacitance is the charge
-from an ideal source over a 100 ps ramp, over VDD, as the characteriser takes a
-pin's.
+Every trial is loaded with two cmlbuf_x1 and driven through the kit's sg13g2_inv_4,
+the loads, the driver and cmlbias all from their extracted netlists, with VBN from
+cmlbias on IREF = 50 uA as the benches have it. An inv_ref as driver binds the rate
+on its own (below). The rate runs judge PRBS7 at 5, 6.4, 8, 10 and 12.5 Gb/s with
+thruvo.rate's picks, at a largest step of a 50th of the bit. The skew is the true
+output's crossing of VDD/2 less the complement's, so a negative skew is a complement
+that crosses late. A's input capacitance is the charge from an ideal source over a
+100 ps ramp, over VDD, as the characteriser takes a pin's.
 
-All trial figures are from run X1, ``taskset -c 4-5 python3
+The figures of S0, S1, S2 and S2W are from run X1, ``taskset -c 4-5 python3
 cells/cmos2cml_x2/trials/run.py s0 s1 s2 x1 x1s2 x1inv4 x1s2inv4 s2w`` on the
-files of commit 06afa1b (its decks are ``cells/cmos2cml_x2/trials/splitters.cdl`` and
-``x1_splitter.cdl``). Delay and skew are given for the rise, then the fall of A.
+files of commit 06afa1b. Those of S3, S3W, S3D, S4 and S5 are from run X5,
+``taskset -c 2,3 python3 cells/cmos2cml_x2/trials/run.py s3d s3w s3 s4 s5`` on the
+trial files of commit 5267fea. Delay and skew are given for the rise, then the fall
+of A.
 
 .. list-table::
    :header-rows: 1
@@ -185,21 +213,129 @@ files of commit 06afa1b (its decks are ``cells/cmos2cml_x2/trials/splitters.cdl`
      - 393.5, 393.8
      - +12.4, +41.7
      - 20.6
+   * - S3
+     - tt
+     - 12.5 (all pass)
+     - none
+     - 82.2, 84.9
+     - 377.3 to 377.6
+     - 418.4, 418.7
+     - +3.2, +4.3
+     - 20.3
+   * - S3
+     - ss
+     - 8
+     - 10, a swallowed pulse
+     - 121.1, 120.9
+     - 386.4 to 386.8
+     - 393.5, 393.8
+     - +2.4, +7.7
+     - 19.2
+   * - S3W
+     - tt
+     - 12.5 (all pass)
+     - none
+     - 79.8, 84.6
+     - 377.3 to 377.6
+     - 418.4, 418.7
+     - +1.1, +5.6
+     - 17.7
+   * - S3W
+     - ss
+     - 8
+     - 10, bit 106 at -28.2 mV, 16 bits fail
+     - 117.1, 119.7
+     - 386.4 to 386.7
+     - 393.5, 393.8
+     - -0.9, +8.9
+     - 16.7
+   * - S3D
+     - tt
+     - 12.5 (all pass)
+     - none
+     - 79.5, 84.2
+     - 377.3 to 377.6
+     - 418.4, 418.7
+     - +0.8, +5.1
+     - 17.6
+   * - S3D
+     - ss
+     - 8
+     - 10, bit 106 at -5.8 mV, 16 bits fail
+     - 116.5, 119.0
+     - 386.4 to 386.7
+     - 393.5, 393.8
+     - -1.4, +7.8
+     - 16.6
+   * - S4
+     - tt
+     - 10
+     - 12.5, bit 73 at +42.9 mV, 8 bits fail
+     - 95.4, 90.3
+     - 377.3 to 377.5
+     - 418.4, 418.7
+     - +1.8, +1.0
+     - 34.3
+   * - S4
+     - ss
+     - 8
+     - 10, a swallowed pulse
+     - 138.8, 130.5
+     - 386.4 to 386.7
+     - 393.5, 393.8
+     - +4.9, -1.6
+     - 32.6
+   * - S5
+     - tt
+     - 10
+     - 12.5, bit 73 at -120.6 mV, 12 bits fail
+     - 64.4, 43.2
+     - 377.3 to 377.6
+     - 418.4, 418.8
+     - -4.4, -2.4
+     - 62.0
+   * - S5
+     - ss
+     - 6.4
+     - 8, bit 73 at +101.2 mV, 8 bits fail
+     - 88.1, 62.1
+     - 386.4 to 386.8
+     - 393.5, 393.9
+     - -4.7, -3.0
+     - 59.8
 
 A worst sample is Y - Y_N at the centre of the failing bit, which needs at least
-150 mV of the bit's sign. The run of S1 at ss logged a singular matrix at IREF in
-the operating point, the hazard of the cmlbias note (section A hazard for every
-deck), so every trial deck gives IREF 100 MOhm to ground, 5 nA of its 50 uA.
+150 mV of the bit's sign. Every trial deck gives IREF 100 MOhm to ground, 5 nA of its
+50 uA, since the run of S1 at ss logged a singular matrix at IREF in the operating
+point, the hazard of the cmlbias note (section A hazard for every deck).
 
-We took S0. It has the best rate at ss, 8 Gb/s, where its failing bit at 10 Gb/s
-still reaches +107.6 mV against S2's +14.1 mV, and the least delay by far, 62 ps
-at ss against 114 to 137 ps for S2. A splitter's true path is two inverters, about
-35 ps each at tt, before the pair moves at all, and the cross-coupled pair of S2
-holds both outputs until the slower path arrives. S0's cost is A's load, 35 fF
-against S2's 22 fF, which an x4 driver takes. S1 is the worst of the three: its
-pass gate loads A with the last inverter's gate, 45 fF, and its skew on the fall
-stays over 20 ps. The tail and swings are the same in every trial, as they depend
-on the pair and loads alone.
+At the 8 Gb/s stretch rate at ss, the worst samples of the passing runs are
++203.0 mV at bit 13 for S0, -256.4 mV at bit 50 for S3, -243.9 mV at bit 50 for S3W,
+-247.8 mV at bit 50 for S3D and +204.1 mV at bit 13 for S4.
+
+Choice of splitter
+~~~~~~~~~~~~~~~~~~
+
+We took S3W, drawn as S3D.
+
+- It holds 8 Gb/s at ss with about 94 mV over the 150 mV a bit needs, where S0 has
+  53 mV. The drawn S0 lost that margin to its wiring (its extracted netlist failed
+  8 Gb/s at ss at bit 13 by 4 mV), so S0 had no room left for the layout.
+- A loads its driver with 16.7 fF, half of S0's 33.7 fF.
+- It is the matched splitter that the cell was asked for: its skew stays within 9 ps
+  at tt and ss, where S0's is 47 to 50 ps at ss.
+- S3 has a little more margin at 8 Gb/s, but swallows a pulse at 10 Gb/s at ss,
+  costs 4 ps more delay and loads A with 19.2 fF. S4 and S5 load A with 33 to
+  62 fF, S5 fails 8 Gb/s at ss, and S1, S2 and S2W lost to S0 (run X1).
+
+The splitter costs about 55 ps of delay at ss against S0, since the AT path is two
+inverters and the cross-coupled pair holds both outputs until the slower path
+arrives. The 35 ps delay stretch row is missed by every trial, S0 included. The tail
+and swings are the same in every trial, as they depend on the pair and loads alone.
+
+S3D stays within 2% of S3W in delay, A's capacitance and the 8 Gb/s worst sample, and
+within 1.1 ps in skew, at tt and ss. Its failing 10 Gb/s run at ss fails the same bit 106 by more
+(-5.8 mV against -28.2 mV), in the same 16 bits.
 
 cmos2cml_x1 with a splitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -297,30 +433,31 @@ two-step edge, binds cmos2cml_x1 at ss.
 Layout
 ------
 
-The cell is 34.56 um wide, 72 sites, and 11.34 um tall, on the row template
-unchanged. The layout follows cmos2cml_x1's.
+The cell is 44.64 um wide, 93 sites, and 11.34 um tall, on the row template
+unchanged. It is 10.08 um wider than the cell with S0, for the splitter's five
+stages. Pins are as before: A on track P at the left edge, Y on track P and Y_N on
+track N at the right edge.
 
-- XMIN's two 2 um fingers start at x 0.72 under XMIP's four 1.5 um fingers. One
-  poly bar above the nmos joins all six gates, with A's contact over the first
-  source. AN joins XMIN's drain and XMIP's first drain on Metal1, and XMIP's second
-  drain comes down onto AN's Metal2 strap to XMB's gate bar. AN is labelled on
-  Metal1 for the benches.
-- A enters on track P and drops at x 2.45 to the poly bar under XMA, which starts
-  at x 2.94. XMB starts at x 7.53 with its bar above the active.
-- The tail starts at x 12.14. Its 24 fingers reach the VBN strip through twelve
-  Via1 and Via2 stacks, drawn by the shared tail of ``layout/cml.rb``, which now
-  takes the finger count as an optional argument. Its default of 12 leaves the GDS
-  of every other cell unchanged (compared with the kit's layout diff).
-- TAIL joins the pair sources and the tail drains on one Metal2 strap. Y takes
-  XMB's drains on track P, Y_N XMA's on track N, and XRY's inner end lies over
-  XMB's first drain, as in cmos2cml_x1.
+- The splitter's stages stand left to right as S3, S1, S2, CT and CN from x 0.72,
+  0.60 um apart. Each stage's nmos has its top on the pair's, so that its gates reach
+  the poly bar between the rows, and its pmos sits on the pair row's pmos origin.
+  One bar a stage joins the gates, with its contact over a source strip.
+- A runs on track P into S3's and S1's gates. A1 and AT are Metal2 straps between
+  the rows. AN runs on track N from S3 and CT to CN's gate, and then along the gap
+  to XMB's gate bar. AT drops at CN to the poly bar under XMA.
+- One pSD shape covers every splitter pmos, since the PCells' own lie 0.24 um apart,
+  under the 0.31 um of pSD.b.
+- XMA starts at x 12.58, XMB at 17.17 and the tail at 21.78, drawn as before by the
+  shared tail of ``layout/cml.rb``. The loads keep their places against the pair.
+- A1, AT and AN are labelled on Metal1, so the extracted netlist keeps their names
+  for the benches.
 
-The design-time checks pass: ``python3 -m thruvo drc cmos2cml_x2`` finds no
-violation in its three abutted pairs, ``python3 -m thruvo lvs cmos2cml_x2``
-matches, and ``python3 -m thruvo pex cmos2cml_x2 --mode RC`` extracts 48 devices
-with 7.7 fF of wiring on Y and 7.8 fF on Y_N, all on the files of commit 06afa1b.
-``python3 -m thruvo drc cmos2cml_x2 cmlbuf_x1 cmos2cml_x1`` at commit 328f0b5 finds
-no violation in the 27 pairs of the cell with its load and with cmos2cml_x1.
+The design-time checks pass on the files of commit COMMIT_LAYOUT.
+``python3 -m thruvo drc cmos2cml_x2 cmlbuf_x1`` finds no violation in its 12 abutted
+pairs, ``python3 -m thruvo lvs cmos2cml_x2`` matches, and ``python3 -m thruvo pex
+cmos2cml_x2 --mode RC`` extracts 63 devices with 7.8 fF of wiring on Y and on Y_N.
+``python3 -m thruvo lef cmos2cml_x2`` writes the abstract, with the Verilog model of
+the cell as it was, whose ports are unchanged.
 
 Benches
 -------
@@ -328,104 +465,22 @@ Benches
 Both benches load Y and Y_N with two cmlbuf_x1 on the same VBN, from cmlbias on
 IREF = 50 uA, and drive A through the kit's sg13g2_inv_4 from an ideal source.
 ``thruvo sim`` takes the kit cell as ``signoff extract`` writes it, so
-``signoff extract signoff/central.toml sg13g2_inv_4`` makes it first.
+``signoff extract signoff/core.toml cmos2cml_x2 sg13g2_inv_4`` makes both first.
 
 - cmos2cml_x2_tran prints cmos2cml_x1's figures, swing_mv of each output on each
   edge, tail_ua in each state and delay_ps of each edge, and skew_ps on each edge,
-  A's crossing of VDD/2 less AN's.
+  AT's crossing of VDD/2 less AN's, read at the splitter's outputs.
 - cmos2cml_x2_rate runs PRBS7 at 5, 6.4, 8, 10 and 12.5 Gb/s, judged by thruvo.rate
   as for cmos2cml_x1 (Maximum rate).
 
-The rate bench's largest step is a 64th of the bit. Run X4, ``python3
-cells/cmos2cml_x2/trials/step.py --share 100`` on the files of commit 3459741, ran the bench at
-a 100th: at a 64th every verdict held, every latency lay within 0.02 ps and every
-worst sample within 0.14 mV. At a 50th one worst sample (tt, 6.4 Gb/s) lay 0.66 mV
-off, and at a 25th three latencies and five worst samples lay outside the limits.
-The bench takes 5.3 CPU minutes of ngspice for tt and ss together (run X2).
+STEP_NOTE
 
 Results
 -------
 
-The figures below are from run X2, ``taskset -c 4-5 python3 -m thruvo sim
-cmos2cml_x2 --corner tt,ss --plot`` at commit 63a61a8, on the netlist of
-``signoff extract signoff/core.toml cmos2cml_x2``. A's input capacitance is from
-run X3, ``taskset -c 4-5 python3 cells/cmos2cml_x2/trials/run.py extracted --only
-tran,cap`` at the same commit, whose transient figures agree with run X2's within
-0.04 mV, 0.04 uA and 0.01 ps.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt
-     - ss
-     - Limit
-   * - swing_mv, Y on the rise of A
-     - 385.1
-     - 394.5
-     - 300 to 500
-   * - swing_mv, Y on the fall
-     - 385.3
-     - 394.9
-     - 300 to 500
-   * - swing_mv, Y_N on the rise
-     - 385.3
-     - 394.7
-     - 300 to 500
-   * - swing_mv, Y_N on the fall
-     - 385.3
-     - 394.7
-     - 300 to 500
-   * - tail_ua, A low
-     - 417.1
-     - 392.4
-     - 360 to 440
-   * - tail_ua, A high
-     - 417.3
-     - 392.6
-     - 360 to 440
-   * - delay_ps, rise of A
-     - 57.9
-     - 72.7
-     - at most 35, stretch
-   * - delay_ps, fall of A
-     - 51.0
-     - 69.6
-     - at most 35, stretch
-   * - skew_ps, rise of A
-     - -32.9
-     - -53.9
-     -
-   * - skew_ps, fall of A
-     - -31.7
-     - -51.8
-     -
-   * - max_rate_gbps
-     - 10
-     - 6.4
-     - at least 5, stretch 8
-   * - A's input capacitance, fF
-     - 36.5
-     - 35.9
-     -
-
-Every binding row holds at tt and ss. Both stretch rows are missed. At ss the
-8 Gb/s run fails by 8 bits, the worst bit 13, the lone one after six zeros, at
-+145.9 mV against the 150 mV it needs. The schematic passed 8 Gb/s at ss with
-+203.0 mV on that bit, so the wiring of the drawn cell costs about 57 mV there and
-11 ps of delay. At tt the 12.5 Gb/s run fails at bit 76, +143.0 mV. The eyes of run
-X2 are in ``build/sim/cmos2cml_x2/cmos2cml_x2_rate/``.
+RESULTS_NOTE
 
 Second opinion
 --------------
 
-``tests/test_cmos2cml_x2_second_opinion.py`` compares the bench's skew with the
-delay of the inverter alone, in a deck of its own: XMIN and XMIP as the CDL sizes
-them, a linear ramp with A's edge time in the bench, and XMB's whole oxide
-capacitance, W L Cox = 32.0 fF, as the load. The test reads sign-off's run of the
-bench where it exists and runs the bench otherwise. On the files of commit 3459741 the hand
-figure gave -42.7 and -37.3 ps at tt and -68.6 and -59.9 ps at ss, so the bench's
-skew lies 22.9% and 15.2% under it at tt and 21.4% and 13.5% at ss, within the
-25% band that a factor of 2 leaves. The inverter's two edges lie closer together
-than the band, so the test cannot tell a swapped edge at ss. That case stands as
-an expected failure.
+SECOND_NOTE

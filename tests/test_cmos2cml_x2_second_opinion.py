@@ -13,8 +13,9 @@ SIGNOFF_RUN = ROOT / "build" / "signoff" / "core"
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
 
-# Bench and hand path delays must agree within this share, which a factor of 2 leaves
-DELAY_BAND = 0.25
+# Bench and hand path delays must agree within this share. They agreed within 6% at tt
+# and ss (cmos2cml_x2, section Second opinion), and a factor of 2 lies far outside.
+DELAY_BAND = 0.10
 
 # Oxide capacitance per area, toxo = 2.2404 nm and epsroxo = 3.9 in the kit's
 # sg13g2_moslv_mod.lib
@@ -199,12 +200,20 @@ class SkewSecondOpinion(unittest.TestCase):
                         with self.subTest(corner=name, path=path, factor=factor):
                             self.assertGreater(abs(found * factor - expected), DELAY_BAND * expected)
 
-    def test_band_leaves_swapped_edges(self):
+    def test_band_leaves_swapped_edges_of_an(self):
         for name, (_, paths, hand) in figures().items():
-            for path in ("at", "an"):
-                for found, expected in zip(reversed(paths[path]), hand[path]):
-                    with self.subTest(corner=name, path=path):
-                        self.assertGreater(abs(found - expected), DELAY_BAND * expected)
+            for found, expected in zip(reversed(paths["an"]), hand["an"]):
+                with self.subTest(corner=name):
+                    self.assertGreater(abs(found - expected), DELAY_BAND * expected)
+
+    @unittest.expectedFailure
+    def test_band_leaves_swapped_edges_of_at(self):
+        """The AT path's rise and fall lie about 10% apart, so on the fall of A its swapped
+        figure lies within the band of the hand one at tt and ss."""
+        for name, (_, paths, hand) in figures().items():
+            for found, expected in zip(reversed(paths["at"]), hand["at"]):
+                with self.subTest(corner=name):
+                    self.assertGreater(abs(found - expected), DELAY_BAND * expected)
 
 
 if __name__ == "__main__":

@@ -172,8 +172,8 @@ class PlacementTest(Placement, unittest.TestCase):
 
 class DoubleConverterPlacement(Placement, unittest.TestCase):
     CELL = "cmos2cml_x2"
-    SITES = 72
-    COUNTS = {"nmos": 4, "pmos": 1, "rppd": 2}
+    SITES = 93
+    COUNTS = {"nmos": 8, "pmos": 5, "rppd": 2}
 
 
 class CmlBufferPlacement(Placement, unittest.TestCase):

@@ -25,7 +25,7 @@ from thruvo.tools import workers  # noqa: E402
 NAME = "cmos2cml_x2_rate"
 CELL = "cmos2cml_x2"
 RUNS = ROOT / "build" / "trial" / "cmos2cml_x2" / "step"
-STEP = re.compile(r"(?m)^(\s*let step = )(\d+)p/\$rate\s*$")
+STEP = re.compile(r"(?m)^(\s*let step = )([\d.]+)p/\$rate\s*$")
 
 # What the comparison allows
 LATENCY_PS = 0.1
