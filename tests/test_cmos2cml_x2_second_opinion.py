@@ -9,7 +9,9 @@ from thruvo.kit import ROOT, corners
 CELL = "cmos2cml_x2"
 BENCH = "cmos2cml_x2_tran"
 FOLDER = ROOT / "build" / "sim" / "second_opinion" / CELL
-SIGNOFF_RUN = ROOT / "build" / "signoff" / "core"
+# Sign-off's runs of the bench: a whole run of signoff core, then `signoff sim` of the bench
+SIGNOFF_RUNS = [ROOT / "build" / "signoff" / "core" / "spec",
+                ROOT / "build" / "signoff" / "core.sim.cmos2cml_x2_tran" / "spec"]
 CDL = ROOT / "cells" / CELL / f"{CELL}.cdl"
 COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
 
@@ -77,9 +79,10 @@ def size(parameters, name):
 
 def bench_run(corner):
     """The bench's run folder at corner: sign-off's if it holds the bench, else a run made here."""
-    folder = SIGNOFF_RUN / "spec" / BENCH / corner.name
-    if (folder / "tran.txt").is_file() and (folder / "post.log").is_file():
-        return folder
+    for runs in SIGNOFF_RUNS:
+        folder = runs / BENCH / corner.name
+        if (folder / "tran.txt").is_file() and (folder / "post.log").is_file():
+            return folder
     (entry,) = sim.load_benches(CELL, [BENCH])
     ours = FOLDER / f"{corner.name}-bench"
     sim.run_bench(entry, corner, sim.cell_netlist(CELL, False), ours, "extracted")
