@@ -62,7 +62,7 @@ IREF = 50 uA, and the loads are rppd resistors over the n-well.
      - Why
    * - S1, XM1N and XM1P
      - 2 um in 1 finger, 4 um in 4 fingers
-     - the first stage of the AT path, on A at about half the load of S0's inverter
+     - the first stage of the AT path, small, so that A sees half of S0's load
    * - S2, XM2N and XM2P
      - 6 um in 3 fingers, 9 um in 6 fingers
      - drives XMA's 16 um gate, three times S1
@@ -333,9 +333,9 @@ inverters and the cross-coupled pair holds both outputs until the slower path
 arrives. The 35 ps delay stretch row is missed by every trial, S0 included. The tail
 and swings are the same in every trial, as they depend on the pair and loads alone.
 
-S3D stays within 2% of S3W in delay, A's capacitance and the 8 Gb/s worst sample, and
-within 1.1 ps in skew, at tt and ss. Its failing 10 Gb/s run at ss fails the same bit 106 by more
-(-5.8 mV against -28.2 mV), in the same 16 bits.
+S3D stays within 2% of S3W in delay, A's capacitance and the 8 Gb/s worst sample,
+and within 1.1 ps in skew, at tt and ss. Its failing 10 Gb/s run at ss fails the
+same bit 106 by more (-5.8 mV against -28.2 mV), in the same 16 bits.
 
 cmos2cml_x1 with a splitter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -452,12 +452,13 @@ track N at the right edge.
 - A1, AT and AN are labelled on Metal1, so the extracted netlist keeps their names
   for the benches.
 
-The design-time checks pass on the files of commit COMMIT_LAYOUT.
+The design-time checks pass on the files of commit 5267fea.
 ``python3 -m thruvo drc cmos2cml_x2 cmlbuf_x1`` finds no violation in its 12 abutted
 pairs, ``python3 -m thruvo lvs cmos2cml_x2`` matches, and ``python3 -m thruvo pex
 cmos2cml_x2 --mode RC`` extracts 63 devices with 7.8 fF of wiring on Y and on Y_N.
-``python3 -m thruvo lef cmos2cml_x2`` writes the abstract, with the Verilog model of
-the cell as it was, whose ports are unchanged.
+``python3 -m thruvo lef cmos2cml_x2`` writes the abstract, 44.64 by 11.34 um, when the
+cell's Verilog model is present. That model is not in git yet, and the splitter
+leaves its ports unchanged.
 
 Benches
 -------
@@ -473,14 +474,147 @@ IREF = 50 uA, and drive A through the kit's sg13g2_inv_4 from an ideal source.
 - cmos2cml_x2_rate runs PRBS7 at 5, 6.4, 8, 10 and 12.5 Gb/s, judged by thruvo.rate
   as for cmos2cml_x1 (Maximum rate).
 
-STEP_NOTE
+The rate bench's largest step is a 64th of the bit. Run X4 justified it for the cell
+with S0. Run X7, ``taskset -c 2,3 python3 cells/cmos2cml_x2/trials/step.py --share
+100`` on the files of commit 46eefdc, ran the bench with the splitter at a 100th
+against run X6 (section Results). Every verdict held at tt and ss, every latency lay
+within 0.03 ps and every worst sample within 0.16 mV, inside the 0.1 ps and 0.5 mV
+that the step must keep, so the step stands. The bench takes 7.2 CPU minutes of
+ngspice for tt and ss together (run X6).
+
+Both benches give IREF's source 100 MOhm to ground, 5 nA of its 50 uA. With the ideal
+source alone every operating point of the rate bench at ss logged a singular matrix
+at IREF, the hazard of the cmlbias note (section A hazard for every deck), and the
+log check voided the run.
 
 Results
 -------
 
-RESULTS_NOTE
+The figures below are from run X6, ``taskset -c 2,3 python3 -m thruvo sim
+cmos2cml_x2 --corner tt,ss --plot`` at commit 8624843, on the netlist of
+``signoff extract signoff/core.toml cmos2cml_x2 sg13g2_inv_4`` of the drawn cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - swing_mv, Y on the rise of A
+     - 385.0
+     - 394.4
+     - 300 to 500
+   * - swing_mv, Y on the fall
+     - 385.1
+     - 394.7
+     - 300 to 500
+   * - swing_mv, Y_N on the rise
+     - 385.4
+     - 394.9
+     - 300 to 500
+   * - swing_mv, Y_N on the fall
+     - 385.4
+     - 394.9
+     - 300 to 500
+   * - tail_ua, A low
+     - 417.0
+     - 392.3
+     - 360 to 440
+   * - tail_ua, A high
+     - 417.3
+     - 392.7
+     - 360 to 440
+   * - delay_ps, rise of A
+     - 86.8
+     - 124.9
+     - at most 35, stretch
+   * - delay_ps, fall of A
+     - 94.1
+     - 131.2
+     - at most 35, stretch
+   * - skew_ps, rise of A
+     - -5.2
+     - -10.5
+     - none
+   * - skew_ps, fall of A
+     - -2.1
+     - -3.8
+     - none
+   * - max_rate_gbps
+     - 10
+     - 8
+     - at least 5, stretch 8
+
+Every binding row holds at tt and ss.
+
+- The rate stretch row is met at ss, by a small margin. The 8 Gb/s run passes with its
+  worst sample -166.5 mV at bit 50, where the schematic of S3D had -247.8 mV, so the
+  wiring costs about 81 mV there. At 10 Gb/s 19 bits fail, the worst bit 106 at
+  -98.0 mV against the -150 mV it needs.
+- At tt the 12.5 Gb/s run fails 8 bits, the worst bit 50 at -117.0 mV.
+- The delay stretch row is missed at both corners and on both edges. The binding edge
+  is the fall of A at ss, 131.2 ps against 35 ps. The splitter's two stages before the
+  pair take most of it (section Second opinion).
+- The skew stays within 11 ps, where the cell with S0 had 52 to 54 ps at ss.
+
+The drawn cell with S0 reached 10 Gb/s at tt and 6.4 Gb/s at ss with 57.9 to 72.7 ps of
+delay (run X2 at commit 63a61a8). The splitter gains a rate step at ss for 52 ps more
+delay on the rise of A there and 62 ps on the fall. The eyes of run X6 are in ``build/sim/cmos2cml_x2/cmos2cml_x2_rate/``.
+The rate bench took 222.5 CPU seconds of ngspice at tt and 208.0 at ss.
 
 Second opinion
 --------------
 
-SECOND_NOTE
+``tests/test_cmos2cml_x2_second_opinion.py`` compares the bench's splitter with its
+inverters alone, in a deck of their own. S1 drives S2's own devices, S2 drives a
+capacitor of the whole oxide, W L Cox, of XMA, XMCTN and XMCTP, and S3 one of XMB,
+XMCNN and XMCNP. The full oxide stands in for the gates' Miller and overlap charge.
+A is a linear ramp with A's 10% to 90% time in the bench. The cross-coupled pair is
+left out. The hand path to AT is S1's delay and S2's, each on its own edge, the path
+to AN is S3's, and the hand skew is their difference. The test reads sign-off's run
+of the bench where it exists and runs the bench otherwise.
+
+On the extracted netlist at commit 8624843, read from ``signoff sim signoff/core.toml
+cmos2cml_x2_tran --corner tt,ss``, the paths are these, in ps on the rise and the
+fall of A.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Corner
+     - Bench
+     - Stages alone
+     - Bench less hand
+   * - A to AT
+     - tt
+     - 62.0, 56.2
+     - 63.8, 59.8
+     - -2.8%, -6.0%
+   * - A to AN
+     - tt
+     - 67.2, 58.3
+     - 68.0, 58.5
+     - -1.1%, -0.4%
+   * - A to AT
+     - ss
+     - 98.3, 88.5
+     - 100.0, 92.8
+     - -1.7%, -4.6%
+   * - A to AN
+     - ss
+     - 108.9, 92.3
+     - 111.0, 92.2
+     - -2.0%, +0.1%
+
+The hand skew is -4.2 and +1.2 ps at tt and -11.1 and +0.6 ps at ss, against the
+bench's -5.2 and -2.1 ps and -10.5 and -3.8 ps. The cross-coupled pair slows AT on the
+fall of A a little more than AN, which the hand figure does not see.
+
+Each path must lie within 10% of its hand figure, and the skew within 10% of the
+slower hand path, so a factor of 2 on a path lies far outside. With the rise and fall
+exchanged, the AN path lies 14% to 18% off and fails the band as it should. The AT
+path's two edges lie only about 10% apart, so with them exchanged the fall lies
+within the band, 3.8% off at tt and 6.0% at ss. The test cannot tell a swapped edge of
+the AT path, and that case stands as an expected failure.

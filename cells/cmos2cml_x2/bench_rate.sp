@@ -109,9 +109,8 @@ xload1 y y_n z1 z1_n vbn vdd 0 cmlbuf_x1
 xload2 y y_n z2 z2_n vbn vdd 0 cmlbuf_x1
 
 * one tran a rate over the 135 bits, largest step a 64th of the bit, then its time for
-* thruvo.rate; against a 100th every verdict held, every latency within 0.1 ps and every
-* worst sample within 0.5 mV, where a 50th left one worst sample 0.66 mV off (run X4 of
-* cmos2cml_x2, section Benches)
+* thruvo.rate; against a 100th every verdict held, every latency within 0.03 ps and every
+* worst sample within 0.16 mV with the splitter (run X7 of cmos2cml_x2, section Benches)
 .control
 set num_threads=1
 set wr_singlescale
