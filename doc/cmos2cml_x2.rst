@@ -563,7 +563,7 @@ Sign-off's own runs agree, with the kit's sg13g2_inv_4 that sign-off supplies.
 build/signoff/x2rate`` at the same commit gives the same verdicts, latencies and worst
 samples at every rate, and meets the 8 Gb/s target row at ss. ``signoff sim
 signoff/core.toml cmos2cml_x2_tran --corner ss --out build/signoff/x2tran`` lies
-within 0.04 mV, 0.04 uA and 0.01 ps of run X6.
+within 0.01 mV, 0.01 uA and 0.01 ps of run X6.
 
 The drawn cell with S0 reached 10 Gb/s at tt and 6.4 Gb/s at ss with 57.9 to 72.7 ps of
 delay (run X2 at commit 63a61a8). The splitter gains a rate step at ss for 52 ps more
