@@ -9,8 +9,8 @@
 * - Y and Y_N drive the inputs of xload1 and xload2, two cmlbuf_x1.
 * - VBN comes from cmlbias on IREF = 50 uA and feeds every tail.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
-* supply current of the cell in each state, the delay of each edge and the skew of A
-* against AN, the cell's inner complement, on each edge.
+* supply current of the cell in each state, the delay of each edge and the skew of the
+* splitter's outputs, AT against AN, on each edge.
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -18,6 +18,10 @@ vin in 0 pulse({vdd} 0 600p 20p 20p 1980p 4n)
 
 * bias
 iref vdd iref 50u
+* 100 MOhm to ground, 5 nA of IREF, as an instrument's source has: with the ideal source
+* alone every operating point at ss logged a singular matrix at IREF (cmlbias, section A
+* hazard for every deck)
+riref iref 0 100meg
 xbias iref vbn swref vdd 0 cmlbias
 
 * CMOS driver
@@ -40,6 +44,6 @@ set wr_vecnames
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 set numdgt=17
 run
-wrdata tran.txt v(a) v(y) v(y_n) v(xdut.an) v(vdut) i(vdut)
+wrdata tran.txt v(a) v(y) v(y_n) v(xdut.at) v(xdut.an) v(vdut) i(vdut)
 .endc
 .end
