@@ -520,6 +520,14 @@ class CmlSpecify(Folder):
         with self.assertRaisesRegex(ThruvoError, "0 cell \\(inv_ref\\) groups"):
             specify.specify_lines(own, [own], "cmos2cml_x1", cml=("Y", "Y_N"), reference=reference)
 
+    def test_eight_inputs_for_a_cell_of_twice_the_drive(self):
+        path = self.library()
+        with mock.patch.dict(specify.CML_LOAD_INPUTS, {"cmos2cml_x1": 8}):
+            lines = specify.specify_lines(path, [path], "cmos2cml_x1", cml=("Y", "Y_N"))
+        self.assertIn("delays at 8 cmlbuf_x1 inputs for Y and Y_N, driven by the edges of inv_ref", lines[1])
+        self.assertEqual(lines[2:4], self.expected(2 * cml_load()))
+        self.assertNotEqual(lines[2:4], self.expected(cml_load()))
+
     def test_swapped_reference_edges_give_other_delays(self):
         path = self.library()
         swapped = CML_LINEAR[("Y", "cell_rise")](FO4_FALL_TRANSITION, cml_load())

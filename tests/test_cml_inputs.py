@@ -441,6 +441,21 @@ class PairLiberty(Folder):
         self.assertEqual(self.expected(driver_edges(4 * OLD_CML_INPUT)),
                          ["    (A => Y) = (0.177, 0.148);", "    (A_N => Y) = (0.207, 0.184);"])
 
+    def test_specify_at_a_point_load(self):
+        # a CML-input cell read at a fixed load names the load and the driver's edges alone
+        path = self.write()
+        edges = driver_edges(cml_load())
+        with mock.patch.dict(specify.POINT_LOADS_PF, {CELL: 0.04}):
+            lines = specify.specify_lines(path, [path], CELL, cml_inputs=("A", "A_N"))
+        self.assertIn("delays at 40 fF, with A and A_N driven by the edges of cmos2cml_x1", lines[1])
+        self.assertNotIn("inv_ref", lines[1])
+        (y_rise, y_fall), (y_n_rise, y_n_fall) = edges["A"], edges["A_N"]
+        self.assertEqual(lines[2], f"    (A => Y) = ({LINEAR['cell_rise'](y_rise, 0.04):.3f}, "
+                                   f"{LINEAR['cell_fall'](y_fall, 0.04):.3f});")
+        self.assertEqual(lines[3], f"    (A_N => Y) = ({LINEAR['cell_rise'](y_n_fall, 0.04):.3f}, "
+                                   f"{LINEAR['cell_fall'](y_n_rise, 0.04):.3f});")
+        self.assertNotEqual(lines[2:4], self.expected(edges))
+
     def test_specify_needs_the_driver(self):
         inverter = characterise.load(CASES / "inv_tt.json")
         path = liberty.write(TYPICAL, [inverter, pair_data()], {"inv_ref": 27.216, CELL: 130.64}, folder=self.folder,

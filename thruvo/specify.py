@@ -27,7 +27,15 @@ CML_DRIVER_OUTPUTS = ("Y", "Y_N")
 # a fanout of four lies off its tables. Its A takes inv_ref's own edges at fanout of four,
 # and Y drives 20 fF, the least grid load at which its typical delays also lie within the
 # slow library's tables, as the liberty check asks of each specify delay.
-POINT_LOADS_PF = {"cmlpair_x1": 0.02}
+# cml2cmos_x2's strong output stage hardly slows with load: at its rows' 20 fF its typical
+# fall (76 ps) still lies under the slow library's least entry (79 ps), so it is read at
+# 40 fF, the least grid load above that.
+POINT_LOADS_PF = {"cmlpair_x1": 0.02, "cml2cmos_x2": 0.04}
+
+# An x2 cell drives twice the load of its x1 cell, so its CML outputs are read at eight
+# cmlbuf_x1 inputs. At four, cmos2cml_x2's typical fall from A to Y (110 ps) lies under the
+# slow library's least entry (125 ps), since its splitter's delay hardly follows the load.
+CML_LOAD_INPUTS = {"cmos2cml_x2": 8}
 
 BLOCK = re.compile(r"\n[ \t]*specify\n.*?\n[ \t]*endspecify\n", re.S)
 
@@ -58,10 +66,10 @@ def reference_slews(library):
     return point["rise_transition"], point["fall_transition"]
 
 
-def cml_load(library):
-    """Four inputs of the plain CML stage, in pF, from a parsed library."""
+def cml_load(library, inputs=tables.FO4_FANOUT):
+    """Inputs of the plain CML stage, four unless given, in pF, from a parsed library."""
     cell = library.one("cell", CML_LOAD_CELL)
-    return tables.FO4_FANOUT * cell.one("pin", CML_LOAD_PIN).number("capacitance")
+    return inputs * cell.one("pin", CML_LOAD_PIN).number("capacitance")
 
 
 def driver_edges(library):
@@ -99,10 +107,16 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=(), referenc
     others = liberty.read(reference) if reference else library
     at_point = cell_name in POINT_LOADS_PF
     parts = ["delays at fanout of four"]
-    if at_point:
+    if at_point and cml_inputs:
+        parts = [f"delays at {POINT_LOADS_PF[cell_name] * 1e3:g} fF"]
+    elif at_point:
         parts = [f"delays at {POINT_LOADS_PF[cell_name] * 1e3:g} fF, driven by the edges of {REFERENCE} at "
                  "fanout of four"]
-    if cml:
+    inputs = CML_LOAD_INPUTS.get(cell_name, tables.FO4_FANOUT)
+    if cml and inputs != tables.FO4_FANOUT:
+        parts = [f"delays at {inputs} cmlbuf_x1 inputs for {' and '.join(cml)}, driven by the edges of {REFERENCE} "
+                 "at fanout of four"]
+    elif cml:
         parts.append(f"of cmlbuf_x1 inputs for {' and '.join(cml)}")
     if cml_inputs:
         parts.append(f"with {' and '.join(cml_inputs)} driven by the edges of {CML_DRIVER} at four cmlbuf_x1 inputs")
@@ -119,7 +133,7 @@ def specify_lines(typical, libraries, cell_name, cml=(), cml_inputs=(), referenc
                 rising, falling = reference_slews(others)
                 into_rise, into_fall = (rising, falling) if positive else (falling, rising)
             if pin in cml:
-                load = cml_load(others)
+                load = cml_load(others, inputs)
             elif at_point:
                 load = POINT_LOADS_PF[cell_name]
             else:

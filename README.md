@@ -35,11 +35,14 @@ and writes under that checkout's `build/`.
 ## Sign-off
 
 The project needs the `signoff` command on PATH. It judges what the project builds
-against the locked limits in `signoff/central.limits.toml`. Only a run whose last
-line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands
-on the pending list, `signoff/pending`, which CI prints at the end of every run.
+against the locked limits: `signoff/central.toml` signs off the central cells against
+`signoff/central.limits.toml`, and `signoff/core.toml` the rest of the core against
+`signoff/core.limits.toml`. `make signoff` runs central, then core only after central
+passes or is open. Only a run whose last line is `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that all that failed stands on the pending list, `signoff/pending`,
+which CI prints at the end of every run.
 
-The planted faults in `signoff/central.toml` rebuild a cell in sign-off's copy of
+The planted faults in the configurations rebuild a cell in sign-off's copy of
 the project with `thruvo build CELL`. `bin/thruvo` is that command, and the
 Makefile puts `bin/` on PATH, so run sign-off as `make signoff`, or put `bin/` on
 PATH first when you call `signoff run` yourself. Without it the installed `thruvo`
