@@ -26,7 +26,7 @@ IMPLANT_SPACE = 0.18
 RIGHT_METAL2_INSET = 0.3
 BIAS_WIDTH = 41.28
 BUFFER_WIDTH = 15.36
-TRANSMIT_WIDTH = 18.72
+TRANSMIT_WIDTH = 24.48
 RECEIVE_WIDTH = 17.76
 
 
@@ -166,8 +166,8 @@ class Placement:
 
 class PlacementTest(Placement, unittest.TestCase):
     CELL = "cmos2cml_x1"
-    SITES = 39
-    COUNTS = {"nmos": 4, "pmos": 1, "rppd": 2}
+    SITES = 51
+    COUNTS = {"nmos": 8, "pmos": 5, "rppd": 2}
 
 
 class DoubleConverterPlacement(Placement, unittest.TestCase):
@@ -389,7 +389,7 @@ class PairPlacement(ArrayPlacement, unittest.TestCase):
     """cmlpair_x1: cmos2cml_x1, then cml2cmos_x1."""
 
     CELL = "cmlpair_x1"
-    SITES = 76
+    SITES = 88
     COUNTS = {"nmos": 0, "pmos": 0, "rppd": 0}
     PLACED = [("cmos2cml_x1", 0.0), ("cml2cmos_x1", TRANSMIT_WIDTH)]
 

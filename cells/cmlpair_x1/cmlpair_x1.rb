@@ -5,7 +5,7 @@ T = Thruvo::Template
 I = Thruvo::Instance
 
 # cmos2cml_x1, then cml2cmos_x1 abutted to its right
-TRANSMIT_WIDTH = 18.72
+TRANSMIT_WIDTH = 24.48
 RECEIVE_WIDTH = 17.76
 RECEIVE_X = TRANSMIT_WIDTH
 WIDTH = TRANSMIT_WIDTH + RECEIVE_WIDTH

@@ -62,6 +62,7 @@ TRIALS = {
     "x1s2inv4": Trial("x1s2inv4", "cmos2cml_x1_s2", "x1_splitter.cdl", "sg13g2_inv_4", 1),
     "x1s3w": Trial("x1s3w", "cmos2cml_x1_s3w", "x1_splitter_sized.cdl", "inv_ref", 1),
     "x1s3winv4": Trial("x1s3winv4", "cmos2cml_x1_s3w", "x1_splitter_sized.cdl", "sg13g2_inv_4", 1),
+    "x1s3wdrawn": Trial("x1s3wdrawn", "cmos2cml_x1_s3w_drawn", "x1_splitter_sized.cdl", "inv_ref", 1),
 }
 
 CONTROL = """\
