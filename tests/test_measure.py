@@ -332,9 +332,46 @@ class BenchFolder(Folder):
         return [value for figure, value in self.figures(rows) if figure == name]
 
 
+X1_COLUMNS = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+
+
+def with_splitter(rows, skews=(5e-12, 5e-12), at=None):
+    """cml_transient rows with cmos2cml_x1's inner AT, 30 ps after A, and AN, skews later still."""
+    edge = 20e-12
+    found = []
+    for t, a, y, yn, vdd, current in rows:
+        if t < 1.6e-9:
+            true = ramp(t, 630e-12 - edge / 2, edge, 0.0, VDD)
+            complement = ramp(t, 630e-12 + skews[0] - edge / 2, edge, VDD, 0.0)
+        else:
+            true = ramp(t, 2630e-12 - edge / 2, edge, VDD, 0.0)
+            complement = ramp(t, 2630e-12 + skews[1] - edge / 2, edge, 0.0, VDD)
+        found.append((t, a, y, yn, true if at is None else at(t), complement, vdd, current))
+    return found
+
+
 class CmlTransient(BenchFolder):
     BENCH = "cmos2cml_x1_tran"
-    COLUMNS = CML_COLUMNS
+    COLUMNS = X1_COLUMNS
+
+    def figures(self, rows, **splitter):
+        return super().figures(with_splitter(rows, **splitter))
+
+    def test_figures_in_order(self):
+        names = [name for name, _ in self.figures(cml_transient())]
+        self.assertEqual(names, ["swing_mv"] * 4 + ["tail_ua"] * 2 + ["delay_ps"] * 2 + ["skew_ps"] * 2)
+
+    def test_unequal_skews_in_both_orders(self):
+        # AN late gives a negative skew: AT crosses first
+        for skews in [(3e-12, 9e-12), (9e-12, 3e-12)]:
+            with self.subTest(skews=skews):
+                found = [value for name, value in self.figures(cml_transient(), skews=skews) if name == "skew_ps"]
+                self.assertAlmostEqual(found[0], -skews[0] * 1e12, delta=0.01)
+                self.assertAlmostEqual(found[1], -skews[1] * 1e12, delta=0.01)
+
+    def test_splitter_output_that_never_switches(self):
+        with self.assertRaisesRegex(ThruvoError, "crossings of the splitter's true output"):
+            self.figures(cml_transient(), at=lambda t: VDD)
 
     def test_every_output_and_edge(self):
         swings = (0.36, 0.42, 0.39, 0.45)
@@ -403,13 +440,18 @@ class CmlTransient(BenchFolder):
     def test_missing_and_garbled_files(self):
         with self.assertRaisesRegex(ThruvoError, "not found"):
             measure.measure("cmos2cml_x1_tran", self.folder)
-        write_wrdata(self.folder / "tran.txt", CML_COLUMNS, cml_transient())
+        write_wrdata(self.folder / "tran.txt", X1_COLUMNS, with_splitter(cml_transient()))
         text = (self.folder / "tran.txt").read_text().splitlines()
         text[40] = text[40].replace("e", "x", 1)
         (self.folder / "tran.txt").write_text("\n".join(text) + "\n")
         with self.assertRaisesRegex(ThruvoError, "does not parse"):
             measure.measure("cmos2cml_x1_tran", self.folder)
         write_wrdata(self.folder / "tran.txt", TRAN_COLUMNS, transient(30e-12, 30e-12))
+        with self.assertRaisesRegex(ThruvoError, "has columns"):
+            measure.measure("cmos2cml_x1_tran", self.folder)
+
+        # the columns from before the splitter, without AT and AN
+        write_wrdata(self.folder / "tran.txt", CML_COLUMNS, cml_transient())
         with self.assertRaisesRegex(ThruvoError, "has columns"):
             measure.measure("cmos2cml_x1_tran", self.folder)
 

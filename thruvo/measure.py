@@ -261,8 +261,8 @@ def tran_bench(folder):
 # CML benches: values are read this long before each input edge and at the end
 CML_SETTLED = 100e-12
 
-# A cmos2cml_x1 source moves A_N up to one inverter delay before A, so a cell driven by it
-# is read this long before the differential crossing
+# A cmos2cml_x1 source moved A_N up to one inverter delay before A until its splitter went
+# in, so a cell driven by it is read this long before the differential crossing
 CML_SOURCE_SETTLED = 300e-12
 
 # A level counts as settled when it moved less than this share of VDD over the span before it
@@ -375,13 +375,16 @@ def paired_delay_figures(edges, outputs, what):
 
 
 def cmos2cml_tran_bench(folder):
-    data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"])
+    """Swing, tail and delay, and the skew of the splitter's AT, which drives XMA, against AN, which drives XMB."""
+    columns = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
+    data = read_wrdata(Path(folder) / "tran.txt", columns)
     time, vin = data["time"], data["v(a)"]
     vdd = supply(data["v(vdut)"], "v(vdut)")
     outputs = [("Y", data["v(y)"], True), ("Y_N", data["v(y_n)"], False)]
     figures = swing_figures(time, outputs, vin, vdd)
     figures += tail_figures(time, data["i(vdut)"], vin, vdd)
     figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd)
+    figures += skew_figures(time, vin, data["v(xdut.at)"], data["v(xdut.an)"], vdd)
     return figures
 
 

@@ -8,7 +8,8 @@
 * - Y and Y_N drive the inputs of xload, a cmlbuf_x1.
 * - VBN comes from cmlbias on IREF = 50 uA and feeds both tails.
 * thruvo.measure reads tran.txt and prints the swing of each output on each edge, the
-* supply current of the cell in each state and the delay of each edge.
+* supply current of the cell in each state, the delay of each edge and the skew of the
+* splitter's AT against its AN on each edge.
 
 vdd vdd 0 {vdd}
 vdut vdut 0 {vdd}
@@ -37,6 +38,6 @@ set wr_vecnames
 * ngspice steps about 1e-22 s after some breakpoints, so time needs 17 digits to increase
 set numdgt=17
 run
-wrdata tran.txt v(a) v(y) v(y_n) v(vdut) i(vdut)
+wrdata tran.txt v(a) v(y) v(y_n) v(xdut.at) v(xdut.an) v(vdut) i(vdut)
 .endc
 .end
