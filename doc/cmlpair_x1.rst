@@ -38,7 +38,7 @@ Design
 ------
 
 The cell holds no device of its own. Its macro reads the GDS of cmos2cml_x1 and
-cml2cmos_x1 and places each as an instance, cml2cmos_x1 at x = 18.72 um, never as
+cml2cmos_x1 and places each as an instance, cml2cmos_x1 at x = 24.48 um, never as
 a copy of its shapes. Before it places them, the macro checks that each output of
 cmos2cml_x1 ends at its right edge on the track where the matching input of
 cml2cmos_x1 starts, so that Y joins A and Y_N joins A_N by abutment. The top cell
@@ -55,11 +55,14 @@ a specify block from the typical Liberty.
    * - Figure
      - Value
    * - Width
-     - 36.48 um, 76 sites
+     - 42.24 um, 88 sites
    * - Height
      - 11.34 um, the row template's
    * - Area
-     - 413.68 um2, sign-off's figure cmlpair_x1.area_um2
+     - 479.00 um2, the width times the height
+
+The pair was 36.48 um wide, 76 sites, until cmos2cml_x1 took its splitter and grew
+from 18.72 to 24.48 um.
 
 Sign-off signs the cell off as a cell of its own. Its logic and arcs checks run with
 the VBN fixture of the other CML cells, cmlbias itself on IREF = 50 uA from a supply
@@ -100,6 +103,12 @@ the other rate benches (``doc/rate.rst``).
 These are run P2, ``signoff sim signoff/central.toml cmlpair_x1_rate`` at each corner
 on this deck. The row asks for at least 4 Gb/s. The pair is bound by its
 cml2cmos_x1, whose own rate is 5 Gb/s at tt and 4 Gb/s at ss.
+
+Run P2 is of the pair with cmos2cml_x1's single inverter. With the splitter in
+cmos2cml_x1 (cmos2cml_x1, section Why the splitter), run W3 of that note gives
+6.4 Gb/s at tt, the top of the list, and 4 Gb/s at ss, where 5 Gb/s fails 16 of
+127 bits, worst at bit 89 by +260.2 mV. thruvo.rate notes that the list must be
+extended at tt, and the deck is unchanged so far.
 
 The deck's largest step is a 25th of the bit. Run P1 ran the same bench with 8 Gb/s
 added, at a 50th and at a 25th of the bit. Every verdict held, every latency moved by

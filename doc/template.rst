@@ -128,11 +128,14 @@ under LayoutDiff.
 cmos2cml_x1 on the template
 ---------------------------
 
-cmos2cml_x1 is 18.72 um wide (39 sites). Every nmos has 2 um fingers with its
-active from y 3.24 to 5.24, between the VSS rail and the n-well. The pmos and
-both loads sit in the n-well below the VDD rail, the loads turned along x with
-their axis on track N. The loads' body is the n-well, which is VDD. All values
-are in um.
+cmos2cml_x1 is 24.48 um wide (51 sites). The splitter fills the left 7.3 um as
+five columns, each an inverter with its pmos in the n-well below the VDD rail and
+its nmos hanging from a gate bar between the two rows. The pair, the tail and both
+loads follow to the right in the places they had before the splitter went in,
+moved right by 5.76 um (12 sites). Every pair and tail nmos has 2 um fingers with
+its active from y 3.24 to 5.24, between the VSS rail and the n-well. The loads lie
+in the n-well below the VDD rail, turned along x with their axis on track N, so
+their body is VDD. All values are in um.
 
 .. list-table::
    :header-rows: 1
@@ -141,58 +144,107 @@ are in um.
      - Fingers
      - Active or body, x
      - Active or body, y
-   * - XMIN
-     - 1 of 2
+   * - XM3N
+     - 1 of 0.55
      - 0.72 to 1.53
-     - 3.24 to 5.24
-   * - XMIP
+     - 4.69 to 5.24
+   * - XM3P
+     - 1 of 1.2
+     - 0.72 to 1.53
+     - 6.10 to 7.30
+   * - XM1N
+     - 1 of 1
+     - 1.76 to 2.57
+     - 4.24 to 5.24
+   * - XM1P
+     - 2 of 1
+     - 1.76 to 3.08
+     - 6.10 to 7.10
+   * - XM2N
      - 2 of 1.5
-     - 0.72 to 2.04
+     - 3.30 to 4.62
+     - 3.74 to 5.24
+   * - XM2P
+     - 3 of 1.5
+     - 3.30 to 5.13
      - 6.10 to 7.60
+   * - XMCTN
+     - 1 of 0.25
+     - 5.34 to 6.21
+     - 4.965 to 5.265
+   * - XMCTP
+     - 1 of 0.38
+     - 5.40 to 6.21
+     - 6.10 to 6.48
+   * - XMCNN
+     - 1 of 0.25
+     - 6.44 to 7.31
+     - 4.965 to 5.265
+   * - XMCNP
+     - 1 of 0.38
+     - 6.50 to 7.31
+     - 6.10 to 6.48
    * - XMA
      - 4 of 2
-     - 1.92 to 4.26
+     - 7.68 to 10.02
      - 3.24 to 5.24
    * - XMB
      - 4 of 2
-     - 4.47 to 6.81
+     - 10.23 to 12.57
      - 3.24 to 5.24
    * - XMT
      - 12 of 2, l 0.5
-     - 7.04 to 17.90
+     - 12.80 to 23.66
      - 3.24 to 5.24
    * - XRY
      - body 3.3 by 0.5
-     - 5.41 to 8.71
+     - 11.17 to 14.47
      - 6.68 to 7.18
    * - XRYN
      - body 3.3 by 0.5
-     - 10.51 to 13.81
+     - 16.27 to 19.57
      - 6.68 to 7.18
 
-XMIP has two fingers because a 3 um finger does not fit between the n-well
-edge, less its 0.31 spacing, and the VDD rail. The schematic says ng=2.
+No pmos finger is wider than 1.5 um, since a wider one does not fit between the
+n-well edge, less its 0.31 spacing, and the VDD rail. Each splitter nmos is placed
+so that the PCell's gate poly ends on the gate bar at y 5.42, which puts its
+active top at y 5.24. The PCell draws a 0.25 um nmos with a 0.30 um active at its
+contacts and its two strips 0.57 apart, not 0.51, so XMCTN and XMCNN sit 0.06 left
+of their pmos to put each drain strip under the pmos drain. The finger counts are
+the schematic's.
 
 The nets are wired as follows.
 
-- A enters on track P at the left edge. Its Metal2 rises to the inverter's
-  gate contact above XMIN, where one poly bar joins the nmos gate and both pmos
-  fingers, and drops at x 1.55 to the poly bar under XMA.
-- AN joins the inverter's drains on Metal1 and reaches XMB's gate contact on a
-  Metal2 strap at y 5.57. XMB's poly bar lies above its active.
-- TAIL joins the sources of XMA and XMB and the drains of XMT on one Metal2
-  strap at y 3.60, with a Via1 on each strip.
+- Each splitter column joins its gates on a poly bar at y 5.42 to 5.72 with one
+  contact at y 5.57 over its first source strip, and joins its nmos and pmos
+  drains on Metal1 across the bar. Sources drop on Metal1 to the VSS rail and rise
+  to the VDD rail.
+- A enters on track P at the left edge and rises on Metal2 to the gate contacts
+  of XM3 and XM1, each with a Via1.
+- A1 runs on Metal1 along y 5.57 from XM1's drain to XM2's gate contact.
+- AT runs on Metal1 along y 5.57 from XM2's drains to XMCT's gate contact. XM2's
+  last drain and XMCN's drain each drop on Metal2 from a Via1 at y 5.57 to a
+  Metal2 line at y 2.76 to 3.06 under the splitter, which ends on the contact of
+  the poly bar under XMA at x 7.31. The contact carries a Metal1 label AT
+  without a pin shape, as MID in cml2cmos_x1, so that extraction keeps the name
+  for the benches and the LEF has no pin AT.
+- AN runs on Metal1 along y 5.57 from XMCT's drain to XMCN's gate contact, where
+  it carries a Metal1 label AN, also without a pin shape. The drains of XM3 and XMCT take a Via1 to track N,
+  which runs to x 7.90, drops on Metal2 at x 7.75 and reaches XMB's gate contact
+  on a Metal2 strap at y 5.57 over XMA. XMB's poly bar lies above its active.
+- TAIL joins the sources of XMA and XMB and the drains of XMT on one Metal2 strap
+  at y 3.60, with a Via1 on each strip.
 - Y takes XMB's drains through Via1s on track P and runs to the right edge over
   XMT. XMB's first drain rises on Metal1 to the inner end of XRY.
-- Y_N rises from XMA's drains on Metal1 to track N and runs to the right edge
-  over both loads. It takes the inner end of XRYN through a Via1. XRY's ends lie
+- Y_N rises from XMA's drains on Metal1 to track N and runs to the right edge over
+  both loads. It takes the inner end of XRYN through a Via1. XRY's ends lie
   under track N without a via.
 - VBN reaches XMT's gates through a poly bar under the active. Each of its six
   contacts, one under each drain strip, carries a Via1 to a Metal2 strap at
   y 2.91, and a Metal2 jog from each runs down over the VSS rail to a Via2 on the
   VBN strip. The VSS rail is Metal1 there, so the bias cannot take Metal1.
 - The outer ends of both loads rise on Metal1 to the VDD rail. The sources of
-  XMIN and XMT drop on Metal1 to the VSS rail, crossing XMT's gate bar.
+  XMT drop on Metal1 to the VSS rail, crossing XMT's gate bar.
 
 The tail-source node has the contact cuts of the kit's PCell, six on each of
 XMT's seven source strips, 42 in all.
@@ -488,8 +540,8 @@ its right edge.
 cmlpair_x1 on the template
 --------------------------
 
-cmlpair_x1 is 36.48 um wide (76 sites): cmos2cml_x1 at x 0 and cml2cmos_x1 at
-x 18.72, both instances of our cells read from their GDS, as in
+cmlpair_x1 is 42.24 um wide (88 sites): cmos2cml_x1 at x 0 and cml2cmos_x1 at
+x 24.48, both instances of our cells read from their GDS, as in
 cmlbuf_x1_chain. cmos2cml_x1's Y and Y_N end on the tracks where cml2cmos_x1's A
 and A_N start, which makes the inner CML pair CML and CML_N. The top cell draws
 the same frame as the chain's, the outline, both rails and the VBN pin over the
@@ -504,10 +556,10 @@ instances' pin boxes. The inner pair has no pin.
      - Pin
    * - A
      - Metal2
-     - cmos2cml_x1's, track P, x 0 to 1.70
+     - cmos2cml_x1's, track P, x 0 to 2.06
    * - Y
      - Metal2
-     - cml2cmos_x1's, track P, x 35.315 to 36.48
+     - cml2cmos_x1's, track P, x 41.075 to 42.24
    * - VBN
      - Metal3
      - the bias strip, full width
