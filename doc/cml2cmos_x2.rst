@@ -455,6 +455,37 @@ V, and 24 bits fail at ss, the worst at bit 106 with Y at 0.712 V. Both stretch
 rows are missed. The rate bench took 3.86 CPU minutes at tt and 3.81 at ss.
 Sign-off of the core configuration was not run here.
 
+Characterisation
+----------------
+
+The characteriser times cml2cmos_x2 as it times cml2cmos_x1: its own output inverter
+sharpens whatever edge the gain stage gives it, so the largest step is a 10th of 3 kOhm
+times the load, at most 5 ps, whatever the input ramp. Each edge's window is a 0.5 ns
+floor plus 10 kOhm times the load and 5 fF, half of cml2cmos_x1's 20 kOhm, since the
+output inverter has about twice inv_ref's drive. Run X3, ``thruvo.characterise.characterise``
+at tt and ss on the extracted netlist at commit efa69ae, compared these tables with the
+default's, a 50th of the slower of ramp and time constant at most 2 ps with a 20 kOhm
+window, scored by ``thruvo.study.largest_change`` against the arcs band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window and step
+     - CPU minutes
+     - Largest change, share of the band
+   * - 20 kOhm, a 50th, at most 2 ps
+     - 4.67
+     - reference
+   * - 20 kOhm, a 10th of the load's, at most 5 ps
+     - 2.35
+     - 0.124
+   * - 10 kOhm, a 10th of the load's, at most 5 ps (taken)
+     - 1.70
+     - 0.122
+
+The change lies in the transitions at light loads, 0.24 ps at most, and the step
+alone makes it. The window adds nothing to it.
+
 Second opinion
 --------------
 

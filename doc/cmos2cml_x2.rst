@@ -570,6 +570,42 @@ delay (run X2 at commit 63a61a8). The splitter gains a rate step at ss for 52 ps
 delay on the rise of A there and 62 ps on the fall. The eyes of run X6 are in ``build/sim/cmos2cml_x2/cmos2cml_x2_rate/``.
 The rate bench took 222.5 CPU seconds of ngspice at tt and 208.0 at ss.
 
+Characterisation
+----------------
+
+The characteriser times cmos2cml_x2 as it times cmos2cml_x1, on the CML grid with the
+largest step a 50th of the slower of ramp and output time constant. Each edge's window
+is the 0.75 ns floor plus 7.5 kOhm times the load and 20 fF, half of cmos2cml_x1's 15
+kOhm, since the loads have half the resistance. We compared the tables with the x1
+window and with coarser steps in run X8, ``thruvo.characterise.characterise`` at tt and
+ss on the extracted netlist at commit efa69ae, scored by ``thruvo.study.largest_change``
+against the arcs band. The CPU minutes are for two workers on a loaded machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window and step
+     - CPU minutes
+     - Largest change, share of the band
+   * - 15 kOhm, a 50th
+     - 8.47
+     - reference
+   * - 7.5 kOhm, a 50th (taken)
+     - 6.73
+     - 0.032
+   * - 15 kOhm, a 35th
+     - 6.17
+     - 0.164
+   * - 7.5 kOhm, a 35th
+     - 4.96
+     - 0.166
+   * - 7.5 kOhm, a 25th
+     - 3.58
+     - 0.336
+
+A coarser step moves the transitions by about 0.3 to 0.7 ps, a sixth to a third of the
+band, so the step stays a 50th.
+
 Second opinion
 --------------
 

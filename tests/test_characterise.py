@@ -324,6 +324,19 @@ class EdgeTimes(Case):
                 for found, value in zip(characterise.edge_times(slew, load), expected):
                     self.assertClose(found, value)
 
+    def test_stop_on_a_whole_number_of_steps(self):
+        # a run that stops a sliver past a step can fail on its last step in ngspice
+        setup = characterise.cell_setup("inv_ref")
+        for slew, load in [(0.02e-9, 0.015e-12), (0.08e-9, 0.0005e-12), (1.28e-9, 0.16e-12)]:
+            with self.subTest(slew=slew, load=load):
+                first, ramp, second, stop, step = characterise.point_times(setup, slew, load)
+                length = characterise.edge_times(slew, load)[2]
+                self.assertGreaterEqual(stop, second + length - 1e-21)
+                self.assertLess(stop, second + length + step)
+                words = characterise.tran_line(step, stop).split()
+                steps = float(words[2]) / float(words[1])
+                self.assertAlmostEqual(steps, round(steps), delta=1e-6)
+
     def test_step_either_side_of_its_ceiling(self):
         # ramps of 99 ps and 101 ps give steps of 1.98 ps and 2.02 ps before the ceiling
         self.assertClose(characterise.edge_times(0.6 * 99e-12, 1e-15)[3], 1.98e-12)

@@ -445,7 +445,7 @@ class PairSteps(unittest.TestCase):
 
 
 class PairSpecify(unittest.TestCase):
-    """cmlpair_x1's specify block at 20 fF, on the committed Liberty of both corners."""
+    """cmlpair_x1's specify block at 40 fF, on the committed Liberty of both corners."""
 
     TYPICAL = ROOT / "lib" / "thruvo_typ_1p20V_25C.lib"
     SLOW = ROOT / "lib" / "thruvo_slow_1p08V_125C.lib"
@@ -457,24 +457,33 @@ class PairSpecify(unittest.TestCase):
 
     def test_line_at_the_point(self):
         lines = specify.specify_lines(self.TYPICAL, [self.TYPICAL, self.SLOW], "cmlpair_x1")
-        self.assertIn("delays at 20 fF, driven by the edges of inv_ref at fanout of four", lines[1])
-        rise = self.tables["cell_rise"].at(self.rising, 0.02)
-        fall = self.tables["cell_fall"].at(self.falling, 0.02)
+        self.assertIn("delays at 40 fF, driven by the edges of inv_ref at fanout of four", lines[1])
+        rise = self.tables["cell_rise"].at(self.rising, 0.04)
+        fall = self.tables["cell_fall"].at(self.falling, 0.04)
         self.assertEqual(lines[2], f"    (A => Y) = ({rise:.3f}, {fall:.3f});")
-        self.assertNotEqual(lines[2], f"    (A => Y) = ({self.tables['cell_rise'].at(self.falling, 0.02):.3f}, "
-                                      f"{self.tables['cell_fall'].at(self.rising, 0.02):.3f});")
+        self.assertNotEqual(lines[2], f"    (A => Y) = ({self.tables['cell_rise'].at(self.falling, 0.04):.3f}, "
+                                      f"{self.tables['cell_fall'].at(self.rising, 0.04):.3f});")
 
     def test_four_inverter_inputs_lie_under_the_slow_tables(self):
-        # why the point is 20 fF: at four inv_ref inputs the typical fall is faster than
-        # any entry of the slow library, which the range check refuses
+        # why the point is 40 fF: at four inv_ref inputs and at 20 fF the typical fall is
+        # faster than any entry of the slow library, which the range check refuses
         slow = liberty.read(self.SLOW)
         least = tables.arc_tables(slow, slow.one("cell", "cmlpair_x1"), "Y", "A")["cell_fall"].least()
         inputs = 4 * self.library.one("cell", "inv_ref").one("pin", "A").number("capacitance")
         self.assertLess(round(self.tables["cell_fall"].at(self.falling, inputs), 3), least)
-        self.assertGreater(round(self.tables["cell_fall"].at(self.falling, 0.02), 3), least)
+        self.assertLess(round(self.tables["cell_fall"].at(self.falling, 0.02), 3), least)
+        self.assertGreater(round(self.tables["cell_fall"].at(self.falling, 0.04), 3), least)
 
 
 class CmlSpecify(Folder):
+    """The specify block of a CML output at four cmlbuf_x1 inputs, on a case library."""
+
+    def setUp(self):
+        super().setUp()
+        patch = mock.patch.dict(specify.CML_LOAD_INPUTS, clear=True)
+        patch.start()
+        self.addCleanup(patch.stop)
+
     def library(self, *cells):
         inverter = characterise.load(CASES / "inv_tt.json")
         cells = cells or (cml_data(), characterise.load(CMLBUF))

@@ -513,7 +513,10 @@ class BufferDeck(Case):
         # the window of a CML output, not that of a CML input into CMOS
         floor, ohms, own = characterise.CML_SETTLE
         self.assertClose(second - first, ramp_time + floor + ohms * (load + own))
-        self.assertClose(stop - second, second - first)
+        # the second window ends on the first whole largest step past its length
+        step = characterise.point_times(characterise.cell_setup(BUFFER), slew, load)[4]
+        self.assertGreaterEqual(stop - second, second - first - 1e-18)
+        self.assertLess(stop - second, second - first + step)
         floor, ohms, own = characterise.CML_INPUT_SETTLE
         self.assertGreater(abs(second - first - (ramp_time + floor + ohms * (load + own))), 100e-12)
 

@@ -478,10 +478,6 @@ class SecondOpinion(unittest.TestCase):
 
     RATE = 8
 
-    # Since cmos2cml_x1 took its splitter, ngspice logs a singular matrix at
-    # n.xbias.xri.nr1#i1 on this schematic deck at tt before gmin stepping finds the
-    # operating point, and the log check voids the run (cmlbias, A hazard for every deck).
-    @unittest.expectedFailure
     def test_verdict_against_opening(self):
         (entry,) = sim.load_benches(BENCH.cell, [NAME])
         body = sim.bench_body(BENCH.deck)

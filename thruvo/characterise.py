@@ -1,5 +1,6 @@
 import ast
 import json
+import math
 import resource
 import time
 import tomllib
@@ -86,6 +87,13 @@ CML_INPUT_SETTLE = (0.5e-9, 20e3, 5e-15)
 # 0.25 ns at ss, so the floor is the CML outputs' 0.75 ns
 CELL_SETTLES = {"cmlpair_x1": (0.75e-9, 20e3, SETTLE_SELF)}
 
+# The x2 converters' outputs settle through half the resistance of their x1 cells' (load
+# resistors of about 0.9 kOhm, and an output inverter of about twice inv_ref's drive), so
+# half the resistance holds as many time constants. cmos2cml_x2's tables moved by at most
+# 0.032 of the arcs band against 15 kOhm (run X8 of doc/cmos2cml_x2.rst), and cml2cmos_x2's
+# by at most 0.122 with its step below (run X3 of doc/cml2cmos_x2.rst).
+CELL_SETTLES.update({"cmos2cml_x2": (0.75e-9, 7.5e3, 20e-15), "cml2cmos_x2": (0.5e-9, 10e3, SETTLE_SELF)})
+
 # Largest time step: a share of the slower of ramp and output time constant
 STEP_SHARE = 1 / 50
 STEP_MOST = 2e-12
@@ -94,12 +102,13 @@ STEP_OHMS = 3e3
 # Cells whose tables hold at a coarser share: cmlbuf_x1's moved by 0.046 of the arcs band
 # from 1/50 to 1/25, which saves a third of its runs' time (doc/cmlbuf_x1.rst). At 1/25
 # cmos2cml_x1's moved by 0.44 of the band, at the shelf of its two-step edge.
-CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25, "cml2cmos_x1": 1 / 10, "cmlpair_x1": 1 / 10}
+CELL_STEP_SHARES = {"cmlbuf_x1": 1 / 25, "cml2cmos_x1": 1 / 10, "cmlpair_x1": 1 / 10, "cml2cmos_x2": 1 / 10}
 
-# Cells whose output stage is inv_ref behind a gain stage, which sharpens the edge: the
-# share of STEP_OHMS times the load alone sets the largest step, whatever the input
-# ramp, up to the time given here (run P3 of doc/cmlpair_x1.rst)
-OUTPUT_STEP_MOST = {"cml2cmos_x1": 5e-12, "cmlpair_x1": 5e-12}
+# Cells whose output stage is an inverter behind a gain stage, which sharpens the edge:
+# the share of STEP_OHMS times the load alone sets the largest step, whatever the input
+# ramp, up to the time given here (run P3 of doc/cmlpair_x1.rst, run X3 of
+# doc/cml2cmos_x2.rst)
+OUTPUT_STEP_MOST = {"cml2cmos_x1": 5e-12, "cmlpair_x1": 5e-12, "cml2cmos_x2": 5e-12}
 
 # Budget of the characterisation stage, architecture CI and budgets table
 BUDGET_CPU_MINUTES = 14
@@ -520,12 +529,17 @@ def point_times(setup, slew, load, step_share=STEP_SHARE, window=1.0):
     first, ramp, length, step = edge_times(slew, load, step_share, (floor * window, ohms, own), most)
     if setup.cell in OUTPUT_STEP_MOST:
         step = min(OUTPUT_STEP_MOST[setup.cell], step_share * STEP_OHMS * (load + SETTLE_SELF))
+    step = float(f"{step:.4e}")
     second = first + length
-    return first, ramp, second, second + length, step
+
+    # Stop on a whole number of largest steps, as tran_line prints them: ngspice can fail
+    # with a timestep too small on the last step of a run that stops a sliver past one.
+    stop = math.ceil((second + length) / step - 1e-6) * step
+    return first, ramp, second, stop, step
 
 
 def tran_line(step, stop):
-    return f"tran {step:.4e} {stop:.6e} 0 {step:.4e}"
+    return f"tran {step:.4e} {stop:.10e} 0 {step:.4e}"
 
 
 def wrdata_line(setup, wave=WAVE):

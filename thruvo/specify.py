@@ -25,17 +25,19 @@ CML_DRIVER_OUTPUTS = ("Y", "Y_N")
 # The converter pair's input is cmos2cml_x1's, about four times inv_ref's, and at its own
 # fanout of four, 75 fF, its output edges lie beyond its slew axis, so the fixed point of
 # a fanout of four lies off its tables. Its A takes inv_ref's own edges at fanout of four,
-# and Y drives 20 fF, the least grid load at which its typical delays also lie within the
-# slow library's tables, as the liberty check asks of each specify delay.
+# and Y drives 40 fF, the least grid load at which its typical delays also lie within the
+# slow library's tables, as the liberty check asks of each specify delay (20 fF held until
+# cmos2cml_x1 took its splitter, whose delay hardly follows the load).
 # cml2cmos_x2's strong output stage hardly slows with load: at its rows' 20 fF its typical
 # fall (76 ps) still lies under the slow library's least entry (79 ps), so it is read at
 # 40 fF, the least grid load above that.
-POINT_LOADS_PF = {"cmlpair_x1": 0.02, "cml2cmos_x2": 0.04}
+POINT_LOADS_PF = {"cmlpair_x1": 0.04, "cml2cmos_x2": 0.04}
 
-# An x2 cell drives twice the load of its x1 cell, so its CML outputs are read at eight
-# cmlbuf_x1 inputs. At four, cmos2cml_x2's typical fall from A to Y (110 ps) lies under the
-# slow library's least entry (125 ps), since its splitter's delay hardly follows the load.
-CML_LOAD_INPUTS = {"cmos2cml_x2": 8}
+# A splitter's delay hardly follows the load, so at four cmlbuf_x1 inputs the typical fall
+# from A to Y of cmos2cml_x1 (130 ps) and of cmos2cml_x2 (116 ps) lies under the slow
+# library's least entry (132 and 125 ps). cmos2cml_x1 is read at six inputs, and
+# cmos2cml_x2, which drives twice the load, at eight.
+CML_LOAD_INPUTS = {"cmos2cml_x1": 6, "cmos2cml_x2": 8}
 
 BLOCK = re.compile(r"\n[ \t]*specify\n.*?\n[ \t]*endspecify\n", re.S)
 

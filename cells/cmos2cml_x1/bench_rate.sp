@@ -18,6 +18,10 @@ vdd vdd 0 {vdd}
 
 * bias
 iref vdd iref 50u
+* 100 MOhm to ground, 5 nA of IREF, as an instrument's source has: with the ideal source
+* alone the operating point of the schematic deck logged a singular matrix at IREF once
+* the splitter came in (cmlbias, section A hazard for every deck)
+riref iref 0 100meg
 xbias iref vbn swref vdd 0 cmlbias
 
 * pattern
