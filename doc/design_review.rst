@@ -463,3 +463,85 @@ that covers it.
      - Run P3 of ``doc/cmlpair_x1.rst``, which compares the tables with the
        60 kOhm, 50th-of-the-ramp characterisation, and the characterisation
        stage's time in every CI run.
+   * - R34
+     - The issue asked for a matched-delay splitter in cmos2cml_x2 on the view that
+       cmos2cml_x1's two-step edge binds its rate at ss. On the schematic at ss the
+       x1 way at x2 size (S0) passed 8 Gb/s with 62 ps of delay, and the first
+       splitters (S1, S2, S2W) cost 50 to 75 ps more. Drawn, S0 reached only
+       6.4 Gb/s at ss, 8 Gb/s failing at the lone 1 of bit 13 by 4 mV. Behind the
+       kit's sg13g2_inv_4 in place of inv_ref, cmos2cml_x1 as it stood passed 10
+       Gb/s at ss, so its bench's driver bound it more than the two-step edge.
+     - Silent
+     - cmos2cml_x2 takes S3W, two inverter paths tied by a small cross-coupled pair,
+       sized in the trials: drawn, it passes 8 Gb/s at ss at about twice S0's
+       delay. The splitter lifted cmos2cml_x1's rate at ss from 5 to 6.4 Gb/s
+       behind inv_ref, so cmos2cml_x1 takes it at half size, as the issue asks.
+     - The splitter trials X1 to X7 of ``doc/cmos2cml_x2.rst`` and runs W2 and W3 of
+       ``doc/cmos2cml_x1.rst`` (rows before and after), the rate rows of both cells
+       in every CI run of signoff central and core, and
+       ``tests/test_cmos2cml_x2_second_opinion.py``.
+   * - R35
+     - One Liberty file a corner for every cell: signoff central's liberty check
+       fails a library that holds a cell outside its configuration's
+       ``library.cells`` (tried with a renamed copy of cmlbuf_x1), so the core cells
+       could not join it.
+     - Blocking
+     - One library a configuration and corner: ``thruvo_typ_1p20V_25C.lib`` and
+       ``thruvo_slow_1p08V_125C.lib`` for central, ``thruvo_core_typ_1p20V_25C.lib``
+       and ``thruvo_core_slow_1p08V_125C.lib`` for core. A core cell's specify block
+       takes inv_ref, cmlbuf_x1 and cmos2cml_x1 from central's typical library.
+     - The liberty checks of signoff central and core in every CI run,
+       ``tests/test_configs.py`` and ``tests/test_cml_characterise.py`` (reference
+       cells from another library).
+   * - R36
+     - A splitter's delay hardly follows the load, so at fanout of four the typical
+       fall of cmos2cml_x1 (130 ps), cmos2cml_x2 (116 ps), cmlpair_x1 at 20 fF (231
+       ps) and cml2cmos_x2 at four inv_ref inputs (74 ps) lay under the slow
+       library's least entry, which sign-off's liberty check refuses for a specify
+       delay.
+     - Blocking
+     - cmos2cml_x1 is read at six cmlbuf_x1 inputs, cmos2cml_x2 at eight,
+       cmlpair_x1 and cml2cmos_x2 at 40 fF (``thruvo/specify.py``), and
+       ``thruvo verilog`` still refuses any delay outside a table.
+     - ``thruvo verilog`` in every views build, the liberty checks of signoff
+       central and core, and the specify tests of ``tests/test_cml_characterise.py``
+       and ``tests/test_cml_inputs.py``.
+   * - R37
+     - cmos2cml_x1 with its splitter failed its characterisation at ss, 0.02 ns and
+       15 fF: ngspice stopped with a timestep too small at the run's stop time,
+       which lay a sliver past a whole largest step, and the log check voided the
+       cell.
+     - Blocking
+     - Every characterisation run stops on a whole number of its largest steps,
+       printed as ngspice reads them.
+     - ``tests/test_characterise.py`` (a stop on a whole number of steps, either
+       side of the window) and every characterisation run in CI.
+   * - R38
+     - With the splitters, ngspice's first guess left IREF without a DC path in
+       cmos2cml_x1's schematic rate deck and in both cmos2cml_x2 benches at ss, and
+       the log check voided the runs on a singular matrix.
+     - Blocking
+     - Those decks give IREF 100 MOhm to ground, 5 nA of its 50 uA, as an
+       instrument's source has.
+     - ``tests/test_rate.py`` (the schematic rate deck against its own opening) and
+       the cmos2cml_x2 benches in every CI run of signoff core.
+   * - R39
+     - Both x2 converters, cmos2cml_x1's splitter and the pair's grown netlist took
+       the characterisation stage to 10.65 wall and 20.70 CPU minutes under
+       ``taskset -c 0,1`` (commit 40eec19, before sign-off), over its 7 and 14.
+     - Budget
+     - Paid in part: the characteriser runs the loads of one slew in one ngspice
+       session (24% of the stage's CPU), cmos2cml_x2's window is 7.5 kOhm times the
+       load (run X8 of ``doc/cmos2cml_x2.rst``) and cml2cmos_x2's step and window
+       are those of an inverter output (run X3 of ``doc/cml2cmos_x2.rst``). Not cut
+       back to the row yet.
+     - The stage's time in every CI run. The row
+       ``thruvo:budget:characterisation`` stands on the pending list.
+   * - R40
+     - cml2cmos_x2's tail carries 341 uA at tt and 232 uA at ss with A low, since the
+       1:2 mirror's 2 um diode drops enough to put the tail in its linear region (tail
+       node 0.17 V at tt and 0.09 V at ss). No locked row binds its supply current.
+     - Silent
+     - Not changed yet: a 4 um diode into 8 um raised the ss current to 287 uA but
+       slowed the slower edge at ss from 115 to 140 ps (``doc/cml2cmos_x2.rst``).
+     - The row ``thruvo:case:cml2cmos_x2_tail_headroom`` stands on the pending list.

@@ -662,14 +662,20 @@ class Cml2CmosTransient(BenchFolder):
             self.figures(rows)
 
     def test_mid_still_moving(self):
-        # MID creeps 12.5 mV over the 200 ps before its reading with A high, past 1% of VDD
+        # MID creeps 12.5 mV over the 200 ps before its reading with A high, 300 ps before
+        # A falls, past 1% of VDD
         rows = []
         for t, a, an, mid, y, vdd in cml2cmos_transient():
-            if 2.3e-9 <= t < 2.6e-9:
-                mid += 0.0125 * (t - 2.3e-9) / 200e-12
+            if 2.1e-9 <= t < 2.6e-9:
+                mid += 0.0125 * min(t - 2.1e-9, 200e-12) / 200e-12
             rows.append((t, a, an, mid, y, vdd))
-        with self.assertRaisesRegex(ThruvoError, "MID moved"):
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 2300 ps"):
             self.figures(rows)
+
+    def test_mid_moving_after_the_reading(self):
+        # the source's kick moves MID in the last 300 ps before A's crossing, after the reading
+        found = self.figures(creeping(cml2cmos_transient(), 350e-12, 550e-12))
+        self.assertTrue(any(name == "mid_high_ratio" for name, _ in found))
 
     def test_input_that_switches_once(self):
         rows = [(t, a, an, mid, y, vdd) if t < 1.6e-9 else (t, VDD, VDD - 0.38, mid, y, vdd)
@@ -757,9 +763,10 @@ class Cml2CmosX2Transient(BenchFolder):
                 self.assertAlmostEqual(found[1], delays[1] * 1e12, delta=0.01)
 
     def test_mid_still_moving(self):
-        # MID creeps 12.5 mV over the 200 ps before its reading with A low, past 1% of VDD
-        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 500 ps"):
-            self.figures(creeping(cml2cmos_transient(), 300e-12, 500e-12))
+        # MID creeps 12.5 mV over the 200 ps before its reading with A low, 300 ps before A
+        # rises, past 1% of VDD
+        with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 300 ps"):
+            self.figures(creeping(cml2cmos_transient(), 100e-12, 300e-12))
 
     def test_output_that_does_not_follow(self):
         rows = [(t, a, an, mid, VDD - y, vdd) for t, a, an, mid, y, vdd in cml2cmos_transient()]

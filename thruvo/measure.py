@@ -261,8 +261,10 @@ def tran_bench(folder):
 # CML benches: values are read this long before each input edge and at the end
 CML_SETTLED = 100e-12
 
-# A cmos2cml_x1 source moved A_N up to one inverter delay before A until its splitter went
-# in, so a cell driven by it is read this long before the differential crossing
+# A cell driven by a cmos2cml_x1 source is read this long before the differential crossing:
+# the source moved A_N up to one inverter delay before A until its splitter went in, and
+# since then its tail's kick reaches VBN, and every tail on it, about 150 ps before its
+# crossing at ss
 CML_SOURCE_SETTLED = 300e-12
 
 # A level counts as settled when it moved less than this share of VDD over the span before it
@@ -471,8 +473,8 @@ def cml2cmos_tran_bench(folder):
     time, vout = data["time"], data["v(y)"]
     vdd = supply(data["v(vdd)"], "v(vdd)")
     vin = [p - n for p, n in zip(data["v(a)"], data["v(a_n)"])]
-    figures = mid_level_figures(time, vin, data["v(xdut.mid)"], vdd)
-    check_cmos_follows(time, vin, vout, vdd)
+    figures = mid_level_figures(time, vin, data["v(xdut.mid)"], vdd, CML_SOURCE_SETTLED)
+    check_cmos_follows(time, vin, vout, vdd, CML_SOURCE_SETTLED)
     edges, _ = cml_settle_times(time, vin, vdd, 0.0)
     figures += paired_delay_figures(edges, crossings(time, vout, vdd / 2), "output")
     return figures
