@@ -574,3 +574,29 @@ edge and Y ends at cml2cmos_x1's right edge, and that each output of cmos2cml_x1
 ends at its right edge on the track where the matching input of cml2cmos_x1 starts
 at its left edge. ``thruvo drc`` abuts it to every cell, and the 147 junctions of
 the seven cells were clean at commit e298b0c.
+
+The x2 converters on the template
+---------------------------------
+
+cmos2cml_x2 and cml2cmos_x2 use the template unchanged, with the pins of their x1
+cells, so that each abuts the cells that its x1 cell abuts. Their layouts are
+described in their own notes, ``doc/cmos2cml_x2.rst`` and ``doc/cml2cmos_x2.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Width
+     - Sites
+     - Pins
+   * - cmos2cml_x2
+     - 44.64
+     - 93
+     - A on track P at the left edge, Y on track P and Y_N on track N at the right edge
+   * - cml2cmos_x2
+     - 28.80
+     - 60
+     - A on track P and A_N on track N at the left edge, Y on track P at the right edge
+
+Both tails are 48 um in 24 fingers, twice the x1 tail, through ``Thruvo::Cml.tail``
+with its finger count. ``thruvo drc`` abuts both cells to every cell of the library.

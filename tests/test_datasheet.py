@@ -627,6 +627,31 @@ class CoreRuns(Folder):
                                                  "not found"):
             generate([(CASE_CONFIG, CASE_RUN), (config, CASES / "core_pass")])
 
+    def test_equal_swings_held_once_in_the_values_file(self):
+        # sign-off's values file holds each distinct value of a corner once, the bench's log each swing
+        run = self.copy("core_pass")
+        self.edit(run, "spec/values.csv", "cmos2cml_x2_swing,ss,414.8,mV,layout\n", "")
+        self.edit(run, "spec/cmos2cml_x2_tran/ss/post.log", "swing_mv = 414.8", "swing_mv = 415.2")
+        text = core_part(library(run))
+        self.assertIn("     - 415.2 to 416.0\n", text)
+        self.assertIn("     - 401.5 at tt\n     - 416.0 at ss\n", text)
+
+    def test_swing_pick_from_the_log(self):
+        # a swing just under the row's floor in the log alone is picked and misses the row
+        run = self.copy("core_pass")
+        self.edit(run, "spec/cmos2cml_x2_tran/tt/post.log", "swing_mv = 401.5", "swing_mv = 299.9")
+        self.fails("row cmos2cml_x2_swing misses its limit", run)
+
+    def test_missing_swing_in_the_log(self):
+        run = self.copy("core_pass")
+        self.edit(run, "spec/cmos2cml_x2_tran/ss/post.log", "swing_mv = 416.0\n", "")
+        self.fails("cmos2cml_x2_tran/ss/post.log has 3 swing_mv values, not 4", run)
+
+    def test_missing_swing_log(self):
+        run = self.copy("core_pass")
+        (run / "spec" / "cmos2cml_x2_tran" / "tt" / "post.log").unlink()
+        self.fails("cmos2cml_x2_tran/tt/post.log", run)
+
 
 def at_corners(tt, ss):
     return [("tt", value) for value in tt] + [("ss", value) for value in ss]
@@ -783,8 +808,6 @@ class CoreDelays(Folder):
 class CommittedDatasheet(unittest.TestCase):
     """doc/datasheet.rst against the one generated from the last sign-off runs and lib/."""
 
-    # No core run or core Liberty until cmos2cml_x2 and cml2cmos_x2 are built
-    @unittest.expectedFailure
     def test_equals_last_runs(self):
         for run in (SIGNOFF_RUN, SIGNOFF_CORE_RUN):
             if not (run / "report.json").is_file():

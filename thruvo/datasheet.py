@@ -719,6 +719,14 @@ class Sheet:
     def at(self, row, corner):
         return [value for where, value in self.values[row.name] if where == corner.name]
 
+    def picked(self, row):
+        """(corner, value) pairs that a row's picks take. values.csv holds each distinct value of
+        a corner once, so the swings, one for each output and edge, come from the bench's log."""
+        if row.measured != SWING:
+            return self.values[row.name]
+        return [(corner.name, value) for corner in self.corners
+                for value in post_figures(self.run, row.bench, corner.name, SWING, count=SWINGS)]
+
     def judged(self, rows, low, high):
         """The rows' limits, each missed row that gates held open by the run and each open row missed."""
         for row in rows:
@@ -818,7 +826,7 @@ class Sheet:
                 measured = rows[0].measured
                 if measured not in PICKED:
                     continue
-                low, high = picks(measured, self.values[rows[0].name], self.corners)
+                low, high = picks(measured, self.picked(rows[0]), self.corners)
                 unit = rows[0].unit
                 lines.append([cell, PICKED[measured], unit, at_corner(low[0], rounded(low[1], unit)),
                               at_corner(high[0], rounded(high[1], unit)), self.judged(rows, low[1], high[1])])
@@ -834,7 +842,7 @@ class Sheet:
         lines = []
         for figure, rows in self.figure_groups(cell):
             first = rows[0]
-            low, high = picks(first.measured, self.values[first.name], self.corners)
+            low, high = picks(first.measured, self.picked(first), self.corners)
             about = next((ABOUT.get(row.name, row.about) for row in rows if row.name in ABOUT or row.about), figure)
             lines.append([about, first.unit] + [span(self.at(first, corner), first.unit) for corner in self.corners]
                          + [self.judged(rows, low[1], high[1]), f"{self.signoff}, bench {first.bench}"])
