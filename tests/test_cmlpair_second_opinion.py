@@ -132,9 +132,6 @@ class PairAgainstCells(unittest.TestCase):
                 with self.subTest(corner=corner, figure=name):
                     self.assertEqual(len(found[name]), 2)
 
-    # The committed Liberty is of the pair before cmos2cml_x1 took its splitter, and its
-    # delays lie 20% to 30% off the sum of the cells with the splitter; it is made again in main.
-    @unittest.expectedFailure
     def test_liberty_against_the_sum(self):
         for corner in self.found:
             for edge, (table, total) in enumerate(zip(liberty_delays(corner, self.found[corner]["slews"]),
@@ -161,8 +158,7 @@ class PairAgainstCells(unittest.TestCase):
                 self.assertGreater(abs(rise / fall_sum - 1), EDGE_BAND)
                 self.assertGreater(abs(fall / rise_sum - 1), EDGE_BAND)
 
-    # The same stale Liberty has the rise slower than the fall at tt, where the sum has the fall slower
-    @unittest.expectedFailure
+
     def test_liberty_edges_in_the_order_of_the_sum(self):
         for corner in self.found:
             rise, fall = liberty_delays(corner, self.found[corner]["slews"])

@@ -74,7 +74,7 @@ class GarbledLogs(Folder):
         self.run = self.folder / "run"
         shutil.copytree(CASES, self.run)
         for corner in CORNERS:
-            (self.run / "spec" / SWING_BENCH / corner).mkdir(parents=True)
+            (self.run / "spec" / SWING_BENCH / corner).mkdir(parents=True, exist_ok=True)
         self.restore()
 
     def restore(self):
