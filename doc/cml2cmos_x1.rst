@@ -162,6 +162,13 @@ every rate the same verdict as run V2 at 1 ps, every latency within 0.1 ps and
 every worst sample within 0.5 mV. ngspice took 2.94 CPU minutes for tt and ss
 together, against 9.06 in run V2.
 
+Since cmos2cml_x1 took its splitter (``doc/cmos2cml_x1.rst``), the bench's source
+kicks VBN about 150 ps before its crossing at ss, so the transient bench reads each
+state 300 ps before the crossing, as for every cell driven by a cmos2cml_x1 source.
+``signoff run signoff/central.toml`` at commit 9c2ce16 gives MID at 0.947 of VDD high
+and 0.165 low at tt, 0.921 to 0.922 and 0.095 at ss, delays of 97.7 and 100.6 ps at
+tt and 107.3 and 147.5 ps at ss, and 6.4 Gb/s at tt and 4 at ss.
+
 Liberty
 -------
 

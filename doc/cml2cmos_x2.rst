@@ -375,9 +375,12 @@ fF, and VBN comes from cmlbias on IREF = 50 uA for every tail.
 - cml2cmos_x2_tran prints MID as a share of VDD in each settled state,
   mid_high_ratio with A low (twice) and mid_low_ratio with A high, and delay_ps
   from the differential input crossing to Y at VDD/2 on each edge, with
-  cml2cmos_x1's measurement. The trials read each state 300 ps before its edge
-  in place of 100 ps, since with the inv_ref MID starts to move more than 100 ps
-  before the differential crossing at ss.
+  cml2cmos_x1's measurement. Each state is read 300 ps before the differential
+  crossing. Since cmos2cml_x1 took its splitter, its tail's kick reaches VBN, and
+  with it the cell's tail, about 150 ps before the crossing at ss, and MID moved
+  11.4 mV in the 200 ps before a reading at 100 ps (signoff run at 40eec19), so
+  every cell driven by a cmos2cml_x1 source is read at 300 ps
+  (``thruvo.measure.CML_SOURCE_SETTLED``).
 - cml2cmos_x2_rate sends PRBS7 at 4, 5, 6.4, 8 and 10 Gb/s, from the 4 Gb/s floor
   past the 8 Gb/s target, and judges Y within 10% of the right rail. Its input
   comes through two stages, so it carries six wrapped bits each side.
@@ -453,7 +456,36 @@ Every gain and rate figure lies within its row at both corners. At 8 Gb/s, 16
 bits fail at tt, the worst at bit 76 with Y at 1.052 V where a one needs 1.080
 V, and 24 bits fail at ss, the worst at bit 106 with Y at 0.712 V. Both stretch
 rows are missed. The rate bench took 3.86 CPU minutes at tt and 3.81 at ss.
-Sign-off of the core configuration was not run here.
+Since then cmos2cml_x1 took its splitter, which changes the bench's source. Run
+X4, ``signoff run signoff/core.toml`` at commit 9c2ce16, gives the figures below,
+and the run that CI makes gives them again each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - Limit
+   * - mid_high_ratio, A low, two states
+     - 0.927, 0.927
+     - 0.929, 0.929
+     - at least 0.65
+   * - mid_low_ratio, A high
+     - 0.166
+     - 0.102
+     - at most 0.35
+   * - delay_ps, A rise and A fall
+     - 100.1, 85.7
+     - 119.6, 124.6
+     - at most 60, stretch
+   * - max_rate_gbps
+     - 6.4
+     - 6.4
+     - at least 4, stretch 8
+
+At 8 Gb/s and tt, 16 bits fail, the worst at bit 76 with Y at 1.023 V, and at ss Y
+swallows pulses, 36 crossings for the 70 transitions up to the last judged bit.
 
 Characterisation
 ----------------

@@ -493,6 +493,8 @@ Results
 The figures below are from run X6, ``taskset -c 2,3 python3 -m thruvo sim
 cmos2cml_x2 --corner tt,ss --plot`` at commit 8624843, on the netlist of
 ``signoff extract signoff/core.toml cmos2cml_x2 sg13g2_inv_4`` of the drawn cell.
+Run X9, ``signoff run signoff/core.toml`` at commit 9c2ce16, gave the same swing,
+tail, delay and rate figures to the digits shown.
 
 .. list-table::
    :header-rows: 1
