@@ -735,12 +735,9 @@ class Cml2CmosX2Transient(BenchFolder):
     BENCH = "cml2cmos_x2_tran"
     COLUMNS = CML2CMOS_COLUMNS
 
-    def test_every_state_and_edge(self):
-        found = self.figures(cml2cmos_transient(mids=(0.97, 0.21, 0.99), delays=(140e-12, 90e-12)))
-        self.assertEqual([name for name, _ in found],
-                         ["mid_high_ratio", "mid_low_ratio", "mid_high_ratio", "delay_ps", "delay_ps"])
-        for (_, value), wanted in zip(found, (0.97, 0.21, 0.99, 140, 90)):
-            self.assertAlmostEqual(value, wanted, delta=1e-6)
+    def test_same_measurement_as_cml2cmos_x1(self):
+        # the states, edges, glitches and files of Cml2CmosTransient hold for this bench too
+        self.assertIs(measure.BENCHES["cml2cmos_x2_tran"], measure.BENCHES["cml2cmos_x1_tran"])
 
     def test_levels_just_past_each_core_limit(self):
         for mids, inside in [
@@ -755,39 +752,11 @@ class Cml2CmosX2Transient(BenchFolder):
                 self.assertEqual(len(judged), 3)
                 self.assertEqual(all(judged), inside)
 
-    def test_unequal_delays_in_both_orders(self):
-        for delays in [(140e-12, 90e-12), (90e-12, 140e-12)]:
-            with self.subTest(delays=delays):
-                found = self.values(cml2cmos_transient(delays=delays), "delay_ps")
-                self.assertAlmostEqual(found[0], delays[0] * 1e12, delta=0.01)
-                self.assertAlmostEqual(found[1], delays[1] * 1e12, delta=0.01)
-
     def test_mid_still_moving(self):
         # MID creeps 12.5 mV over the 200 ps before its reading with A low, 300 ps before A
         # rises, past 1% of VDD
         with self.assertRaisesRegex(ThruvoError, "MID moved 12.5 mV in the 200 ps before 300 ps"):
             self.figures(creeping(cml2cmos_transient(), 100e-12, 300e-12))
-
-    def test_output_that_does_not_follow(self):
-        rows = [(t, a, an, mid, VDD - y, vdd) for t, a, an, mid, y, vdd in cml2cmos_transient()]
-        with self.assertRaisesRegex(ThruvoError, "Y = A"):
-            self.figures(rows)
-
-    def test_missing_and_garbled_files(self):
-        with self.assertRaisesRegex(ThruvoError, "not found"):
-            measure.measure("cml2cmos_x2_tran", self.folder)
-        path = self.folder / "tran.txt"
-        write_wrdata(path, CML2CMOS_COLUMNS, cml2cmos_transient())
-        lines = path.read_text().splitlines()
-        path.write_text("\n".join(lines[:40] + [lines[40].replace("e", "x", 1)] + lines[41:]) + "\n")
-        with self.assertRaisesRegex(ThruvoError, "does not parse"):
-            measure.measure("cml2cmos_x2_tran", self.folder)
-        path.write_text("\n".join(lines[:300]))
-        with self.assertRaisesRegex(ThruvoError, "truncated"):
-            measure.measure("cml2cmos_x2_tran", self.folder)
-        write_wrdata(path, CML_COLUMNS, cml_transient())
-        with self.assertRaisesRegex(ThruvoError, "has columns"):
-            measure.measure("cml2cmos_x2_tran", self.folder)
 
     def test_command_line(self):
         write_wrdata(self.folder / "tran.txt", CML2CMOS_COLUMNS, cml2cmos_transient())

@@ -3,7 +3,6 @@ import json
 import math
 import resource
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -246,14 +245,7 @@ def read_entry(cell, config=None):
     """
     config = config or config_of(cell)
     where = relative(config)
-    try:
-        data = tomllib.loads(Path(config).read_text())
-    except FileNotFoundError:
-        raise ThruvoError(f"{where} not found") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise ThruvoError(f"{where} cannot be read: {error}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise ThruvoError(f"{where} does not parse: {error}") from None
+    data = configs.read_config(config)
     entries = data.get("cell", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise ThruvoError(f"{where}: cell is not a list of [[cell]] tables")

@@ -413,20 +413,6 @@ def skew_figures(time, vin, true, complement, vdd):
     return [("skew_ps", (t - c) * 1e12) for t, c in zip(found["true"], found["complement"])]
 
 
-def cmos2cml_x2_tran_bench(folder):
-    """cmos2cml_x1's figures, and the skew of the splitter's AT, which drives XMA, against AN, which drives XMB."""
-    columns = ["time", "v(a)", "v(y)", "v(y_n)", "v(xdut.at)", "v(xdut.an)", "v(vdut)", "i(vdut)"]
-    data = read_wrdata(Path(folder) / "tran.txt", columns)
-    time, vin = data["time"], data["v(a)"]
-    vdd = supply(data["v(vdut)"], "v(vdut)")
-    outputs = [("Y", data["v(y)"], True), ("Y_N", data["v(y_n)"], False)]
-    figures = swing_figures(time, outputs, vin, vdd)
-    figures += tail_figures(time, data["i(vdut)"], vin, vdd)
-    figures += differential_delay_figures(time, vin, data["v(y)"], data["v(y_n)"], vdd)
-    figures += skew_figures(time, vin, data["v(xdut.at)"], data["v(xdut.an)"], vdd)
-    return figures
-
-
 def cmlbuf_tran_bench(folder):
     data = read_wrdata(Path(folder) / "tran.txt", ["time", "v(a)", "v(a_n)", "v(y)", "v(y_n)", "v(vdut)", "i(vdut)"])
     time = data["time"]
@@ -692,7 +678,7 @@ BENCHES = {
     "inv_ref_dc": dc_bench,
     "inv_ref_tran": tran_bench,
     "cmos2cml_x1_tran": cmos2cml_tran_bench,
-    "cmos2cml_x2_tran": cmos2cml_x2_tran_bench,
+    "cmos2cml_x2_tran": cmos2cml_tran_bench,
     "cml2cmos_x1_tran": cml2cmos_tran_bench,
     "cml2cmos_x2_tran": cml2cmos_tran_bench,
     "cmlbuf_x1_tran": cmlbuf_tran_bench,

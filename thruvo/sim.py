@@ -207,32 +207,29 @@ def deck_text(title, corner, netlist, body):
     return "\n".join(lines) + "\n" + body.rstrip("\n") + "\n"
 
 
+def instanced(body, wanted):
+    """The model names of a bench body's X lines that wanted accepts, in order, each once."""
+    found = []
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or fields[0][0] not in "xX":
+            continue
+        words = [field for field in fields[1:] if "=" not in field]
+        if words and wanted(words[-1]) and words[-1] not in found:
+            found.append(words[-1])
+    return found
+
+
 def cells_used(body):
     """Our cells that a bench body instantiates, by the model name of its X lines, in order."""
     from thruvo.cells import CELLS
 
-    found = []
-    for line in body.splitlines():
-        fields = line.split()
-        if not fields or fields[0][0] not in "xX":
-            continue
-        words = [field for field in fields[1:] if "=" not in field]
-        if words and words[-1] in CELLS and words[-1] not in found:
-            found.append(words[-1])
-    return found
+    return instanced(body, lambda name: name in CELLS)
 
 
 def kit_cells_used(body):
     """The kit's standard cells that a bench body instantiates, by the sg13g2_ model name of its X lines, in order."""
-    found = []
-    for line in body.splitlines():
-        fields = line.split()
-        if not fields or fields[0][0] not in "xX":
-            continue
-        words = [field for field in fields[1:] if "=" not in field]
-        if words and words[-1].lower().startswith(KIT_PREFIX) and words[-1] not in found:
-            found.append(words[-1])
-    return found
+    return instanced(body, lambda name: name.lower().startswith(KIT_PREFIX))
 
 
 def kit_netlists(cells, schematic):
