@@ -545,3 +545,14 @@ that covers it.
      - Not changed yet: a 4 um diode into 8 um raised the ss current to 287 uA but
        slowed the slower edge at ss from 115 to 140 ps (``doc/cml2cmos_x2.rst``).
      - The row ``thruvo:case:cml2cmos_x2_tail_headroom`` stands on the pending list.
+   * - R41
+     - With cmos2cml_x1's splitter, signoff central took 10.58 wall and 19.59 CPU
+       minutes under ``taskset -c 0,1`` in the fresh-clone CI run at 5f2ff9b, over its
+       10 wall minutes (8.82 and 16.33 at 213e594). The splitter's devices and nets
+       enter every central bench that takes cmos2cml_x1 as source or load, and its
+       logic and arcs runs.
+     - Budget
+     - Not cut back yet. The rate decks' steps and the cell's step share are the
+       places to study first.
+     - The stage's time in every CI run. The row ``thruvo:budget:central`` stands on
+       the pending list.
