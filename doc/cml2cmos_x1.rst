@@ -19,7 +19,9 @@ Ports
      - Where
    * - A
      - input
-     - CML, VDD down to VDD minus the swing
+     - CML, VDD down to VDD minus the swing. The rate row holds with a library CML
+       output as source. Fed a pair at the 300 mV end of the CML swing band, the cell
+       fails the 4 Gb/s floor at ss.
      - Metal2, track P, left edge
    * - A_N
      - input

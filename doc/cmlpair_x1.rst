@@ -19,7 +19,8 @@ Ports
      - Where
    * - A
      - input
-     - CMOS, full swing, edges of up to 0.16 ns
+     - CMOS, full swing, edges of up to 0.16 ns. The rate row holds with the edges of
+       inv_ref, and slower edges within 0.16 ns can fail it at ss.
      - Metal2, track P, left edge
    * - Y
      - output

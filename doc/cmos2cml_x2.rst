@@ -548,12 +548,15 @@ tail, delay and rate figures to the digits shown.
      - 8
      - at least 5, stretch 8
 
-Every binding row holds at tt and ss.
+Every binding row holds at tt and ss with the benches' drive, the kit's sg13g2_inv_4
+fed by ideal 20 ps edges.
 
-- The rate stretch row is met at ss, by a small margin. The 8 Gb/s run passes with its
-  worst sample -166.5 mV at bit 50, where the schematic of S3D had -247.8 mV, so the
-  wiring costs about 81 mV there. At 10 Gb/s 19 bits fail, the worst bit 106 at
-  -98.0 mV against the -150 mV it needs.
+- The rate stretch row is met at ss, by a small margin, and only with that drive. With
+  a kit inverter driving the sg13g2_inv_4 it fails at ss, and slower edges on A, still
+  within the Liberty's 0.16 ns, can fail even the 5 Gb/s floor there. The 8 Gb/s run
+  passes with its worst sample -166.5 mV at bit 50, where the schematic of S3D had
+  -247.8 mV, so the wiring costs about 81 mV there. At 10 Gb/s 19 bits fail, the worst
+  bit 106 at -98.0 mV against the -150 mV it needs.
 - At tt the 12.5 Gb/s run fails 8 bits, the worst bit 50 at -117.0 mV.
 - The delay stretch row is missed at both corners and on both edges. The binding edge
   is the fall of A at ss, 131.2 ps against 35 ps. The splitter's two stages before the

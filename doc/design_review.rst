@@ -556,3 +556,9 @@ that covers it.
        places to study first.
      - The stage's time in every CI run. The row ``thruvo:budget:central`` stands on
        the pending list.
+   * - R42
+     - Rate rows named no drive or input swing. At ss, slower A edges within 0.16 ns,
+       or a 300 mV pair into cml2cmos_x1, fail the floor.
+     - Silent
+     - Datasheet and notes name each drive and failure.
+     - ``tests/test_datasheet.py``, RateDrives.

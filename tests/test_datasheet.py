@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import shutil
 import tempfile
 import tomllib
@@ -10,9 +11,10 @@ from unittest import mock
 from tests import Folder, run_module
 from thruvo import liberty
 from thruvo.characterise import KIT_LEF, LOADS_PF, SLEWS_NS
-from thruvo.datasheet import (DELAY_LOAD_PF, DELAY_SLEW_NS, KIT_INVERTER, SWINGS, Libraries, arc_delays, figures,
-                              generate, greatest_rate, greatest_swing, kit_figures, least_rate, least_swing, met,
-                              picks, point_delays, read_library)
+from thruvo.datasheet import (DELAY_LOAD_PF, DELAY_SLEW_NS, KIT_INVERTER, RATE, RATE_DRIVES, SWING, SWINGS,
+                              Libraries, Library, Row, arc_delays, figures, generate, greatest_rate, greatest_swing,
+                              kit_figures, least_rate, least_swing, met, picks, point_delays, rate_floor,
+                              read_library, swing_floor)
 from thruvo.errors import ThruvoError
 from thruvo.kit import ROOT, Corner, kit_path
 
@@ -651,6 +653,142 @@ class CoreRuns(Folder):
         run = self.copy("core_pass")
         (run / "spec" / "cmos2cml_x2_tran" / "tt" / "post.log").unlink()
         self.fails("cmos2cml_x2_tran/tt/post.log", run)
+
+
+class RateDrives(Folder):
+    """Each rate bench's drive, and the cases known to fail beyond it, in the core part."""
+
+    TYPICAL = CASES / "lib" / "core_typ_1p20V_25C.lib"
+    SLOW = CASES / "lib" / "core_slow_1p08V_125C.lib"
+    STRETCH = "cmos2cml_x2 meets its stretch target of 8 Gb/s at ss only with its bench's drive"
+
+    def config(self, typical, slow):
+        """The synthetic core configuration on edited copies of its Liberty."""
+        paths = {}
+        for source, text in ((self.TYPICAL, typical), (self.SLOW, slow)):
+            paths[source.name] = self.folder / source.name
+            paths[source.name].write_text(text)
+        config = self.folder / "core.toml"
+        text = CASE_CORE.read_text()
+        for name, path in paths.items():
+            text = text.replace(f"tests/cases/datasheet/lib/{name}", str(path))
+        config.write_text(text)
+        return config
+
+    def max_transition(self, path, value):
+        text = path.read_text()
+        self.assertEqual(text.count("      max_transition : 0.16;\n"), 1)
+        return text.replace("      max_transition : 0.16;\n", value)
+
+    def core(self, config, run=CASES / "core_pass"):
+        return " ".join(core_part(generate([(CASE_CONFIG, CASE_RUN), (config, run)])).split())
+
+    def test_every_rate_bench_named_and_drawn(self):
+        decks = {}
+        for config in (ROOT / "signoff" / "central.toml", CORE_CONFIG):
+            decks.update({bench["name"]: ROOT / bench["deck"] for bench in tomllib.loads(config.read_text())["bench"]})
+        for library in (LIBRARY, CORE_LIBRARY):
+            for row in library.rows.values():
+                if row.measured == RATE and row.cell in library.cells:
+                    with self.subTest(row=row.name):
+                        self.assertTrue(row.bench in RATE_DRIVES or "driven" in row.about)
+        for bench, drive in RATE_DRIVES.items():
+            with self.subTest(bench=bench):
+                text = decks[bench].read_text()
+                self.assertRegex(text, r"(?m)^\.param edge=20p$")
+                self.assertIn("ideal 20 ps edges", drive.source)
+                for cell in drive.cells:
+                    self.assertRegex(text, rf"(?m)^x\S+ .* {cell}$")
+
+    def test_failures_beside_the_rate_rows(self):
+        text = self.core(CASE_CORE)
+        self.assertIn("In bench cmos2cml_x2_rate, A comes from the kit's sg13g2_inv_4 fed by ideal 20 ps edges, "
+                      "and the rate row holds with that drive. Slower edges on A, still within the 0.16 ns "
+                      "max_transition of A in our Liberty, can fail the floor of 5 Gb/s at ss. The stretch target "
+                      "of 8 Gb/s is met at ss only with that drive", text)
+        self.assertIn(self.STRETCH, text)
+        self.assertIn("In bench cml2cmos_x2_rate, A and A_N come from a cmlbuf_x1 behind a cmos2cml_x1", text)
+
+    def test_stretch_sentence_only_where_met(self):
+        run = self.folder / "run"
+        shutil.copytree(CASES / "core_pass", run)
+        values = run / "spec" / "values.csv"
+        text = values.read_text()
+        for row in ("cmos2cml_x2_rate", "cmos2cml_x2_rate_target"):
+            self.assertIn(f"{row},ss,8.0,", text)
+            text = text.replace(f"{row},ss,8.0,", f"{row},ss,7.99,")
+        values.write_text(text)
+        found = self.core(CASE_CORE, run)
+        self.assertIn("at least 5 (met), at least 8 (stretch, missed)", found)
+        self.assertNotIn("stretch target", found)
+        self.assertIn("can fail the floor of 5 Gb/s at ss", found)
+
+    def test_max_transition_from_the_liberty(self):
+        typical = self.max_transition(self.TYPICAL, "      max_transition : 0.32;\n")
+        slow = self.max_transition(self.SLOW, "      max_transition : 0.32;\n")
+        self.assertIn("still within the 0.32 ns max_transition of A", self.core(self.config(typical, slow)))
+
+    def test_max_transition_unequal_in_both_orders(self):
+        for first, second in (("0.16", "0.32"), ("0.32", "0.16")):
+            with self.subTest(typical=first, slow=second):
+                config = self.config(self.max_transition(self.TYPICAL, f"      max_transition : {first};\n"),
+                                     self.max_transition(self.SLOW, f"      max_transition : {second};\n"))
+                with self.assertRaisesRegex(ThruvoError, "cmos2cml_x2 A has max_transition 0.16 and 0.32 ns at "
+                                                         "its corners, not one value"):
+                    self.core(config)
+
+    def test_missing_max_transition(self):
+        config = self.config(self.TYPICAL.read_text(), self.max_transition(self.SLOW, ""))
+        with self.assertRaisesRegex(ThruvoError, "cmos2cml_x2 A has no max_transition in .*core_slow_1p08V_125C.lib"):
+            self.core(config)
+
+    def test_garbled_max_transition(self):
+        config = self.config(self.max_transition(self.TYPICAL, "      max_transition : fast;\n"),
+                             self.SLOW.read_text())
+        with self.assertRaisesRegex(ThruvoError, "max_transition is 'fast', not a number"):
+            self.core(config)
+
+
+def rate_row(name, minimum, stretch=False):
+    return Row(name=name, figure="cell_rate.max_rate_gbps", cell="cell", unit="Gb/s", about="", minimum=minimum,
+               maximum=None, stretch=stretch)
+
+
+def swing_library(floors):
+    rows = {f"swing_{index}": Row(name=f"swing_{index}", figure=f"bench_{index}.{SWING}", cell="cell", unit="mV",
+                                  about="", minimum=floor, maximum=500.0, stretch=False)
+            for index, floor in enumerate(floors)}
+    return Library(name="central", cells=["cell"], rows=rows, corners=[], libs={}, parasitics={})
+
+
+class DriveFloors(unittest.TestCase):
+    def test_rate_floor_beside_a_stretch_row(self):
+        for rows in ([rate_row("rate", 5.0), rate_row("target", 8.0, True)],
+                     [rate_row("target", 8.0, True), rate_row("rate", 5.0)]):
+            with self.subTest(first=rows[0].name):
+                self.assertEqual(rate_floor(rows), 5.0)
+
+    def test_rate_floors_not_one(self):
+        for rows, found in (([rate_row("target", 8.0, True)], 0), ([rate_row("rate", 5.0), rate_row("other", 4.0)], 2)):
+            with self.subTest(floors=found):
+                with self.assertRaisesRegex(ThruvoError, f"has {found} floors that gate, not 1"):
+                    rate_floor(rows)
+
+    def test_swing_floor_of_the_specification(self):
+        self.assertEqual(swing_floor(LIBRARY), 300.0)
+        self.assertEqual(swing_floor(swing_library([300.0, 300.0])), 300.0)
+
+    def test_swing_floors_unequal_in_both_orders(self):
+        for floors in ([300.0, 299.99], [299.99, 300.0]):
+            with self.subTest(floors=floors):
+                with self.assertRaisesRegex(ThruvoError, "have floors 299.99, 300, not one"):
+                    swing_floor(swing_library(floors))
+
+    def test_swing_rows_without_a_floor(self):
+        for floors, shown in (([], "none"), ([None], "none")):
+            with self.subTest(floors=floors):
+                with self.assertRaisesRegex(ThruvoError, f"have floors {shown}, not one"):
+                    swing_floor(swing_library(floors))
 
 
 def at_corners(tt, ss):

@@ -180,6 +180,33 @@ ABOUT = {
     "cml2cmos_x2_rate": "highest listed PRBS7 rate passing with every lower one, 20 fF load",
 }
 
+# Drive of each rate bench, under which its rows hold. Beside each stand the cases known
+# to fail at ss beyond it, which no bench runs; Sheet.drive_failures words them.
+SLOWER_EDGES = "slower edges"
+INVERTER_AHEAD = "inverter ahead"
+LEAST_SWING = "least swing"
+
+
+@dataclass(frozen=True)
+class Drive:
+    inputs: str
+    source: str
+    cells: tuple
+    failures: tuple = ()
+
+
+RATE_DRIVES = {
+    "cmos2cml_x1_rate": Drive("A", "an inv_ref fed by ideal 20 ps edges", ("inv_ref",), (SLOWER_EDGES,)),
+    "cml2cmos_x1_rate": Drive("A and A_N", "a cmos2cml_x1, a library CML output, behind an inv_ref fed by "
+                              "ideal 20 ps edges", ("inv_ref", "cmos2cml_x1"), (LEAST_SWING,)),
+    "cmlbuf_x1_rate": Drive("A and A_N", "a cmos2cml_x1 driven straight by ideal 20 ps edges", ("cmos2cml_x1",)),
+    "cmlpair_x1_rate": Drive("A", "an inv_ref fed by ideal 20 ps edges", ("inv_ref",), (SLOWER_EDGES,)),
+    "cmos2cml_x2_rate": Drive("A", "the kit's sg13g2_inv_4 fed by ideal 20 ps edges", ("sg13g2_inv_4",),
+                              (SLOWER_EDGES, INVERTER_AHEAD)),
+    "cml2cmos_x2_rate": Drive("A and A_N", "a cmlbuf_x1 behind a cmos2cml_x1 driven straight by ideal 20 ps "
+                              "edges", ("cmos2cml_x1", "cmlbuf_x1")),
+}
+
 # Two outputs, each on two edges, as measure.SWINGS_PER_CORNER
 SWINGS = 4
 
@@ -543,6 +570,24 @@ def judged(rows, low, high, held_open=()):
     return ", ".join(parts)
 
 
+def rate_floor(rows):
+    """The one floor that gates among a rate figure's rows."""
+    floors = [row.minimum for row in rows if not row.stretch and row.minimum is not None]
+    if len(floors) != 1:
+        raise ThruvoError(f"rate figure {rows[0].figure} has {len(floors)} floors that gate, not 1")
+    return floors[0]
+
+
+def swing_floor(library):
+    """The floor of a library's swing rows, which must be one band."""
+    floors = sorted({row.minimum for row in library.rows.values() if row.measured == SWING},
+                    key=lambda value: -math.inf if value is None else value)
+    if len(floors) != 1 or floors[0] is None:
+        shown = ", ".join("none" if value is None else f"{value:g}" for value in floors) or "none"
+        raise ThruvoError(f"the swing rows of {library.name} have floors {shown}, not one")
+    return floors[0]
+
+
 def paragraph(text):
     return textwrap.fill(text, width=WIDTH, break_long_words=False, break_on_hyphens=False).splitlines() + [""]
 
@@ -832,11 +877,65 @@ class Sheet:
                               at_corner(high[0], rounded(high[1], unit)), self.judged(rows, low[1], high[1])])
         if not lines:
             return []
-        return heading("Rates and swings", "-") + paragraph(
+        text = heading("Rates and swings", "-") + paragraph(
             "For each rate row we pick the least and the greatest maximum rate over the corners, and for each "
             "swing row the least and the greatest swing over the corners, both outputs and both edges, which "
             "are the worst on each side of its band."
         ) + table(["Cell", "Figure", "Unit", "Least", "Greatest", "Limit"], lines)
+        drives = [self.drive_failures(cell, rows, alone=True)[INVERTER_AHEAD] for cell in self.library.cells
+                  for _, rows in self.figure_groups(cell) if rows[0].bench in RATE_DRIVES]
+        if drives:
+            text += paragraph(" ".join(["Each rate row holds with the drive of its bench, which the cell's "
+                                        "section below names."] + [words for words in drives if words]))
+        return text
+
+    def drive_failures(self, cell, rows, alone=False):
+        """Sentences on the cases known to fail a rate figure's rows at ss beyond its bench's
+        drive, by kind; the stretch target's only where the run met it, and naming the cell
+        and drive where it stands alone."""
+        drive = RATE_DRIVES[rows[0].bench]
+        floor = rate_floor(rows)
+        failures = {SLOWER_EDGES: "", INVERTER_AHEAD: "", LEAST_SWING: ""}
+        if SLOWER_EDGES in drive.failures:
+            failures[SLOWER_EDGES] = (
+                f"Slower edges on A, still within the {self.max_transition(cell, 'A'):g} ns max_transition of A "
+                f"in our Liberty, can fail the floor of {floor:g} Gb/s at ss.")
+        if INVERTER_AHEAD in drive.failures:
+            low, high = picks(rows[0].measured, self.picked(rows[0]), self.corners)
+            for row in rows:
+                if row.stretch and row.minimum is not None and met(row, low[1], high[1]):
+                    met_with = (f"{cell} meets its stretch target of {row.minimum:g} Gb/s at ss only with its "
+                                f"bench's drive, {drive.source}," if alone else
+                                f"The stretch target of {row.minimum:g} Gb/s is met at ss only with that drive,")
+                    failures[INVERTER_AHEAD] = (f"{met_with} and with a kit inverter driving that {drive.cells[0]} "
+                                                "it fails at ss.")
+        if LEAST_SWING in drive.failures:
+            failures[LEAST_SWING] = (
+                f"Fed a pair at the {swing_floor(self.library):g} mV end of the specification's CML swing band, "
+                f"{cell} fails the floor of {floor:g} Gb/s at ss.")
+        return failures
+
+    def drive_paragraph(self, cell, rows):
+        drive = RATE_DRIVES[rows[0].bench]
+        failures = self.drive_failures(cell, rows)
+        verb = "come" if " and " in drive.inputs else "comes"
+        sentences = [f"In bench {rows[0].bench}, {drive.inputs} {verb} from {drive.source}, and the rate row "
+                     "holds with that drive."] + [failures[kind] for kind in drive.failures]
+        return paragraph(" ".join(sentence for sentence in sentences if sentence))
+
+    def max_transition(self, cell, pin):
+        """A pin's max_transition in ns, which must be the same at every corner."""
+        found = set()
+        for corner in self.corners:
+            path, library, group = self.libraries.cell(self.liberty_paths(corner), corner, cell)
+            given = group.one("pin", pin)
+            if "max_transition" not in given.attributes:
+                raise ThruvoError(f"{cell} {pin} has no max_transition in {relative(path)}")
+            found.add(round(given.number("max_transition") * units(library)["time"] / 1e-9, 9))
+        if len(found) != 1:
+            shown = " and ".join(f"{value:g}" for value in sorted(found))
+            raise ThruvoError(f"{cell} {pin} has max_transition {shown} ns at its corners, not one value")
+        return found.pop()
 
     def cell_section(self, cell):
         lines = []
@@ -878,6 +977,9 @@ class Sheet:
             text += self.kit_table()
         if cell == SWREF_CELL:
             text += self.swref_table()
+        for _, rows in self.figure_groups(cell):
+            if rows[0].bench in RATE_DRIVES:
+                text += self.drive_paragraph(cell, rows)
         return text
 
     def point_table(self, cell, points):

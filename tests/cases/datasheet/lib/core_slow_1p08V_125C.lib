@@ -27,6 +27,7 @@ library (core_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       capacitance : 0.04;
+      max_transition : 0.16;
     }
     pin (Y) {
       direction : "output";

@@ -27,6 +27,7 @@ library (core_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       capacitance : 0.04;
+      max_transition : 0.16;
     }
     pin (Y) {
       direction : "output";

@@ -22,6 +22,7 @@ library (pair_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       capacitance : 0.005;
+      max_transition : 0.16;
     }
     pin (Y) {
       direction : "output";
