@@ -181,7 +181,7 @@ ABOUT = {
 }
 
 # Drive of each rate bench, under which its rows hold. Beside each stand the cases known
-# to fail at ss beyond it, which no bench runs; Sheet.drive_failures words them.
+# to fail at ss beyond it, which no bench runs; Sheet.drive_paragraph words them.
 SLOWER_EDGES = "slower edges"
 INVERTER_AHEAD = "inverter ahead"
 LEAST_SWING = "least swing"
@@ -882,45 +882,43 @@ class Sheet:
             "swing row the least and the greatest swing over the corners, both outputs and both edges, which "
             "are the worst on each side of its band."
         ) + table(["Cell", "Figure", "Unit", "Least", "Greatest", "Limit"], lines)
-        drives = [self.drive_failures(cell, rows, alone=True)[INVERTER_AHEAD] for cell in self.library.cells
-                  for _, rows in self.figure_groups(cell) if rows[0].bench in RATE_DRIVES]
-        if drives:
+        groups = [(cell, rows) for cell in self.library.cells for _, rows in self.figure_groups(cell)
+                  if rows[0].bench in RATE_DRIVES]
+        if groups:
+            stretch = [self.stretch_sentence(cell, rows, alone=True) for cell, rows in groups
+                       if INVERTER_AHEAD in RATE_DRIVES[rows[0].bench].failures]
             text += paragraph(" ".join(["Each rate row holds with the drive of its bench, which the cell's "
-                                        "section below names."] + [words for words in drives if words]))
+                                        "section below names."] + [words for words in stretch if words]))
         return text
 
-    def drive_failures(self, cell, rows, alone=False):
-        """Sentences on the cases known to fail a rate figure's rows at ss beyond its bench's
-        drive, by kind; the stretch target's only where the run met it, and naming the cell
-        and drive where it stands alone."""
+    def stretch_sentence(self, cell, rows, alone=False):
+        """The stretch target met only with the bench's drive, where the run met it; naming the
+        cell and drive where the sentence stands alone."""
         drive = RATE_DRIVES[rows[0].bench]
-        floor = rate_floor(rows)
-        failures = {SLOWER_EDGES: "", INVERTER_AHEAD: "", LEAST_SWING: ""}
-        if SLOWER_EDGES in drive.failures:
-            failures[SLOWER_EDGES] = (
-                f"Slower edges on A, still within the {self.max_transition(cell, 'A'):g} ns max_transition of A "
-                f"in our Liberty, can fail the floor of {floor:g} Gb/s at ss.")
-        if INVERTER_AHEAD in drive.failures:
-            low, high = picks(rows[0].measured, self.picked(rows[0]), self.corners)
-            for row in rows:
-                if row.stretch and row.minimum is not None and met(row, low[1], high[1]):
-                    met_with = (f"{cell} meets its stretch target of {row.minimum:g} Gb/s at ss only with its "
-                                f"bench's drive, {drive.source}," if alone else
-                                f"The stretch target of {row.minimum:g} Gb/s is met at ss only with that drive,")
-                    failures[INVERTER_AHEAD] = (f"{met_with} and with a kit inverter driving that {drive.cells[0]} "
-                                                "it fails at ss.")
-        if LEAST_SWING in drive.failures:
-            failures[LEAST_SWING] = (
-                f"Fed a pair at the {swing_floor(self.library):g} mV end of the specification's CML swing band, "
-                f"{cell} fails the floor of {floor:g} Gb/s at ss.")
-        return failures
+        low, high = picks(rows[0].measured, self.picked(rows[0]), self.corners)
+        for row in rows:
+            if row.stretch and row.minimum is not None and met(row, low[1], high[1]):
+                met_with = (f"{cell} meets its stretch target of {row.minimum:g} Gb/s at ss only with its bench's "
+                            f"drive, {drive.source}," if alone else
+                            f"The stretch target of {row.minimum:g} Gb/s is met at ss only with that drive,")
+                return f"{met_with} and with a kit inverter driving that {drive.cells[0]} it fails at ss."
+        return ""
 
     def drive_paragraph(self, cell, rows):
+        """The bench's drive and the cases known to fail at ss beyond it."""
         drive = RATE_DRIVES[rows[0].bench]
-        failures = self.drive_failures(cell, rows)
+        floor = rate_floor(rows)
         verb = "come" if " and " in drive.inputs else "comes"
         sentences = [f"In bench {rows[0].bench}, {drive.inputs} {verb} from {drive.source}, and the rate row "
-                     "holds with that drive."] + [failures[kind] for kind in drive.failures]
+                     "holds with that drive."]
+        if SLOWER_EDGES in drive.failures:
+            sentences.append(f"Slower edges on A, still within the {self.max_transition(cell, 'A'):g} ns "
+                             f"max_transition of A in our Liberty, can fail the floor of {floor:g} Gb/s at ss.")
+        if INVERTER_AHEAD in drive.failures:
+            sentences.append(self.stretch_sentence(cell, rows))
+        if LEAST_SWING in drive.failures:
+            sentences.append(f"Fed a pair at the {swing_floor(self.library):g} mV end of the specification's CML "
+                             f"swing band, {cell} fails the floor of {floor:g} Gb/s at ss.")
         return paragraph(" ".join(sentence for sentence in sentences if sentence))
 
     def max_transition(self, cell, pin):
